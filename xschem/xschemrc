@@ -1,0 +1,6 @@
+# tonslope xschem setup
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice
+set spiceprefix 1
+set top_is_subckt 1
