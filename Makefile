@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists cosim clean
 

@@ -1,0 +1,172 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tonslope bias} 0 -360 0 0 0.6 0.6 {}
+T {NMOS unit 1u/4u at 50 nA, PMOS unit 4u/2u at 50 nA
+every current source is a unit pair (bottom and cascode) scaled by m} 0 -300 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -170 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=iref}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbpc}
+C {iopin.sym} -200 -50 0 0 {name=p6 lab=vbn}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=vbnc}
+C {iopin.sym} -200 10 0 0 {name=p8 lab=vrst}
+C {iopin.sym} -200 40 0 0 {name=p9 lab=vclamp}
+C {iopin.sym} -200 70 0 0 {name=p10 lab=vstart}
+C {iopin.sym} -200 100 0 0 {name=p11 lab=iramp}
+
+T {reference stack: the diode pair sets vbn and vbnc,
+so every cascoded copy sees the input's own VDS} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MREFC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=iref}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbnc}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vbn}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MREF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 90 0 1 {name=l5 lab=vbn}
+C {lab_pin.sym} 80 120 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 120 150 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 120 120 0 1 {name=l8 lab=vss}
+T {gate feed, keeps iref and vbnc apart} 160 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 260 0 0 {name=RGATE w=0.5e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 230 0 1 {name=l9 lab=iref}
+C {lab_pin.sym} 100 290 0 1 {name=l10 lab=vbnc}
+
+T {vbpc: 25 nA into a weak PMOS diode,
+0.13 V of VSD left for each PMOS bottom device} 400 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MPCD l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -90 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 480 -60 0 0 {name=l12 lab=vbpc}
+C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=vbpc}
+C {lab_pin.sym} 520 -60 0 1 {name=l14 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MPCC l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vbpc}
+C {lab_pin.sym} 480 60 0 0 {name=l16 lab=vbnc}
+C {lab_pin.sym} 520 90 0 1 {name=l17 lab=pc1}
+C {lab_pin.sym} 520 60 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MPCB l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 150 0 1 {name=l19 lab=pc1}
+C {lab_pin.sym} 480 180 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 520 210 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 520 180 0 1 {name=l22 lab=vss}
+
+T {vbp: 50 nA into a cascoded PMOS diode} 800 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 880 -120 0 0 {name=l24 lab=vbp}
+C {lab_pin.sym} 920 -90 0 1 {name=l25 lab=p2}
+C {lab_pin.sym} 920 -120 0 1 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPBC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l27 lab=p2}
+C {lab_pin.sym} 880 0 0 0 {name=l28 lab=vbpc}
+C {lab_pin.sym} 920 30 0 1 {name=l29 lab=vbp}
+C {lab_pin.sym} 920 0 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MPNC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 90 0 1 {name=l31 lab=vbp}
+C {lab_pin.sym} 880 120 0 0 {name=l32 lab=vbnc}
+C {lab_pin.sym} 920 150 0 1 {name=l33 lab=p1}
+C {lab_pin.sym} 920 120 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MPN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 210 0 1 {name=l35 lab=p1}
+C {lab_pin.sym} 880 240 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 920 270 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 920 240 0 1 {name=l38 lab=vss}
+
+T {iramp: 50 nA sink to the ramp's trim mirror} 1200 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MIRC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l39 lab=iramp}
+C {lab_pin.sym} 1280 0 0 0 {name=l40 lab=vbnc}
+C {lab_pin.sym} 1320 30 0 1 {name=l41 lab=i1}
+C {lab_pin.sym} 1320 0 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MIR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 90 0 1 {name=l43 lab=i1}
+C {lab_pin.sym} 1280 120 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} 1320 150 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1320 120 0 1 {name=l46 lab=vss}
+
+T {vrst: 100 nA into two long diodes, 0.37 V at tt.
+No decoupling capacitor, so the node reset recovers at the diode's own rate} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 570 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 80 600 0 0 {name=l48 lab=vbp}
+C {lab_pin.sym} 120 630 0 1 {name=l49 lab=r1}
+C {lab_pin.sym} 120 600 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 720 0 0 {name=MRSC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 690 0 1 {name=l51 lab=r1}
+C {lab_pin.sym} 80 720 0 0 {name=l52 lab=vbpc}
+C {lab_pin.sym} 120 750 0 1 {name=l53 lab=vrst}
+C {lab_pin.sym} 120 720 0 1 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MRD1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 810 0 1 {name=l55 lab=vrst}
+C {lab_pin.sym} 80 840 0 0 {name=l56 lab=vrst}
+C {lab_pin.sym} 120 870 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 120 840 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 840 0 0 {name=MRD2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 810 0 1 {name=l59 lab=vrst}
+C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
+C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
+
+T {vstart: 100 nA, diodes matched to vrst's,
+125 kOhm of rppd for the 12.5 mV (64 LSB) start step} 500 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
+C {lab_pin.sym} 620 630 0 1 {name=l65 lab=s1}
+C {lab_pin.sym} 620 600 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
+C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
+C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
+C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
+C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l73 lab=s2}
+C {lab_pin.sym} 580 960 0 0 {name=l74 lab=s2}
+C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 930 0 1 {name=l77 lab=s2}
+C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
+C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
+
+T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1080 600 0 0 {name=l82 lab=vbp}
+C {lab_pin.sym} 1120 630 0 1 {name=l83 lab=c1}
+C {lab_pin.sym} 1120 600 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MCSC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 690 0 1 {name=l85 lab=c1}
+C {lab_pin.sym} 1080 720 0 0 {name=l86 lab=vbpc}
+C {lab_pin.sym} 1120 750 0 1 {name=l87 lab=vclamp}
+C {lab_pin.sym} 1120 720 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 840 0 0 {name=MCD l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 810 0 1 {name=l89 lab=vclamp}
+C {lab_pin.sym} 1080 840 0 0 {name=l90 lab=vclamp}
+C {lab_pin.sym} 1120 870 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1120 840 0 1 {name=l92 lab=vss}
+
+T {estimated wire loads} 1400 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 1 {name=l93 lab=vrst}
+C {lab_pin.sym} 1500 630 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 1 {name=l95 lab=vstart}
+C {lab_pin.sym} 1600 630 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 600 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 1 {name=l97 lab=vclamp}
+C {lab_pin.sym} 1700 630 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 1 {name=l99 lab=vbp}
+C {lab_pin.sym} 1800 630 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1900 600 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 570 0 1 {name=l101 lab=vbnc}
+C {lab_pin.sym} 1900 630 0 1 {name=l102 lab=vss}
