@@ -19,5 +19,22 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
+# cosimulation library
+COSIM_SOURCES := rtl/tonslope_sequencer.sv rtl/tonslope_sequencer_cosim.sv
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+cosim: build/cosim/tonslope_sequencer_cosim.so
+
+# vlnggen names its output after the first argument ending in .v and writes
+# to the current directory, so it runs in build/cosim on a .v link to the
+# wrapper. It exits with status 0 even when Verilator fails, hence the test.
+build/cosim/tonslope_sequencer_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s $(CURDIR)/rtl/tonslope_sequencer_cosim.sv build/cosim/tonslope_sequencer_cosim.v
+	cd build/cosim && ngspice -b $(VLNGGEN) -- -j 2 --top-module tonslope_sequencer_cosim \
+		$(CURDIR)/rtl/tonslope_sequencer.sv tonslope_sequencer_cosim.v
+	@test -s $@
+
 clean:
 	rm -rf build

@@ -1,0 +1,96 @@
+# tonslope sequencer smoke tests
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "build" / "cosim" / "tonslope_sequencer_cosim.so"
+DECK = ROOT / "tests" / "cases" / "sequencer_smoke.sp"
+TESTBENCH = ROOT / "tests" / "cases" / "tonslope_sequencer_tb.sv"
+RTL = ROOT / "rtl" / "tonslope_sequencer.sv"
+
+# expected figures and tolerances
+EXPECTED = {
+    "first_rst_fall_us": (90.5, 0.02),
+    "pd_int_high_us": (123.0, 0.01),
+    "integration_us": (100.0, 0.01),
+    "signal_read_us": (384.0, 0.01),
+    "first_valid_us": (1399.5, 0.02),
+    "valid_width_us": (1.0, 0.01),
+    "valid_clocks": (2.0, 0.05),
+    "first_code": (30.0, 0.01),
+    "second_code": (0.0, 0.01),
+    "trim_word": (16.0, 0.01),
+    "cal_int_high": (0.0, 0.01),
+    "calibrated_high": (0.0, 0.01),
+}
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def run(command, timeout):
+    print("running:", " ".join(str(part) for part in command), flush=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+@pytest.fixture(scope="module")
+def library():
+    result = run(["make", "cosim"], timeout=900)
+    if result.returncode != 0:
+        print(result.stdout[-4000:])
+        print(result.stderr[-4000:])
+    assert result.returncode == 0, "make cosim failed"
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing after make cosim"
+    print("library:", LIBRARY, flush=True)
+    return LIBRARY
+
+
+def test_smoke_deck(library):
+    result = run(["ngspice", "-b", str(DECK.relative_to(ROOT))], timeout=600)
+    assert result.returncode == 0, f"ngspice failed:\n{result.stderr[-4000:]}"
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in EXPECTED:
+            figures[match.group(1)] = match.group(2)
+
+    failures = []
+    for name, (wanted, tolerance) in EXPECTED.items():
+        text = figures.get(name)
+        if text is None:
+            failures.append(f"{name} missing")
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            failures.append(f"{name} unparseable: {text!r}")
+            continue
+        verdict = "ok" if abs(value - wanted) <= tolerance else "WRONG"
+        print(f"{name} = {value:g} (expected {wanted:g}) {verdict}", flush=True)
+        if verdict != "ok":
+            failures.append(f"{name} = {value:g}, expected {wanted:g}")
+
+    if failures:
+        print(result.stdout[-4000:])
+    assert not failures, "; ".join(failures)
+
+
+def test_rtl_testbench(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    image = tmp_path / "tonslope_sequencer_tb.vvp"
+    result = run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(TESTBENCH)],
+                 timeout=120)
+    assert result.returncode == 0, f"iverilog failed:\n{result.stderr}"
+
+    result = run(["vvp", "-n", str(image)], timeout=300)
+    print(result.stdout, flush=True)
+    assert result.returncode == 0, f"vvp failed:\n{result.stderr}"
+    assert "PASS: tonslope_sequencer_tb" in result.stdout
+    assert "FAIL" not in result.stdout
