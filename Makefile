@@ -7,7 +7,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists cosim clean
+.PHONY: all setup netlists cosim channel signoff test clean
 
 all: netlists cosim
 
@@ -35,6 +35,22 @@ build/cosim/tonslope_sequencer_cosim.so: $(COSIM_SOURCES)
 	cd build/cosim && ngspice -b $(VLNGGEN) -- -j 2 --top-module tonslope_sequencer_cosim \
 		$(CURDIR)/rtl/tonslope_sequencer.sv tonslope_sequencer_cosim.v
 	@test -s $@
+
+# python packages the benches and tests import
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+
+# channel at typical, codes on the terminal
+channel: all
+	signoff sim signoff/tonslope.toml channel --corner tt
+
+# whole sign-off run
+signoff: all
+	signoff run signoff/tonslope.toml
+
+# unit and smoke tests
+test: all
+	python3 -m pytest -v tests
 
 clean:
 	rm -rf build

@@ -1,0 +1,126 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tonslope steering} 0 -400 0 0 0.6 0.6 {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -170 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=pd}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=ical}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbnc}
+C {iopin.sym} -200 -50 0 0 {name=p6 lab=int}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=vclamp}
+C {iopin.sym} -200 10 0 0 {name=p8 lab=pd_int}
+C {iopin.sym} -200 40 0 0 {name=p9 lab=pd_clamp}
+C {iopin.sym} -200 70 0 0 {name=p10 lab=cal_int}
+C {iopin.sym} -200 100 0 0 {name=p11 lab=cal_dump}
+
+T {common-gate device on ICAL: long and narrow so its source
+sits about 0.15 V below vbnc and the drain stays saturated} 0 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=MCAL l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -210 0 1 {name=l1 lab=cal}
+C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=vbnc}
+C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=ical}
+C {lab_pin.sym} 120 -180 0 1 {name=l4 lab=vss}
+
+T {switches: smallest devices, so each edge puts well under
+0.1 fC on the node; the PMOS half cancels part of it} 400 -300 0 0 0.2 0.2 {}
+T {pd to int} 400 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MPDIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 1 {name=l5 lab=pd}
+C {lab_pin.sym} 480 -150 0 0 {name=l6 lab=pd_int}
+C {lab_pin.sym} 520 -120 0 1 {name=l7 lab=int}
+C {lab_pin.sym} 520 -150 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -30 0 0 {name=MPDIP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -60 0 1 {name=l9 lab=pd}
+C {lab_pin.sym} 480 -30 0 0 {name=l10 lab=pd_int_b}
+C {lab_pin.sym} 520 0 0 1 {name=l11 lab=int}
+C {lab_pin.sym} 520 -30 0 1 {name=l12 lab=vdd}
+
+T {pd to clamp} 800 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MPDCN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -180 0 1 {name=l13 lab=pd}
+C {lab_pin.sym} 880 -150 0 0 {name=l14 lab=pd_clamp}
+C {lab_pin.sym} 920 -120 0 1 {name=l15 lab=vclamp}
+C {lab_pin.sym} 920 -150 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -30 0 0 {name=MPDCP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -60 0 1 {name=l17 lab=pd}
+C {lab_pin.sym} 880 -30 0 0 {name=l18 lab=pd_clamp_b}
+C {lab_pin.sym} 920 0 0 1 {name=l19 lab=vclamp}
+C {lab_pin.sym} 920 -30 0 1 {name=l20 lab=vdd}
+
+T {cal to int} 1200 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MCLIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 1 {name=l21 lab=cal}
+C {lab_pin.sym} 1280 -150 0 0 {name=l22 lab=cal_int}
+C {lab_pin.sym} 1320 -120 0 1 {name=l23 lab=int}
+C {lab_pin.sym} 1320 -150 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -30 0 0 {name=MCLIP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -60 0 1 {name=l25 lab=cal}
+C {lab_pin.sym} 1280 -30 0 0 {name=l26 lab=cal_int_b}
+C {lab_pin.sym} 1320 0 0 1 {name=l27 lab=int}
+C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=vdd}
+
+T {cal to dump} 1600 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MCLDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -180 0 1 {name=l29 lab=cal}
+C {lab_pin.sym} 1680 -150 0 0 {name=l30 lab=cal_dump}
+C {lab_pin.sym} 1720 -120 0 1 {name=l31 lab=vclamp}
+C {lab_pin.sym} 1720 -150 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -30 0 0 {name=MCLDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -60 0 1 {name=l33 lab=cal}
+C {lab_pin.sym} 1680 -30 0 0 {name=l34 lab=cal_dump_b}
+C {lab_pin.sym} 1720 0 0 1 {name=l35 lab=vclamp}
+C {lab_pin.sym} 1720 -30 0 1 {name=l36 lab=vdd}
+
+T {own complements: minimum inverters, one for each control} 400 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 270 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 480 300 0 0 {name=l38 lab=pd_int}
+C {lab_pin.sym} 520 330 0 1 {name=l39 lab=pd_int_b}
+C {lab_pin.sym} 520 300 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 390 0 1 {name=l41 lab=pd_int_b}
+C {lab_pin.sym} 480 420 0 0 {name=l42 lab=pd_int}
+C {lab_pin.sym} 520 450 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 520 420 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MI2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 880 300 0 0 {name=l46 lab=pd_clamp}
+C {lab_pin.sym} 920 330 0 1 {name=l47 lab=pd_clamp_b}
+C {lab_pin.sym} 920 300 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MI2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 390 0 1 {name=l49 lab=pd_clamp_b}
+C {lab_pin.sym} 880 420 0 0 {name=l50 lab=pd_clamp}
+C {lab_pin.sym} 920 450 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 920 420 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MI3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1280 300 0 0 {name=l54 lab=cal_int}
+C {lab_pin.sym} 1320 330 0 1 {name=l55 lab=cal_int_b}
+C {lab_pin.sym} 1320 300 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 420 0 0 {name=MI3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 390 0 1 {name=l57 lab=cal_int_b}
+C {lab_pin.sym} 1280 420 0 0 {name=l58 lab=cal_int}
+C {lab_pin.sym} 1320 450 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1320 420 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 270 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1680 300 0 0 {name=l62 lab=cal_dump}
+C {lab_pin.sym} 1720 330 0 1 {name=l63 lab=cal_dump_b}
+C {lab_pin.sym} 1720 300 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=MI4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 390 0 1 {name=l65 lab=cal_dump_b}
+C {lab_pin.sym} 1680 420 0 0 {name=l66 lab=cal_dump}
+C {lab_pin.sym} 1720 450 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1720 420 0 1 {name=l68 lab=vss}
+
+T {estimated wire loads} 2000 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 -150 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 -180 0 1 {name=l69 lab=cal}
+C {lab_pin.sym} 2100 -120 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 -150 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 -180 0 1 {name=l71 lab=pd}
+C {lab_pin.sym} 2200 -120 0 1 {name=l72 lab=vss}
