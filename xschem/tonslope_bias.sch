@@ -111,27 +111,28 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 100 nA, diodes matched to vrst's,
-125 kOhm of rppd for the 12.5 mV (64 LSB) start step} 500 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {vstart: 300 nA into diodes at vrst's density, 41.7 kOhm of rppd
+for the 12.5 mV (64 LSB) start step. Three times vrst's current, so the
+5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=s1}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
 C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=40u w=0.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l73 lab=s2}
 C {lab_pin.sym} 580 960 0 0 {name=l74 lab=s2}
 C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD2 l=40u w=0.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l77 lab=s2}
 C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
