@@ -11,7 +11,8 @@ vlogic vddd 0 pwl(0 0 10u {vddd})
 iref vdd iref pwl(0 0 10u 50n)
 rref iref 0 1g
 cref iref 0 1p
-ipd pd 0 {2p * pow(2, (temper - 70) / 10)}
+* dark current, 2 pA at 70 C halving every 10 C
+bpd pd 0 i = 2p * pow(2, (temper - 70) / 10)
 cpd pd 0 1p
 ical ical 0 500p
 rcal ical 0 1t

@@ -11,7 +11,8 @@ vlogic vddd 0 pwl(0 0 10u {vddd})
 iref vdd iref pwl(0 0 10u 50n)
 rref iref 0 1g
 cref iref 0 1p
-ipd pd 0 {2p * pow(2, (temper - 70) / 10)}
+* dark current, 2 pA at 70 C halving every 10 C
+bpd pd 0 i = 2p * pow(2, (temper - 70) / 10)
 cpd pd 0 1p
 ical ical 0 500p
 rcal ical 0 1t
@@ -48,10 +49,12 @@ xbcmp cmp_out cmp vddd 0 sg13g2_buf_1
 .options method=gear
 .control
 set num_threads=1
-save v(cmp) v(ramp_run) v(xchannel.ramp) v(xchannel.xcore.int) v(xchannel.vrst) v(xchannel.vstart)
+save v(vdd) v(cmp) v(ramp_run) v(xchannel.ramp) v(xchannel.xcore.int) v(xchannel.vrst) v(xchannel.vstart)
 tran 100n 240u
-meas tran t_run when v(ramp_run)={vdd/2} rise=1
-meas tran t_cross when v(cmp)={vdd/2} fall=1 from=100u
+meas tran supply find v(vdd) at=50u
+let half = supply / 2
+meas tran t_run when v(ramp_run)=half rise=1
+meas tran t_cross when v(cmp)=half fall=1 from=100u
 let crossing = (t_cross - t_run) / 1u
 echo "crossing_step = $&crossing"
 meas tran vstart_level find v(xchannel.vstart) at=99u

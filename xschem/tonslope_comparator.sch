@@ -27,15 +27,15 @@ C {lab_pin.sym} 80 20 0 0 {name=l6 lab=vbpc}
 C {lab_pin.sym} 120 50 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 120 20 0 1 {name=l8 lab=vdd}
 
-T {input pair, 8u/4u for 0.4 mV of VT mismatch
-and deep weak inversion for gm/I.
-Bulk on tail, so no body effect} 0 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MRAMP l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 4u/1u: gate tunnelling of about 0.05 pA/um2
+is a hold leakage on int, so the area stays near 4 um2.
+Weak inversion for gm/I. Bulk on tail, so no body effect} 0 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MRAMP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 260 0 0 {name=l10 lab=ramp}
 C {lab_pin.sym} 120 290 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 120 260 0 1 {name=l12 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MINT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MINT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 280 260 0 0 {name=l14 lab=int}
 C {lab_pin.sym} 320 290 0 1 {name=l15 lab=stage1}
