@@ -54,8 +54,22 @@ tran 100n 240u
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_run when v(ramp_run)=half rise=1
-meas tran t_cross when v(cmp)=half fall=1 from=100u
-let crossing = (t_cross - t_run) / 1u
+* count the high samples at the end of each read step up to the first low one, as the sequencer does
+let crossing = 0
+let stopped = 0
+let step = 1
+while step <= 128
+  let at = t_run + step * 1u
+  meas tran sampled find v(cmp) at=$&at
+  if stopped = 0
+    if sampled > half
+      let crossing = crossing + 1
+    else
+      let stopped = 1
+    end
+  end
+  let step = step + 1
+end
 echo "crossing_step = $&crossing"
 meas tran vstart_level find v(xchannel.vstart) at=99u
 meas tran vrst_level find v(xchannel.vrst) at=99u
