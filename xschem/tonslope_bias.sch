@@ -90,7 +90,7 @@ C {lab_pin.sym} 1320 120 0 1 {name=l46 lab=vss}
 
 T {vrst: 100 nA into two long diodes, 0.37 V at tt.
 No decoupling capacitor, so the node reset recovers at the diode's own rate} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS l=8u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 80 600 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 120 630 0 1 {name=l49 lab=r1}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 T {vstart: 300 nA into diodes at vrst's density, 41.7 kOhm of rppd
 for the 12.5 mV (64 LSB) start step. Three times vrst's current, so the
 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=8u w=16u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=s1}
@@ -138,8 +138,10 @@ C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
 
-T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vclamp: 50 nA into one diode of the same kind}
+T {level sources 16u/8u, unit W/L at 16 times the area: their current
+mismatch moves vstart - vrst by 1/(gm/I) of the diodes, about 0.1 V} 0 420 0 0 0.2 0.2 {} 1000 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1080 600 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1120 630 0 1 {name=l83 lab=c1}
