@@ -13,19 +13,22 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from `signoff run signoff/tonslope.toml` on 2026-12-20 (run R1-tt below), at the typical corner (tt, 1.2 V, 27 °C) with every analog block simulated from its schematic, trim loaded at 16 and the sequencer running the channel in ngspice through d_cosim. The slow and fast corners run in the same command and their figures are in `build/signoff/tonslope/spec/table.md`. Rows not yet met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20, 22 minutes on 8 cores. Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Figure at tt | Source |
-|---|---|---|---|
-| conversion_typical (50, 500, 950 pA, error over tolerance) | at most 1 | RESULT | schematic |
-| code_50pA | ±2.32 LSB | RESULT | schematic |
-| code_500pA | ±5.2 LSB | RESULT | schematic |
-| code_950pA | ±8.08 LSB | RESULT | schematic |
-| dark_code | ±2 LSB | RESULT | schematic |
-| analog_power | at most 1.2 µW | RESULT | schematic |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | RESULT | schematic |
-| hold_leakage at 70 °C | at most 0.5 pA | RESULT | schematic |
-| comparator_noise (stretch) | at most 0.5 LSB rms | RESULT | schematic, estimate from .noise |
+| Row | Limit | tt | Worst of the corners | Status |
+|---|---|---|---|---|
+| conversion_typical, 50, 500 and 950 pA, error over tolerance | at most 1 | 0.356 | | met, schematic |
+| conversion, the same at every corner | at most 1 | 0.356 | 4.05 (fast_hot) | open, no trim pick per corner yet |
+| code_50pA | ±2.32 LSB | −0.83 | −3.31 (fast_hot) | open at the corners |
+| code_500pA | ±5.2 LSB | +0.97 | −17.5 (fast_hot) | open at the corners |
+| code_950pA | ±8.08 LSB | +1.77 | −32.7 (fast_hot) | open at the corners |
+| dark_code | ±2 LSB | −0.03 | −0.51 (fast_hot) | met, schematic |
+| analog_power | at most 1.2 µW | 1.03 µW | | met, schematic |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 35 to 115 | | met, schematic |
+| hold_leakage, at 70 °C | at most 0.5 pA | 1.55 pA | 4.55 pA (fast_hot) | open |
+| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.39 | 0.48 (fast_hot) | met, schematic |
+
+The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The channel bench took 1179 s of CPU at tt in that run, against a budget of 1080 s (18 minutes), and stands in `signoff/pending` for it. The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
 
 ## Getting started
 
@@ -63,3 +66,7 @@ make test
 | `signoff` | the configuration, the copy of the specification's limits and the pending list |
 | `tests` | pytest for the measurements and the sequencer, test cases and fault patches |
 | `doc` | the design review table and design failure notes |
+
+## References
+
+On-the-ramp processing and digital correlated double sampling with an up/down counter follow M. Kłosowski, Y. Sun, W. Jendernalik, G. Blakiewicz, J. Jakusz and S. Szczepański, "In-ADC, Rank-Order Filter for Digital Pixel Sensors", Electronics 13 (2024) 46, Sections 1 and 2.
