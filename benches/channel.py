@@ -114,7 +114,7 @@ def deck(temp_c, stop_us):
         f"save v(valid_logic) {' '.join(f'v({name}_logic)' for name in CODE_BITS)} i(vsupply) "
         + " ".join(f"v({name})" for name in CONTROLS)
         + " " + " ".join(f"v({node})" for node in PROBES.values()),
-        f"tran 100n {stop_us}u",
+        f"tran 1u {stop_us}u",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
