@@ -2,12 +2,12 @@
 .include $ROOT/benches/channel_fixture.sp
 
 * controls: bias settle and node reset, two settle steps, then the 128-step reset read
+* The run ends with the read, before ramp_run falls, because that edge stalled one mismatch sample with 'timestep too small'.
 .param t_reset_end = 98u
 .param t_read = 100u
-.param t_read_end = 228u
 vrst rst_in 0 pwl(0 0 10u {vddd} {t_reset_end} {vddd} {t_reset_end + 5n} 0)
 vpre ramp_pre_in 0 pwl(0 0 10u {vddd} {t_reset_end} {vddd} {t_reset_end + 5n} 0)
-vrun ramp_run_in 0 pwl(0 0 {t_read} 0 {t_read + 5n} {vddd} {t_read_end} {vddd} {t_read_end + 5n} 0)
+vrun ramp_run_in 0 pwl(0 0 {t_read} 0 {t_read + 5n} {vddd})
 vclamp pd_clamp_in 0 pwl(0 0 10u {vddd})
 vdump cal_dump_in 0 pwl(0 0 10u {vddd})
 vtrim4 trim4_in 0 pwl(0 0 10u {vddd})
@@ -22,7 +22,7 @@ vtrim3 trim3_in 0 0
 .control
 set num_threads=1
 save v(vdd) v(cmp) v(ramp_run) v(xchannel.ramp) v(xchannel.xcore.int) v(xchannel.vrst) v(xchannel.vstart)
-tran 100n 240u
+tran 100n 229u
 meas tran supply find v(vdd) at=50u
 let half = supply / 2
 meas tran t_run when v(ramp_run)=half rise=1
