@@ -33,9 +33,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Separate 100 nA vrst and vstart branches, no decoupling capacitor on vrst,
        separate ramp_pre and ramp_run, 24-step resets, both precharges ending two
        steps before their read.
-     - The channel bench prints v(int) − v(vrst) at both rst falls and
-       v(ramp) − v(vstart) at both read starts, and converts 0 pA first and last.
-       Corners come with release 2.
+     - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
+       channel bench at every corner. The first reset misses by 2 µV at
+       slow_cold and is listed in ``signoff/pending``.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -58,16 +58,16 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Every control is high active at its switch and reaches it through a kit
        non-inverting buffer (``sg13g2_buf_1``). Each switch cell makes its own
        complement.
-     - The channel bench prints the gate levels of rst, ramp_pre, pd_int and pd_clamp
-       mid-reset and mid-integration, and 500 pA must read 128 ± 5 at tt.
+     - Rows reset_gate_on, precharge_gate_on, pd_int_gate_on, reset_gate_off,
+       run_gate_off and pd_clamp_gate_off at every corner. 500 pA reads 129 at tt.
    * - R6
      - With a short rst_n the bias has not settled at the first rst fall, and the
        first dark code reads 255.
      - blocks dark_code and the search
      - Stated reset values, 64 settle clocks after rst_n and one discarded conversion
        after power-up and after each rise of convert or trim_load.
-     - The channel bench releases rst_n two clocks after the supply ramp and prints
-       the difference of the first and last dark codes.
+     - The channel bench releases rst_n two clocks after the supply ramp. Row
+       dark_repeat holds the first and last dark codes equal at every corner.
    * - R7
      - Edges that reach the node in one read only (reset injection on 2 pF against
        1 pF, pd_int, cal_int) add 0.4 to 0.5 LSB against 0.2 budgeted.
@@ -90,7 +90,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The channel bench's CPU figure left out the trim pick.
      - CI time
      - 18 minutes a corner.
-     - The channel bench prints its CPU time (``cpu_s``).
+     - The channel bench prints its CPU time (``cpu_s``), 953 s at tt in CI.
    * - S1
      - The binding code rows could pass on the schematic core while layout coupling
        between the pd_int wire and int moves the 50 pA code by 3 LSB.

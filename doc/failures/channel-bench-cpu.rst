@@ -15,4 +15,5 @@ Fix
    The transient's step is 1 us, so the largest time step is no longer
    capped below the clock period. The clock edges still set the step
    where they fall. Codes and every printed level at tt, slow_cold and
-   fast_hot were unchanged, and the bench took 870 s of CPU at tt.
+   fast_hot were unchanged. The bench took 870 s of CPU at tt run alone,
+   and 953 s in the CI run beside the other corners.

@@ -13,7 +13,7 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20, 22 minutes on 8 cores. Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20 (the whole of `.ci/run` took 17 minutes on 8 cores). Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | Worst of the corners | Status |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` mad
 | hold_leakage, at 70 °C | at most 0.5 pA | 1.55 pA | 4.55 pA (fast_hot) | open |
 | comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.39 | 0.48 (fast_hot) | met, schematic |
 
-The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The channel bench took CPU_TT s of CPU at tt, against a budget of 1080 s (18 minutes). The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
+The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The channel bench took 953 s of CPU at tt in that run, against a budget of 1080 s (18 minutes). The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
 
 ## Getting started
 
