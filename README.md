@@ -28,7 +28,16 @@ The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` mad
 | hold_leakage, at 70 °C | at most 0.5 pA | 1.55 pA | 4.55 pA (fast_hot) | open |
 | comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.39 | 0.48 (fast_hot) | met, schematic |
 
-The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The channel bench took 953 s of CPU at tt in that run, against a budget of 1080 s (18 minutes). The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
+The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The CPU time of each bench at tt, one corner or sample, was measured with `signoff sim` on 2026-12-20, except the channel's, which is from the CI run:
+
+| Bench | CPU at tt | Budget |
+|---|---|---|
+| channel | 953 s | 1080 s |
+| reset_crossing, one sample of 20 | 15.6 s | 30 s |
+| hold_leakage | 25.6 s | |
+| comparator_noise | 7.5 s | |
+
+The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
 
 ## Getting started
 
