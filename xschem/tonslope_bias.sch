@@ -138,9 +138,9 @@ C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
 
-T {vclamp: 50 nA into one diode of the same kind}
-T {level sources 16u/8u, unit W/L at 16 times the area: their current
-mismatch moves vstart - vrst by 1/(gm/I) of the diodes, about 0.1 V} 0 420 0 0 0.2 0.2 {} 1000 500 0 0 0.2 0.2 {}
+T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
+T {level sources 16u/8u, unit W/L at 16 times the area: each percent of
+current mismatch between them moves vstart - vrst by about 1 mV} 0 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1080 600 0 0 {name=l82 lab=vbp}

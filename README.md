@@ -41,7 +41,7 @@ The design review's own checks (switch gate levels, the first and last dark code
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Yosys, Icarus Verilog, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met its last line is `SIGNOFF OPEN`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met its last line is `SIGNOFF OPEN`.
 
 Set up once from the project's root:
 
