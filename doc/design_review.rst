@@ -90,7 +90,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The channel bench's CPU figure left out the trim pick.
      - CI time
      - 18 minutes a corner.
-     - The channel bench prints its CPU time (``cpu_s``), 953 s at tt in CI.
+     - The channel bench prints its CPU time (``cpu_s``), 1074 s at tt in the last CI run
+       and 870 s run alone, against 1080 s.
    * - S1
      - The binding code rows could pass on the schematic core while layout coupling
        between the pd_int wire and int moves the 50 pA code by 3 LSB.

@@ -16,4 +16,5 @@ Fix
    capped below the clock period. The clock edges still set the step
    where they fall. Codes and every printed level at tt, slow_cold and
    fast_hot were unchanged. The bench took 870 s of CPU at tt run alone,
-   and 953 s in the CI run beside the other corners.
+   and 953 s and 1074 s in two CI runs beside the other corners, so the
+   margin under load is small.

@@ -13,7 +13,7 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20 (the whole of `.ci/run` took 17 minutes on 8 cores). Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20 (the whole of `.ci/run` took 20 minutes on 8 cores, at commit "Mend a text object in the bias schematic"). Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | Worst of the corners | Status |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The CPU
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel | 953 s | 1080 s |
+| channel | 1074 s (870 s run alone) | 1080 s |
 | reset_crossing, one sample of 20 | 15.6 s | 30 s |
 | hold_leakage | 25.6 s | |
 | comparator_noise | 7.5 s | |
