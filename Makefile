@@ -7,7 +7,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim channel signoff test clean
+.PHONY: all setup netlists cosim channel signoff crossings test clean
 
 all: netlists cosim
 
@@ -41,15 +41,19 @@ setup:
 	python3 -m pip install --quiet -r requirements.txt
 
 # channel at typical, codes on the terminal
-channel: all
+channel: setup all
 	signoff sim signoff/tonslope.toml channel --corner tt
 
 # whole sign-off run
 signoff: all
 	signoff run signoff/tonslope.toml
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	python3 benches/crossings.py
+
 # unit and smoke tests
-test: all
+test: setup all
 	python3 -m pytest -v tests
 
 clean:

@@ -2,7 +2,6 @@
 """Channel bench"""
 
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,10 +11,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_measure as measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+FIXTURE = ROOT / "benches/channel_fixture.sp"
 COSIM = ROOT / "build/cosim/tonslope_sequencer_cosim.so"
 
-# conversions after the discarded power-up one
+# Each run converts its photocurrents after its own discarded power-up conversion.
+# The runs are parallel one-thread simulations; the last dark conversion follows full scale.
+RUNS = [
+    ("dark_first", [0]),
+    ("low", [50]),
+    ("middle", [500]),
+    ("full_scale", [950, 0]),
+]
+LABELS = ["dark_first", "50pA", "500pA", "950pA", "dark_last"]
 PHOTOCURRENTS_PA = [0, 50, 500, 950, 0]
 TRIM = 16
 STEPS = 667
@@ -34,47 +41,41 @@ PROBES = {
 }
 
 
-def photocurrent_source(temp_c):
-    """PWL of the photodiode current: dark current plus one step each conversion."""
-    dark = measure.dark_current_pa(temp_c) * 1e-12
-    points = [(0.0, dark)]
-    level = dark
-    for index, photo in enumerate([0] + PHOTOCURRENTS_PA):
+def photocurrent_source(photocurrents):
+    """PWL of the photocurrent above dark, one step a conversion after the discarded one."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, photo in enumerate([0] + photocurrents):
         # change the current while the node is held in reset
         at = (FIRST_CONVERSION_US + index * STEPS + 4.0) * 1e-6
-        new = dark + photo * 1e-12
+        new = photo * 1e-12
         points += [(at, level), (at + 100e-9, new)]
         level = new
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def deck(temp_c, stop_us):
+def stop_us(photocurrents):
+    return FIRST_CONVERSION_US + (len(photocurrents) + 1) * STEPS + 4
+
+
+def deck(photocurrents, trim):
     # d_cosim lists each vector from its most significant bit down
-    inputs = ["cmp_logic"] + [f"trim_in{bit}" for bit in reversed(range(5))] + ["trim_load", "convert", "rst_n", "clk"]
+    inputs = ["cmp_out"] + [f"trim_in{bit}" for bit in reversed(range(5))] + ["trim_load", "convert", "rst_n", "clk"]
     outputs = (["calibrated", "valid"] + list(reversed(CODE_BITS)) + list(reversed(TRIM_BITS))
                + ["ramp_run", "ramp_pre", "cal_dump", "cal_int", "pd_clamp", "pd_int", "rst"])
-    trim_in = [(TRIM >> bit) & 1 for bit in range(5)]
+    digital = {name: f"{name}_in" for name in CONTROLS + TRIM_BITS}
+    vectors = (["v(valid_logic)"] + [f"v({name}_logic)" for name in CODE_BITS] + ["i(vsupply)", "v(cmp)"]
+               + [f"v({name})" for name in CONTROLS] + [f"v({node})" for node in PROBES.values()])
     lines = [
         "* tonslope channel with the sequencer in d_cosim",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {STDCELLS}",
-        f".include {ROOT}/spice/tonslope_core.spice",
-        f".include {ROOT}/spice/tonslope_channel.spice",
+        f".include {FIXTURE}",
         "",
-        "* supplies",
-        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP_US}u {{vdd}})",
-        f"vlogic vddd 0 pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})",
+        "* photocurrent above dark",
+        f"iphoto pd 0 pwl({photocurrent_source(photocurrents)})",
         "",
-        "* bench sources",
-        f"iref vdd iref pwl(0 0 {SUPPLY_RAMP_US}u 50n)",
-        "rref iref 0 1g",
-        "cref iref 0 1p",
-        f"ipd pd 0 pwl({photocurrent_source(temp_c)})",
-        "cpd pd 0 1p",
-        "ical ical 0 500p",
-        "rcal ical 0 1t",
-        "ccal ical 0 1p",
+        "* clock, reset release and host inputs",
         "vclock clock_source 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)",
         "rclock clock_source clk 1k",
         "cclock clk 0 5f",
@@ -82,12 +83,12 @@ def deck(temp_c, stop_us):
         f"vconvert convert 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.005}u {{vddd}})",
         f"vtrimload trim_load 0 pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})",
     ]
-    for bit, value in enumerate(trim_in):
-        level = f"pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})" if value else "0"
+    for bit in range(5):
+        level = f"pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})" if (trim >> bit) & 1 else "0"
         lines.append(f"vtrimin{bit} trim_in{bit} 0 {level}")
     lines += [
         "",
-        "* sequencer",
+        "* sequencer, driving the fixture's control buffers",
         ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n",
         ".model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} "
         "input_load=1f t_rise=1n t_fall=1n",
@@ -96,32 +97,17 @@ def deck(temp_c, stop_us):
         "asequencer [" + " ".join(f"d_{name}" for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in outputs) + "] sequencer",
         "abridge_out [" + " ".join(f"d_{name}" for name in outputs) + "] ["
-        + " ".join(f"{name}_logic" for name in outputs) + "] to_analog",
-        "",
-        "* control buffers and comparator output buffer",
-    ]
-    for name in CONTROLS + TRIM_BITS:
-        lines.append(f"xbuffer_{name} {name} {name}_logic vddd 0 sg13g2_buf_1")
-    lines += [
-        "xbuffer_cmp cmp_logic cmp vddd 0 sg13g2_buf_1",
-        "",
-        "* channel",
-        "xchannel vdd 0 iref pd ical " + " ".join(CONTROLS + TRIM_BITS) + " cmp tonslope_channel",
+        + " ".join(digital.get(name, f"{name}_logic") for name in outputs) + "] to_analog",
         "",
         ".options method=gear",
         ".control",
         "set num_threads=1",
-        f"save v(valid_logic) {' '.join(f'v({name}_logic)' for name in CODE_BITS)} i(vsupply) "
-        + " ".join(f"v({name})" for name in CONTROLS)
-        + " " + " ".join(f"v({node})" for node in PROBES.values()),
-        f"tran 1u {stop_us}u",
+        "save " + " ".join(vectors),
+        f"tran 1u {stop_us(photocurrents)}u",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata channel.dat v(valid_logic) "
-        + " ".join(f"v({name}_logic)" for name in CODE_BITS)
-        + " i(vsupply) " + " ".join(f"v({name})" for name in CONTROLS)
-        + " " + " ".join(f"v({node})" for node in PROBES.values()),
+        "wrdata channel.dat " + " ".join(vectors),
         ".endc",
         ".end",
     ]
@@ -141,62 +127,38 @@ def vector_name(raw):
     return name
 
 
+def simulate(folders):
+    """Run one deck a folder as parallel one-thread ngspice runs; CPU seconds of each."""
+    env = dict(os.environ, ROOT=str(ROOT))
+    started = []
+    for folder in folders:
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "channel.sp"], cwd=folder, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        started.append((folder, process))
+    cpu = {}
+    failed = []
+    for folder, process in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu[folder] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
+            failed.append(folder)
+    if failed:
+        raise SystemExit("channel: ngspice failed in " + ", ".join(str(folder / "ngspice.log") for folder in failed))
+    return cpu
+
+
 def window_edges(times, start, stop):
     return [time for time in times if start <= time < stop]
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    if not COSIM.exists():
-        raise SystemExit(f"channel: {COSIM} is missing, run make cosim")
-
-    stop_us = FIRST_CONVERSION_US + (len(PHOTOCURRENTS_PA) + 1) * STEPS + 4
-    (workdir / "channel.sp").write_text(deck(temp_c, stop_us))
-    print(f"channel: simulating {stop_us:.0f} us at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
-    run = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=workdir, capture_output=True, text=True)
-    (workdir / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SystemExit(f"channel: ngspice exited with {run.returncode}, see {workdir}/ngspice.log")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    raw = measure.read_table(workdir / "channel.dat")
-    table = {vector_name(name): values for name, values in raw.items()}
+def conversion_levels(table, vdd, valid_at):
+    """Settling, ramp start and gate levels within the conversion that ends at valid_at."""
     time = table["time"]
-    delivered = measure.results(table, vddd)
-    if len(delivered) != len(PHOTOCURRENTS_PA):
-        raise SystemExit(f"channel: {len(delivered)} results delivered, {len(PHOTOCURRENTS_PA)} expected")
-    codes = [code for _, code in delivered]
-    for (at, code), photo in zip(delivered, PHOTOCURRENTS_PA):
-        print(f"channel: {photo} pA read {code} at {at * 1e6:.1f} us", file=sys.stderr)
-
-    # code rows
-    errors = measure.code_errors(codes, PHOTOCURRENTS_PA, temp_c)
-    signal = [1, 2, 3]
-    print(f"code_dark_first = {codes[0]}")
-    print(f"code_50pA = {codes[1]}")
-    print(f"code_500pA = {codes[2]}")
-    print(f"code_950pA = {codes[3]}")
-    print(f"code_dark_last = {codes[4]}")
-    print(f"code_error_50pA_lsb = {errors[1]:.4f}")
-    print(f"code_error_500pA_lsb = {errors[2]:.4f}")
-    print(f"code_error_950pA_lsb = {errors[3]:.4f}")
-    print(f"dark_code_error_lsb = {measure.worst_signed([errors[0], errors[4]]):.4f}")
-    print(f"dark_repeat_lsb = {codes[4] - codes[0]}")
-    worst = measure.worst_error_ratio([errors[i] for i in signal], [PHOTOCURRENTS_PA[i] for i in signal])
-    print(f"worst_code_error_ratio = {worst:.4f}")
-
-    # power over the 500 pA conversion
-    start, stop = delivered[1][0], delivered[2][0]
-    power = measure.average_power_uw(time, -table["supply_current"], vdd, start, stop)
-    print(f"analog_power_uw = {power:.4f}")
-
-    # levels at the resets and read starts of the 500 pA conversion
-    begin = stop - (STEPS - 1) * measure.STEP_S
-    rst_falls = window_edges(measure.crossings(time, table["rst"], vdd / 2, rising=False), begin, stop)
-    run_rises = window_edges(measure.crossings(time, table["ramp_run"], vdd / 2), begin, stop)
+    begin = valid_at - (STEPS - 1) * measure.STEP_S
+    rst_falls = window_edges(measure.crossings(time, table["rst"], vdd / 2, rising=False), begin, valid_at)
+    run_rises = window_edges(measure.crossings(time, table["ramp_run"], vdd / 2), begin, valid_at)
     if len(rst_falls) != 2 or len(run_rises) != 2:
         raise SystemExit(f"channel: {len(rst_falls)} rst falls and {len(run_rises)} read starts in one conversion")
     for label, fall in zip(["first", "second"], rst_falls):
@@ -230,7 +192,80 @@ def main():
     ]:
         print(f"gate_{name}_{label} = {measure.sample(time, table[name], at) / vdd:.3f}")
 
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    if not COSIM.exists():
+        raise SystemExit(f"channel: {COSIM} is missing, run make cosim")
+
+    # conversions
+    trim = TRIM
+    folders = []
+    for name, photocurrents in RUNS:
+        folder = workdir / f"run_{name}"
+        folder.mkdir(exist_ok=True)
+        (folder / "channel.sp").write_text(deck(photocurrents, trim))
+        folders.append(folder)
+    print(f"channel: {len(folders)} parallel runs at {os.environ.get('SIGNOFF_CORNER')}, trim {trim}",
+          file=sys.stderr)
+    cpu = simulate(folders)
+
+    codes = []
+    displacements = []
+    for (name, photocurrents), folder in zip(RUNS, folders):
+        raw = measure.read_table(folder / "channel.dat")
+        table = {vector_name(vector): values for vector, values in raw.items()}
+        delivered = measure.results(table, vddd)
+        if len(delivered) != len(photocurrents):
+            raise SystemExit(f"channel: run {name} delivered {len(delivered)} results, "
+                             f"{len(photocurrents)} expected")
+        for (at, code), photo in zip(delivered, photocurrents):
+            print(f"channel: {photo} pA read {code} at {at * 1e6:.1f} us in run {name}", file=sys.stderr)
+            begin = at - (STEPS - 1) * measure.STEP_S
+            reads = measure.read_displacements(table["time"], table["ramp_run"], table["cmp"], table["int"],
+                                               vdd / 2, begin, at)
+            if len(reads) != 2:
+                raise SystemExit(f"channel: {len(reads)} reads in the conversion ending at {at * 1e6:.1f} us")
+            codes.append(code)
+            displacements.append((reads[0][2], reads[1][2]))
+        if name == "middle":
+            # power and levels over the 500 pA conversion
+            at = delivered[0][0]
+            power = measure.average_power_uw(table["time"], -table["supply_current"], vdd,
+                                             at - STEPS * measure.STEP_S, at)
+            print(f"analog_power_uw = {power:.4f}")
+            conversion_levels(table, vdd, at)
+
+    # code rows
+    errors = measure.code_errors(codes, PHOTOCURRENTS_PA, temp_c)
+    signal = [1, 2, 3]
+    print(f"trim_word = {trim}")
+    for label, code in zip(LABELS, codes):
+        print(f"code_{label} = {code}")
+    for index in signal:
+        print(f"code_error_{LABELS[index]}_lsb = {errors[index]:.4f}")
+    print(f"dark_code_error_lsb = {measure.worst_signed([errors[0], errors[4]]):.4f}")
+    print(f"dark_repeat_lsb = {codes[4] - codes[0]}")
+    worst = measure.worst_error_ratio([errors[i] for i in signal], [PHOTOCURRENTS_PA[i] for i in signal])
+    print(f"worst_code_error_ratio = {worst:.4f}")
+
+    # node displacement from each read's start to its crossing
+    differences = []
+    for label, (signal_read, reset_read) in zip(LABELS, displacements):
+        print(f"displacement_signal_{label}_uv = {signal_read * 1e6:.2f}")
+        print(f"displacement_reset_{label}_uv = {reset_read * 1e6:.2f}")
+        differences.append((signal_read - reset_read) * 1e6)
+        print(f"displacement_difference_{label}_uv = {differences[-1]:.2f}")
+    bow = measure.nonproportional((codes[0], differences[0]), (codes[2], differences[2]),
+                                  (codes[3], differences[3]))
+    print(f"displacement_nonproportional_uv = {bow:.2f}")
+
+    # the runs are parallel, so the longest is the bench's critical path
+    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {max(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":

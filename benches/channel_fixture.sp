@@ -1,4 +1,4 @@
-* channel fixture for the plain decks
+* channel bench sources
 
 .include $ROOT/spice/tonslope_core.spice
 .include $ROOT/spice/tonslope_channel.spice
@@ -8,7 +8,7 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vlogic vddd 0 pwl(0 0 10u {vddd})
 
-* bench sources
+* reference, photodiode and calibration current
 iref vdd iref pwl(0 0 10u 50n)
 rref iref 0 1g
 cref iref 0 1p
@@ -19,7 +19,7 @@ ical ical 0 500p
 rcal ical 0 1t
 ccal ical 0 1p
 
-* control buffers, driven by each deck's <control>_in sources
+* control buffers, driven by each bench's <control>_in nodes
 xbrst rst rst_in vddd 0 sg13g2_buf_1
 xbpdint pd_int pd_int_in vddd 0 sg13g2_buf_1
 xbclamp pd_clamp pd_clamp_in vddd 0 sg13g2_buf_1

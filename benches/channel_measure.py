@@ -121,3 +121,34 @@ def average_power_uw(time, current, volts, start, stop):
     if not math.isfinite(power) or power <= 0:
         raise MeasureError(f"supply power {power} uW is not a delivered power")
     return power
+
+
+def read_displacements(time, run, cmp, node, threshold, start, stop):
+    """Node movement from each read's start to its crossing: (start, crossing, volts) per read.
+
+    A read starts where run rises and crosses where cmp first falls below threshold
+    before run falls again.
+    """
+    if stop <= start:
+        raise MeasureError("read window is empty")
+    rises = [at for at in crossings(time, run, threshold) if start <= at < stop]
+    falls = crossings(time, run, threshold, rising=False)
+    drops = crossings(time, cmp, threshold, rising=False)
+    reads = []
+    for rise in rises:
+        end = next((at for at in falls if at > rise), stop)
+        crossing = next((at for at in drops if rise < at < end), None)
+        if crossing is None:
+            raise MeasureError(f"the read starting at {rise * 1e6:.1f} us never crosses")
+        moved = sample(time, node, crossing) - sample(time, node, rise)
+        reads.append((rise, crossing, moved))
+    return reads
+
+
+def nonproportional(dark, middle, full):
+    """Deviation of the middle (code, value) pair from the line through dark and full."""
+    (dark_code, dark_value), (middle_code, middle_value), (full_code, full_value) = dark, middle, full
+    if full_code == dark_code:
+        raise MeasureError("the line's two codes are equal")
+    slope = (full_value - dark_value) / (full_code - dark_code)
+    return middle_value - (dark_value + slope * (middle_code - dark_code))

@@ -171,3 +171,59 @@ def test_average_power_rejects_bad_windows_and_signs():
         measure.average_power_uw(time, np.full_like(time, 1e-6), 1.2, 0.5e-3, 2e-3)
     with pytest.raises(measure.MeasureError):
         measure.average_power_uw(time, np.full_like(time, -1e-6), 1.2, 0.0, 1e-3)
+
+
+def read_waves(time, reads, slope_v_per_s, before_v_per_s=0.0):
+    """A run pulse per read, cmp falling at each read's crossing, a node moving at set rates."""
+    run = np.zeros_like(time)
+    cmp = np.full_like(time, VDDD)
+    node = np.zeros_like(time)
+    for start, crossing, stop in reads:
+        run += pulse_train(time, [start], stop - start)
+        cmp -= pulse_train(time, [crossing], stop - crossing)
+        inside = (time > start) & (time < stop)
+        node[inside] += slope_v_per_s * (time[inside] - start)
+    node += before_v_per_s * time
+    return run, cmp, node
+
+
+def test_read_displacement_of_a_known_slope():
+    print("measuring a node that falls 3 uV a step during two reads")
+    time = np.linspace(0, 700e-6, 70001)
+    reads = [(10e-6, 310e-6, 394e-6), (420e-6, 484e-6, 548e-6)]
+    run, cmp, node = read_waves(time, reads, -3.0)
+    found = measure.read_displacements(time, run, cmp, node, VDDD / 2, 0, 700e-6)
+    assert len(found) == 2
+    assert found[0][1] == pytest.approx(310e-6 + 2.5e-9, abs=5e-9)
+    assert found[0][2] == pytest.approx(-900e-6, rel=0.01)
+    assert found[1][2] == pytest.approx(-192e-6, rel=0.01)
+
+
+def test_read_displacement_keeps_the_window():
+    print("keeping only the reads that start inside the window")
+    time = np.linspace(0, 700e-6, 70001)
+    reads = [(10e-6, 310e-6, 394e-6), (420e-6, 484e-6, 548e-6)]
+    run, cmp, node = read_waves(time, reads, 2.0)
+    found = measure.read_displacements(time, run, cmp, node, VDDD / 2, 400e-6, 700e-6)
+    assert len(found) == 1
+    assert found[0][2] == pytest.approx(128e-6, rel=0.01)
+
+
+def test_read_displacement_without_a_crossing_fails():
+    print("a read whose comparator never falls")
+    time = np.linspace(0, 500e-6, 50001)
+    run, _, node = read_waves(time, [(10e-6, 310e-6, 394e-6)], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.read_displacements(time, run, np.full_like(time, VDDD), node, VDDD / 2, 0, 500e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.read_displacements(time, run, np.full_like(time, VDDD), node, VDDD / 2, 5e-4, 5e-4)
+
+
+def test_nonproportional_part_of_a_line_and_a_bow():
+    print("splitting a displacement into its line and its bow")
+    assert measure.nonproportional((0, -10.0), (128, -138.0), (243, -253.0)) == pytest.approx(0.0)
+    assert measure.nonproportional((0, -10.0), (128, -118.0), (243, -253.0)) == pytest.approx(20.0)
+    assert measure.nonproportional((0, 10.0), (128, 138.0), (243, 253.0)) == pytest.approx(0.0)
+    assert measure.nonproportional((0, 0.0), (100, 40.0), (200, 0.0)) == pytest.approx(40.0)
+    with pytest.raises(measure.MeasureError):
+        measure.nonproportional((5, 0.0), (6, 1.0), (5, 2.0))
