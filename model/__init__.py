@@ -1,0 +1,1 @@
+"""tonslope model"""

@@ -1,0 +1,153 @@
+"""Block runs for the tonslope model"""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from model.tonslope_model import Parameters, dark_current
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "blocks"
+
+# figures each deck must print
+FIGURES = {
+    "ramp_current": [
+        "vrst_v", "vstart_v", "probe_v", "ramp_current_trim0",
+        "ramp_current_bit0", "ramp_current_bit1", "ramp_current_bit2",
+        "ramp_current_bit3", "ramp_current_bit4", "ramp_current_trim31", "ramp_cap",
+    ],
+    "node_capacitance": [
+        "probe_v", "vrst_v", "hold_current", "cal_current", "hold_cal_cap", "dark_path_current",
+        "photo_path_gain", "integration_cap", "integration_cal_cap", "hold_cap",
+    ],
+    "node_integration": ["dark_drop_v", "photo_drop_v", "cal_drop_v", "cal_photo_drop_v"],
+    "core_displacement": [
+        "first_node_drop_v", "first_ramp_travel_v", "first_crossing_steps",
+        "second_node_drop_v", "second_ramp_travel_v", "second_crossing_steps", "node_follow",
+    ],
+}
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BlockRunError(Exception):
+    pass
+
+
+def parse_log(path, names):
+    """Read the "name = number" figures of one block run's log."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockRunError(f"no log at {path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise BlockRunError(f"{path.name}: {match.group(1)} reads {match.group(2)!r}") from error
+            if not math.isfinite(value):
+                raise BlockRunError(f"{path.name}: {match.group(1)} is {value}")
+            values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BlockRunError(f"{path.name}: no value for {', '.join(missing)}")
+    return values
+
+
+def run_deck(name, workdir):
+    """Run one block deck with one thread and keep its log."""
+    deck = workdir / f"{name}.sp"
+    shutil.copyfile(DECKS / f"{name}.sp", deck)
+    environment = dict(os.environ, ROOT=str(ROOT))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
+                         capture_output=True, text=True)
+    log = workdir / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BlockRunError(f"{name}: ngspice exited with {run.returncode}, see {log}")
+    return parse_log(log, FIGURES[name])
+
+
+# node_integration's window, from 0.5 us after the rst fall to the pd_int fall
+WINDOW = 99.5e-6
+TEST_CURRENT = 500e-12
+
+
+def parameters_from(figures, temp_c):
+    """Build the model's parameters from the decks' figures."""
+    ramp = figures["ramp_current"]
+    node = figures["node_capacitance"]
+    integration = figures["node_integration"]
+    core = figures["core_displacement"]
+    fixed = ramp["ramp_current_trim0"]
+
+    # each probe must sit 25 mV below vrst
+    for name, deck in (("ramp_current", ramp), ("node_capacitance", node)):
+        if abs(deck["probe_v"] - deck["vrst_v"] + 0.025) > 1e-3:
+            raise BlockRunError(f"{name}: probe at {deck['probe_v']} V with vrst at {deck['vrst_v']} V")
+
+    # capacitance from 500 pA more photocurrent, without and with ICAL on the node
+    photo = integration["photo_drop_v"] - integration["dark_drop_v"]
+    cal_photo = integration["cal_photo_drop_v"] - integration["cal_drop_v"]
+    if photo <= 0 or cal_photo <= 0:
+        raise BlockRunError(f"node_integration: 500 pA gave node falls of {photo} and {cal_photo} V")
+    integration_cap = TEST_CURRENT * WINDOW / photo
+    integration_cal_cap = TEST_CURRENT * WINDOW / cal_photo
+    cal_current = (integration["cal_drop_v"] - integration["dark_drop_v"]) * integration_cal_cap / WINDOW
+    offset = integration["dark_drop_v"] - dark_current(temp_c) * WINDOW / integration_cap
+    return Parameters(
+        temp_c=temp_c,
+        integration_cap=integration_cap,
+        integration_cal_cap=integration_cal_cap,
+        hold_cap=node["hold_cap"],
+        cal_current=cal_current,
+        integration_offset=offset,
+        hold_current=node["hold_current"],
+        ramp_cap=ramp["ramp_cap"],
+        ramp_fixed_current=fixed,
+        ramp_bit_currents=tuple(ramp[f"ramp_current_bit{bit}"] - fixed for bit in range(5)),
+        start_offset=ramp["vstart_v"] - ramp["vrst_v"],
+        node_follow=core["node_follow"],
+    )
+
+
+def fit(workdir, temp_c=None):
+    """Run the block runs in workdir, two at a time, and fit the parameters."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise BlockRunError(f"{variable} is not set")
+    if temp_c is None:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+    # longest run first
+    names = ["node_integration", "core_displacement", "ramp_current", "node_capacitance"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run_deck, name, workdir) for name in names}
+        figures = {name: future.result() for name, future in futures.items()}
+    for name in names:
+        print(f"block runs: {name} done", file=sys.stderr)
+    return parameters_from(figures, temp_c), figures
+
+
+def refit(workdir, temp_c):
+    """Fit again from the logs that a run kept, with no simulation."""
+    workdir = Path(workdir)
+    figures = {name: parse_log(workdir / f"{name}.log", FIGURES[name]) for name in FIGURES}
+    return parameters_from(figures, temp_c), figures
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

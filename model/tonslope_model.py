@@ -1,0 +1,172 @@
+"""tonslope model, first part: gain and the power-up search"""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+LSB_CURRENT = 3.90625e-12
+CLOCK_PERIOD = 1e-6
+INTEGRATION_TIME = 100e-6
+SIGNAL_READ_STEPS = 384
+RESET_READ_STEPS = 128
+CAL_TARGET = 128
+TRIM_BITS = 5
+UNTRIMMED_WORD = 16
+NOMINAL_CAL_CURRENT = 500e-12
+
+
+@dataclass(frozen=True)
+class Parameters:
+    temp_c: float
+    integration_cap: float
+    integration_cal_cap: float
+    hold_cap: float
+    cal_current: float
+    integration_offset: float
+    hold_current: float
+    ramp_cap: float
+    ramp_fixed_current: float
+    ramp_bit_currents: tuple
+    start_offset: float
+    node_follow: float
+
+
+def dark_current(temp_c):
+    return 2e-12 * 2.0 ** ((temp_c - 70.0) / 10.0)
+
+
+def ramp_current(parameters, word):
+    """Ramp current for a trim word, from the fixed part and each bit's own current."""
+    bits = [(word >> bit) & 1 for bit in range(TRIM_BITS)]
+    return parameters.ramp_fixed_current + sum(
+        on * current for on, current in zip(bits, parameters.ramp_bit_currents))
+
+
+def ramp_step(parameters, word):
+    """Ramp fall per clock, less the part of it that the held node follows."""
+    step = ramp_current(parameters, word) * CLOCK_PERIOD / parameters.ramp_cap
+    return step * (1.0 - parameters.node_follow)
+
+
+def signal_drop(parameters, photocurrent, calibrating=False):
+    """Node's fall over the integration, photodiode and dark current (and ICAL)."""
+    current = photocurrent + dark_current(parameters.temp_c)
+    cap = parameters.integration_cap
+    if calibrating:
+        current += parameters.cal_current
+        cap = parameters.integration_cal_cap
+    return current * INTEGRATION_TIME / cap + parameters.integration_offset
+
+
+def read_count(distance, step, steps):
+    """Clock edges at which the ramp is still above the node, up to the read's length."""
+    if distance <= 0:
+        return 0
+    return min(steps, math.ceil(distance / step) - 1)
+
+
+def raw_code(parameters, photocurrent, word, calibrating=False):
+    """Count of the signal read less that of the reset read, signed and not limited."""
+    step = ramp_step(parameters, word)
+    drop = signal_drop(parameters, photocurrent, calibrating)
+    signal = read_count(parameters.start_offset + drop, step, SIGNAL_READ_STEPS)
+    reset = read_count(parameters.start_offset, step, RESET_READ_STEPS)
+    return signal - reset
+
+
+def code(parameters, photocurrent, word):
+    return min(255, max(0, raw_code(parameters, photocurrent, word)))
+
+
+def calibration_difference(parameters, word, background=0.0):
+    """Conversion A (ICAL on the node) less conversion B (ICAL dumped)."""
+    with_cal = raw_code(parameters, background, word, calibrating=True)
+    without = raw_code(parameters, background, word)
+    return with_cal - without
+
+
+def pick_trim(parameters, background_pa=0.0):
+    """Noise-free power-up search, five bits from the top."""
+    background = background_pa * 1e-12
+    word = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = word | (1 << bit)
+        if calibration_difference(parameters, trial, background) >= CAL_TARGET:
+            word = trial
+    return word
+
+
+def gain_pct(parameters, word):
+    """Photocurrent gain against 3.90625 pA per LSB, without quantization."""
+    codes_per_amp = INTEGRATION_TIME / (parameters.integration_cap * ramp_step(parameters, word))
+    return (codes_per_amp * LSB_CURRENT - 1.0) * 100.0
+
+
+def untrimmed_gain_pct(parameters):
+    return gain_pct(parameters, UNTRIMMED_WORD)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, the first of equals."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    worst = values[0]
+    for value in values[1:]:
+        if abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def worst_trimmed_gain_pct(parameters, backgrounds_pa):
+    """Gain after the search, worst over steady backgrounds."""
+    return worst_signed(gain_pct(parameters, pick_trim(parameters, background)) for background in backgrounds_pa)
+
+
+def report(parameters):
+    """Lines of "name = number" for the channel bench and the terminal."""
+    word = pick_trim(parameters)
+    lines = [
+        f"trim_word = {word}",
+        f"gain_untrimmed_pct = {untrimmed_gain_pct(parameters):.4f}",
+        f"gain_error_raw_pct = {untrimmed_gain_pct(parameters):.4f}",
+        f"gain_trimmed_pct = {gain_pct(parameters, word):.4f}",
+        f"gain_trimmed_worst_pct = {worst_trimmed_gain_pct(parameters, range(0, 400, 19)):.4f}",
+        f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
+    ]
+    for name, value in asdict(parameters).items():
+        if name == "ramp_bit_currents":
+            lines += [f"ramp_bit{bit}_current = {current:.6e}" for bit, current in enumerate(value)]
+        else:
+            lines.append(f"{name} = {value:.6e}")
+    return lines
+
+
+def main(argv=None):
+    from model import block_runs
+
+    parser = argparse.ArgumentParser(description="tonslope model from block runs at one corner")
+    parser.add_argument("--workdir", help="folder for the block runs (default: $SIGNOFF_DIR/model)")
+    parser.add_argument("--from-logs", action="store_true", help="fit from the logs kept in the folder")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
+    arguments = parser.parse_args(argv)
+
+    workdir = Path(arguments.workdir or Path(os.environ.get("SIGNOFF_DIR", ".")) / "model")
+    temp_c = arguments.temp if arguments.temp is not None else float(os.environ["SIGNOFF_TEMP"])
+    try:
+        if arguments.from_logs:
+            parameters, _ = block_runs.refit(workdir, temp_c)
+        else:
+            parameters, _ = block_runs.fit(workdir, temp_c)
+    except block_runs.BlockRunError as error:
+        raise SystemExit(f"model: {error}")
+    for line in report(parameters):
+        print(line)
+    print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
