@@ -121,31 +121,37 @@ def parameters_from(figures, temp_c):
     )
 
 
-def fit(workdir, temp_c=None):
-    """Run the block runs in workdir, two at a time, and fit the parameters."""
+def run_all(workdir, workers=2):
+    """Run every block deck in workdir, as parallel one-thread ngspice runs, and read their figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
             raise BlockRunError(f"{variable} is not set")
-    if temp_c is None:
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     # longest run first
     names = ["node_integration", "core_displacement", "ramp_current", "node_capacitance"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_deck, name, workdir) for name in names}
-        figures = {name: future.result() for name, future in futures.items()}
-    for name in names:
-        print(f"block runs: {name} done", file=sys.stderr)
-    return parameters_from(figures, temp_c), figures
+        figures = {}
+        for name, future in futures.items():
+            figures[name] = future.result()
+            print(f"block runs: {name} done", file=sys.stderr)
+    return figures
+
+
+def fit(workdir, temp_c=None, workers=2):
+    """Block runs at the corner that $SIGNOFF_HEADER gives, and the model's parameters."""
+    if temp_c is None:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    return parameters_from(run_all(workdir, workers), temp_c)
 
 
 def refit(workdir, temp_c):
     """Fit again from the logs that a run kept, with no simulation."""
     workdir = Path(workdir)
     figures = {name: parse_log(workdir / f"{name}.log", FIGURES[name]) for name in FIGURES}
-    return parameters_from(figures, temp_c), figures
+    return parameters_from(figures, temp_c)
 
 
 def children_cpu_s():

@@ -4,7 +4,7 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 LSB_CURRENT = 3.90625e-12
@@ -126,7 +126,14 @@ def worst_trimmed_gain_pct(parameters, backgrounds_pa):
     return worst_signed(gain_pct(parameters, pick_trim(parameters, background)) for background in backgrounds_pa)
 
 
-def report(parameters):
+def scaled_ramp(parameters, factor):
+    """The same part with every ramp current scaled, as a mismatch draw moves it."""
+    return replace(parameters,
+                   ramp_fixed_current=parameters.ramp_fixed_current * factor,
+                   ramp_bit_currents=tuple(current * factor for current in parameters.ramp_bit_currents))
+
+
+def report(parameters, ramp_sigma_pct=None):
     """Lines of "name = number" for the channel bench and the terminal."""
     word = pick_trim(parameters)
     lines = [
@@ -137,6 +144,10 @@ def report(parameters):
         f"gain_trimmed_worst_pct = {worst_trimmed_gain_pct(parameters, range(0, 400, 19)):.4f}",
         f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
     ]
+    if ramp_sigma_pct is not None:
+        for label, sign in (("minus", -1), ("plus", 1)):
+            part = scaled_ramp(parameters, 1.0 + sign * 3.0 * ramp_sigma_pct / 100.0)
+            lines.append(f"trim_word_ramp_{label}_3sigma = {pick_trim(part)}")
     for name, value in asdict(parameters).items():
         if name == "ramp_bit_currents":
             lines += [f"ramp_bit{bit}_current = {current:.6e}" for bit, current in enumerate(value)]
@@ -152,20 +163,23 @@ def main(argv=None):
     parser.add_argument("--workdir", help="folder for the block runs (default: $SIGNOFF_DIR/model)")
     parser.add_argument("--from-logs", action="store_true", help="fit from the logs kept in the folder")
     parser.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--ramp-sigma-pct", type=float,
+                        help="ramp current mismatch sigma, to print the words picked at 3 sigma either way")
     arguments = parser.parse_args(argv)
 
     workdir = Path(arguments.workdir or Path(os.environ.get("SIGNOFF_DIR", ".")) / "model")
     temp_c = arguments.temp if arguments.temp is not None else float(os.environ["SIGNOFF_TEMP"])
     try:
         if arguments.from_logs:
-            parameters, _ = block_runs.refit(workdir, temp_c)
+            parameters = block_runs.refit(workdir, temp_c)
         else:
-            parameters, _ = block_runs.fit(workdir, temp_c)
+            parameters = block_runs.fit(workdir, temp_c)
     except block_runs.BlockRunError as error:
         raise SystemExit(f"model: {error}")
-    for line in report(parameters):
+    for line in report(parameters, arguments.ramp_sigma_pct):
         print(line)
-    print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
+    if not arguments.from_logs:
+        print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

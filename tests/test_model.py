@@ -143,6 +143,47 @@ def write_logs(folder, drop=None, garble=None):
         (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
 
 
+def test_fit_from_known_logs(tmp_path):
+    print("fitting from logs with known figures")
+    figures = {
+        "ramp_current": {
+            "vrst_v": 0.37, "vstart_v": 0.3826, "probe_v": 0.345, "ramp_current_trim0": 0.84e-9,
+            "ramp_current_bit0": 0.85e-9, "ramp_current_bit1": 0.86e-9, "ramp_current_bit2": 0.88e-9,
+            "ramp_current_bit3": 0.92e-9, "ramp_current_bit4": 1.0e-9, "ramp_current_trim31": 1.15e-9,
+            "ramp_cap": 5.12e-12,
+        },
+        "node_capacitance": {
+            "probe_v": 0.345, "vrst_v": 0.37, "hold_current": 0.0, "cal_current": 5e-10, "hold_cal_cap": 1.1e-12,
+            "dark_path_current": 0.0, "photo_path_gain": 1.0, "integration_cap": 2e-12,
+            "integration_cal_cap": 2e-12, "hold_cap": 1e-12,
+        },
+        # 500 pA over 99.5 us falls 24.875 mV on 2 pF and 19.9 mV on 2.5 pF
+        "node_integration": {
+            "dark_drop_v": 0.0, "photo_drop_v": 0.024875, "cal_drop_v": 0.0199, "cal_photo_drop_v": 0.0398,
+        },
+        "core_displacement": {
+            "first_node_drop_v": 0.0, "first_ramp_travel_v": 0.0125, "first_crossing_steps": 64,
+            "second_node_drop_v": 0.0, "second_ramp_travel_v": 0.0325, "second_crossing_steps": 166,
+            "node_follow": 0.01,
+        },
+    }
+    for name, values in figures.items():
+        (tmp_path / f"{name}.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    p = block_runs.refit(tmp_path, COLD)
+    assert p.integration_cap == pytest.approx(2e-12)
+    assert p.integration_cal_cap == pytest.approx(2.5e-12)
+    assert p.cal_current == pytest.approx(500e-12)
+    assert p.ramp_bit_currents == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12))
+    assert p.start_offset == pytest.approx(12.6e-3)
+    assert model.ramp_current(p, 16) == pytest.approx(1e-9)
+
+    # a probe away from vrst - 25 mV means the operating point went astray
+    values = dict(figures["ramp_current"], probe_v=-0.02)
+    (tmp_path / "ramp_current.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    with pytest.raises(block_runs.BlockRunError, match="probe"):
+        block_runs.refit(tmp_path, COLD)
+
+
 def test_missing_log_fails(tmp_path):
     print("checking that a missing log fails")
     with pytest.raises(block_runs.BlockRunError):

@@ -88,10 +88,11 @@ C {lab_pin.sym} 1320 130 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 1320 100 0 1 {name=l48 lab=vss}
 
 T {50:1 NMOS mirror from identical units: input 50 in parallel (m=50), output one.
-Unit: cascode 0.15u/20u over a stack of five 0.6u/20u, about 170 nA a square.
+Unit: cascode 0.15u/60u over a stack of five 0.6u/20u, about 170 nA a square.
+The long cascode keeps the stacks' drains within 6 mV at fast_hot.
 Series stacks and single long devices do not ratio alike over corners,
 so both sides use the same stack} 0 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=MNIC l=20u w=0.15u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=MNIC l=60u w=0.15u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=lm1 lab=sum}
 C {lab_pin.sym} 80 360 0 0 {name=lm2 lab=sum}
 C {lab_pin.sym} 120 390 0 1 {name=lm3 lab=nin}
@@ -122,7 +123,7 @@ C {lab_pin.sym} 80 960 0 0 {name=lm22 lab=nin}
 C {lab_pin.sym} 120 990 0 1 {name=lm23 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=lm24 lab=vss}
 T {cascode gate at the input cascode diode, so the output stack sits at the input stack's drain voltage} 400 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MNOC l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MNOC l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=lm25 lab=out}
 C {lab_pin.sym} 380 360 0 0 {name=lm26 lab=sum}
 C {lab_pin.sym} 420 390 0 1 {name=lm27 lab=nout}
