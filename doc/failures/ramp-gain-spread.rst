@@ -61,7 +61,9 @@ Fix
    0.001 % before), and from power-up it takes about 100 us instead of
    60 us. A conversion's reads start at least 128 us after a trim change.
    The output resistance is unchanged at tt, and at fast_hot the current
-   rises 0.37 % from a ramp of 0.25 V to 0.40 V (0.24 % before).
+   rises 0.37 % from a ramp of 0.25 V to 0.40 V (0.28 % before), and
+   the ramp_slope case gives 0.106 LSB of nonlinearity over the whole
+   384-step run at trim 16 (0.177 LSB before).
    tests/cases/ramp_slope.sp took 10.2 s of CPU at tt instead of 20.2 s,
    and the reset_crossing deck 0.64 to 0.81 ms a Newton iteration
    instead of 0.80 to 0.97 ms.
