@@ -26,7 +26,9 @@ FIGURES = {
         "probe_v", "vrst_v", "hold_current", "cal_current", "hold_cal_cap", "dark_path_current",
         "photo_path_gain", "integration_cap", "integration_cal_cap", "hold_cap",
     ],
-    "node_integration": ["dark_drop_v", "photo_drop_v", "cal_drop_v", "cal_photo_drop_v"],
+    "node_integration": [
+        "dark_drop_v", "photo_drop_v", "cal_drop_v", "cal_photo_drop_v", "dark_start_v", "photo_start_v",
+    ],
     "core_displacement": [
         "first_node_drop_v", "first_ramp_travel_v", "first_crossing_steps",
         "second_node_drop_v", "second_ramp_travel_v", "second_crossing_steps", "node_follow",
@@ -105,6 +107,9 @@ def parameters_from(figures, temp_c):
     integration_cal_cap = TEST_CURRENT * WINDOW / cal_photo
     cal_current = (integration["cal_drop_v"] - integration["dark_drop_v"]) * integration_cal_cap / WINDOW
     offset = integration["dark_drop_v"] - dark_current(temp_c) * WINDOW / integration_cap
+
+    # current through the reset switch lowers the level the integration starts from
+    reset_resistance = (integration["dark_start_v"] - integration["photo_start_v"]) / TEST_CURRENT
     return Parameters(
         temp_c=temp_c,
         integration_cap=integration_cap,
@@ -112,6 +117,7 @@ def parameters_from(figures, temp_c):
         hold_cap=node["hold_cap"],
         cal_current=cal_current,
         integration_offset=offset,
+        reset_resistance=reset_resistance,
         hold_current=node["hold_current"],
         ramp_cap=ramp["ramp_cap"],
         ramp_fixed_current=fixed,

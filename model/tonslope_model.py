@@ -26,6 +26,7 @@ class Parameters:
     hold_cap: float
     cal_current: float
     integration_offset: float
+    reset_resistance: float
     hold_current: float
     ramp_cap: float
     ramp_fixed_current: float
@@ -52,13 +53,18 @@ def ramp_step(parameters, word):
 
 
 def signal_drop(parameters, photocurrent, calibrating=False):
-    """Node's fall over the integration, photodiode and dark current (and ICAL)."""
+    """Node's fall from vrst over the reset and the integration, photodiode and dark current (and ICAL).
+
+    The same current flows through the reset switch while the node is reset,
+    so the integration starts below the level that the reset read sees.
+    """
     current = photocurrent + dark_current(parameters.temp_c)
     cap = parameters.integration_cap
     if calibrating:
         current += parameters.cal_current
         cap = parameters.integration_cal_cap
-    return current * INTEGRATION_TIME / cap + parameters.integration_offset
+    reset_drop = current * parameters.reset_resistance
+    return reset_drop + current * INTEGRATION_TIME / cap + parameters.integration_offset
 
 
 def read_count(distance, step, steps):
@@ -101,7 +107,8 @@ def pick_trim(parameters, background_pa=0.0):
 
 def gain_pct(parameters, word):
     """Photocurrent gain against 3.90625 pA per LSB, without quantization."""
-    codes_per_amp = INTEGRATION_TIME / (parameters.integration_cap * ramp_step(parameters, word))
+    volts_per_amp = INTEGRATION_TIME / parameters.integration_cap + parameters.reset_resistance
+    codes_per_amp = volts_per_amp / ramp_step(parameters, word)
     return (codes_per_amp * LSB_CURRENT - 1.0) * 100.0
 
 

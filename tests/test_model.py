@@ -23,6 +23,7 @@ def parameters(**changes):
         hold_cap=1e-12,
         cal_current=500e-12,
         integration_offset=0.0,
+        reset_resistance=0.0,
         hold_current=0.0,
         ramp_cap=5.12e-12,
         ramp_fixed_current=0.84e-9,
@@ -44,6 +45,8 @@ def test_known_codes():
     assert model.code(p, 498e-12, 0) == 153
     # the node following 2 % of the ramp slows it to 191.40625 uV a step
     assert model.code(parameters(node_follow=0.02), 498e-12, 16) == 131
+    # 1 MOhm at the reset lowers the start by 0.5 mV, 195.07 steps
+    assert model.code(parameters(reset_resistance=1e6), 498e-12, 16) == 131
     # half the node capacitance runs past full scale
     assert model.code(parameters(integration_cap=1e-12), 498e-12, 16) == 255
     assert model.untrimmed_gain_pct(p) == pytest.approx(0.0, abs=1e-9)
@@ -160,6 +163,7 @@ def test_fit_from_known_logs(tmp_path):
         # 500 pA over 99.5 us falls 24.875 mV on 2 pF and 19.9 mV on 2.5 pF
         "node_integration": {
             "dark_drop_v": 0.0, "photo_drop_v": 0.024875, "cal_drop_v": 0.0199, "cal_photo_drop_v": 0.0398,
+            "dark_start_v": 0.3718, "photo_start_v": 0.3713,
         },
         "core_displacement": {
             "first_node_drop_v": 0.0, "first_ramp_travel_v": 0.0125, "first_crossing_steps": 64,
@@ -175,6 +179,7 @@ def test_fit_from_known_logs(tmp_path):
     assert p.cal_current == pytest.approx(500e-12)
     assert p.ramp_bit_currents == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12))
     assert p.start_offset == pytest.approx(12.6e-3)
+    assert p.reset_resistance == pytest.approx(1e6)
     assert model.ramp_current(p, 16) == pytest.approx(1e-9)
 
     # a probe away from vrst - 25 mV means the operating point went astray

@@ -45,8 +45,9 @@ Fix
    vbnc is no longer used inside the ramp. The mirror now gives 50.2,
    50.1 and 49.9 to 1, with 12 devices in place of 37. The trim switches
    are 0.15u/0.13u, which makes the bits binary within 0.2 % at
-   fast_hot (9.84, 19.68, 39.35, 78.74 and 157.69 pA). The PMOS diode has 101 units, which centres the untrimmed
-   gain between slow_cold and fast_hot.
+   fast_hot (9.84, 19.68, 39.35, 78.74 and 157.69 pA). The PMOS diode has
+   98 units, which centres the untrimmed gain between slow_cold and
+   fast_hot.
 
    Against tt, the ramp current at trim 16 now moves by -0.59 % at
    slow_cold and +1.96 % at fast_hot (986.1, 980.3 and 1005.4 pA in the
@@ -81,14 +82,24 @@ Attempts
       (word)                             12         19         2
    3. 101 units, 0.15u/60u cascode       +1.14 %    +7.56 %    -7.56 %
       (word)                             17         24         6
+   4. 98 units, model with the reset     +0.91 %    +7.51 %    -7.60 %
+      drop (word)                        16         23         7
    ====================================  =========  =========  =========
 
-   At fast_hot with vdd = 1.08 V the gain is -7.06 % (word 7), and at
-   slow_cold with vdd = 1.32 V it is +7.14 % (word 23).
+   Attempt 4 follows a model change. Current that flows through the
+   reset switch during the first reset lowers the level the integration
+   starts from, by 1.38, 1.42 and 1.48 MOhm times the current at tt,
+   slow_cold and fast_hot (node_integration's start levels with and
+   without 500 pA). That adds about 2.8 % to every gain and moved the
+   centre, so the diode went from 101 to 98 units. At attempt 3 the
+   crossings of the ranges gave -7.06 % at fast_hot with vdd = 1.08 V
+   and +7.14 % at slow_cold with vdd = 1.32 V, inside the corners.
 
    With the ramp's own 3 sigma (5.4 %) the words run from 18 to 30 at
-   slow_cold and from 2 to 12 at fast_hot, so the 3 to 28 window is still
-   missed by two words at each end. The bias's iramp copy (1u/4u against
+   slow_cold and from 1 to 11 at fast_hot, so the 3 to 28 window is
+   still missed by two words at each end (``python3 -m
+   model.tonslope_model --from-logs --ramp-sigma-pct 1.8`` on each
+   corner's logs). The bias's iramp copy (1u/4u against
    the reference's 1u/4u) adds 6.3 % sigma over the same 20 samples,
    which no centring can absorb. The cap corner's 10 % stays as long as
    the ramp is all cap_cmim and the node is half a fixed capacitance.
