@@ -15,7 +15,6 @@ RESET_READ_STEPS = 128
 CAL_TARGET = 128
 TRIM_BITS = 5
 UNTRIMMED_WORD = 16
-NOMINAL_CAL_CURRENT = 500e-12
 
 
 @dataclass(frozen=True)
@@ -53,7 +52,7 @@ def ramp_step(parameters, word):
 
 
 def signal_drop(parameters, photocurrent, calibrating=False):
-    """Node's fall from vrst over the reset and the integration, photodiode and dark current (and ICAL).
+    """Node's fall from vrst by the photodiode's current (and ICAL), at the end of the integration.
 
     The same current flows through the reset switch while the node is reset,
     so the integration starts below the level that the reset read sees.
@@ -130,7 +129,8 @@ def worst_signed(values):
 
 def worst_trimmed_gain_pct(parameters, backgrounds_pa):
     """Gain after the search, worst over steady backgrounds."""
-    return worst_signed(gain_pct(parameters, pick_trim(parameters, background)) for background in backgrounds_pa)
+    gains = [gain_pct(parameters, pick_trim(parameters, background)) for background in backgrounds_pa]
+    return worst_signed(gains)
 
 
 def scaled_ramp(parameters, factor):
@@ -175,7 +175,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     workdir = Path(arguments.workdir or Path(os.environ.get("SIGNOFF_DIR", ".")) / "model")
-    temp_c = arguments.temp if arguments.temp is not None else float(os.environ["SIGNOFF_TEMP"])
+    temp_c = arguments.temp
+    if temp_c is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise SystemExit("model: give --temp, or run under signoff")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
     try:
         if arguments.from_logs:
             parameters = block_runs.refit(workdir, temp_c)

@@ -156,7 +156,8 @@ def test_fit_from_known_logs(tmp_path):
             "ramp_cap": 5.12e-12,
         },
         "node_capacitance": {
-            "probe_v": 0.345, "vrst_v": 0.37, "hold_current": 0.0, "cal_current": 5e-10, "hold_cal_cap": 1.1e-12,
+            "probe_v": 0.345, "vrst_v": 0.37, "hold_current": 0.0, "cal_current": 5e-10,
+            "hold_cal_cap": 1.1e-12,
             "dark_path_current": 0.0, "photo_path_gain": 1.0, "integration_cap": 2e-12,
             "integration_cal_cap": 2e-12, "hold_cap": 1e-12,
         },
