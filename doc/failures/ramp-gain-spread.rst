@@ -51,7 +51,7 @@ Fix
 
    Against tt, the ramp current at trim 16 now moves by -0.59 % at
    slow_cold and +1.96 % at fast_hot (986.1, 980.3 and 1005.4 pA in the
-   block runs), where it moved by -3.2 % and +8.4 % before (1.006, 0.973
+   block runs with 101 diode units), where it moved by -3.2 % and +8.4 % before (1.006, 0.973
    and 1.091 nA, ramp at 0.35 V). The ramp's own
    mismatch over 20 samples at tt, from an exact 50 nA, is 1.80 % sigma
    (1.82 % before).
