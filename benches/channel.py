@@ -7,8 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import channel_measure as measure  # noqa: E402
+from model import block_runs, tonslope_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches/channel_fixture.sp"
@@ -24,7 +26,6 @@ RUNS = [
 ]
 LABELS = ["dark_first", "50pA", "500pA", "950pA", "dark_last"]
 PHOTOCURRENTS_PA = [0, 50, 500, 950, 0]
-TRIM = 16
 STEPS = 667
 SUPPLY_RAMP_US = 10.0
 RELEASE_US = SUPPLY_RAMP_US + 2.0
@@ -201,8 +202,19 @@ def main():
     if not COSIM.exists():
         raise SystemExit(f"channel: {COSIM} is missing, run make cosim")
 
+    # block runs and the model's trim pick
+    try:
+        parameters = block_runs.fit(workdir / "model", temp_c)
+    except block_runs.BlockRunError as error:
+        raise SystemExit(f"channel: block runs: {error}")
+    block_cpu = block_runs.children_cpu_s()
+    trim = tonslope_model.pick_trim(parameters)
+    print(f"trim_word = {trim}")
+    print(f"gain_untrimmed_pct = {tonslope_model.untrimmed_gain_pct(parameters):.4f}")
+    print(f"gain_trimmed_pct = {tonslope_model.gain_pct(parameters, trim):.4f}")
+    print(f"block_runs_cpu_s = {block_cpu:.1f}")
+
     # conversions
-    trim = TRIM
     folders = []
     for name, photocurrents in RUNS:
         folder = workdir / f"run_{name}"
@@ -242,7 +254,6 @@ def main():
     # code rows
     errors = measure.code_errors(codes, PHOTOCURRENTS_PA, temp_c)
     signal = [1, 2, 3]
-    print(f"trim_word = {trim}")
     for label, code in zip(LABELS, codes):
         print(f"code_{label} = {code}")
     for index in signal:
@@ -263,9 +274,14 @@ def main():
                                   (codes[3], differences[3]))
     print(f"displacement_nonproportional_uv = {bow:.2f}")
 
-    # the runs are parallel, so the longest is the bench's critical path
-    print(f"cpu_total_s = {sum(cpu.values()):.1f}")
-    print(f"cpu_s = {max(cpu.values()):.1f}")
+    # the model's mid-scale code at the same corner and word
+    model_code = tonslope_model.code(parameters, 500e-12, trim)
+    print(f"model_code_500pA = {model_code}")
+    print(f"model_midscale_error_lsb = {model_code - codes[2]}")
+
+    # the conversion runs are parallel, so the longest of them is on the bench's critical path
+    print(f"cpu_total_s = {block_cpu + sum(cpu.values()):.1f}")
+    print(f"cpu_s = {block_cpu + max(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":
