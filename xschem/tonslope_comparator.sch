@@ -6,7 +6,7 @@ S {}
 E {}
 T {tonslope comparator} 0 -360 0 0 0.6 0.6 {}
 T {PMOS pair in its own n-well, NMOS mirror load, NMOS common-source gain stage,
-starved inverter to out. out is high while ramp is above int} 0 -300 0 0 0.3 0.3 {}
+starved inverter and output inverter. out is high while ramp is above int} 0 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=ramp}
@@ -15,68 +15,72 @@ C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=vbpc}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=out}
 
-T {100 nA tail, two cascoded PMOS units} 0 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MTAIL l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {5 nA tail, a tenth of one PMOS unit, cascoded.
+A low tail keeps the pair in weak inversion
+with little inversion charge under the int gate} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MTAIL l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=tail_mid}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 20 0 0 {name=MTAILC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 20 0 0 {name=MTAILC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -10 0 1 {name=l5 lab=tail_mid}
 C {lab_pin.sym} 80 20 0 0 {name=l6 lab=vbpc}
 C {lab_pin.sym} 120 50 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 120 20 0 1 {name=l8 lab=vdd}
 
-T {input pair, 4u/1u: gate tunnelling of about 0.05 pA/um2
-is a hold leakage on int, so the area stays near 4 um2.
-Weak inversion for gm/I. Bulk on tail, so no body effect} 0 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MRAMP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair 0.7u/3.5u, bulk on tail. Narrow, because the
+gate tunnels to source and drain through the overlap edges
+in proportion to W. The mirror diode sits on the int side,
+so MINT stays saturated in the hold with its drain about
+one VSG below its gate, and the two edge currents cancel} 0 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MRAMP l=3.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 260 0 0 {name=l10 lab=ramp}
-C {lab_pin.sym} 120 290 0 1 {name=l11 lab=mirror}
+C {lab_pin.sym} 120 290 0 1 {name=l11 lab=stage1}
 C {lab_pin.sym} 120 260 0 1 {name=l12 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MINT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MINT l=3.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 280 260 0 0 {name=l14 lab=int}
-C {lab_pin.sym} 320 290 0 1 {name=l15 lab=stage1}
+C {lab_pin.sym} 320 290 0 1 {name=l15 lab=mirror}
 C {lab_pin.sym} 320 260 0 1 {name=l16 lab=tail}
 
-T {mirror load, narrow and long: low gm against
-the pair for mismatch and noise, and enough
-VDS to keep NMOS DIBL off the gain} 0 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOADD l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 1 {name=l17 lab=mirror}
+T {mirror load 0.5u/40u, long for matching against
+the pair, diode on the int side, output on stage1} 0 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOAD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l17 lab=stage1}
 C {lab_pin.sym} 80 480 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 120 510 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MLOAD l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l21 lab=stage1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MLOADD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 450 0 1 {name=l21 lab=mirror}
 C {lab_pin.sym} 280 480 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 320 510 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 480 0 1 {name=l24 lab=vss}
 
-T {second stage, 100 nA cascoded load.
-MCS sized to trip with stage1 near
-the mirror voltage} 600 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCSL l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, 27 nA cascoded load. MCS is ten
+load widths per length, so it trips with stage1
+at the mirror voltage and the systematic offset
+stays under 0.4 mV. stage1 is low while ramp is above int} 600 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCSL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=load_mid}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 20 0 0 {name=MCSLC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 20 0 0 {name=MCSLC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 1 {name=l29 lab=load_mid}
 C {lab_pin.sym} 680 20 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 720 50 0 1 {name=l31 lab=stage2}
 C {lab_pin.sym} 720 20 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=MCS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=MCS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 110 0 1 {name=l33 lab=stage2}
 C {lab_pin.sym} 680 140 0 0 {name=l34 lab=stage1}
 C {lab_pin.sym} 720 170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 720 140 0 1 {name=l36 lab=vss}
 
-T {output inverter, pull-up starved to one
-50 nA unit, which also caps the crowbar.
-Long NMOS lifts its trip off the rail} 1000 -200 0 0 0.2 0.2 {}
+T {starved inverter, pull-up limited to one
+50 nA unit, long NMOS lifts its trip off the rail.
+A plain inverter then restores the polarity of out} 1000 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MSTARVE l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 -100 0 0 {name=l38 lab=vbp}
@@ -85,15 +89,25 @@ C {lab_pin.sym} 1120 -100 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 20 0 0 {name=MINVP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -10 0 1 {name=l41 lab=starve}
 C {lab_pin.sym} 1080 20 0 0 {name=l42 lab=stage2}
-C {lab_pin.sym} 1120 50 0 1 {name=l43 lab=out}
+C {lab_pin.sym} 1120 50 0 1 {name=l43 lab=stage3}
 C {lab_pin.sym} 1120 20 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=MINVN l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 110 0 1 {name=l45 lab=out}
+C {lab_pin.sym} 1120 110 0 1 {name=l45 lab=stage3}
 C {lab_pin.sym} 1080 140 0 0 {name=l46 lab=stage2}
 C {lab_pin.sym} 1120 170 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 140 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 20 0 0 {name=MOUTP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -10 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1280 20 0 0 {name=l58 lab=stage3}
+C {lab_pin.sym} 1320 50 0 1 {name=l59 lab=out}
+C {lab_pin.sym} 1320 20 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 140 0 0 {name=MOUTN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 110 0 1 {name=l61 lab=out}
+C {lab_pin.sym} 1280 140 0 0 {name=l62 lab=stage3}
+C {lab_pin.sym} 1320 170 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1320 140 0 1 {name=l64 lab=vss}
 
-T {estimated wire loads} 1400 -200 0 0 0.2 0.2 {}
+T {estimated wire loads} 1500 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 1500 -70 0 1 {name=l50 lab=vss}
