@@ -31,9 +31,10 @@ C {lab_pin.sym} 120 20 0 1 {name=l8 lab=vdd}
 
 T {input pair 0.7u/3.5u, bulk on tail. Narrow, because the
 gate tunnels to source and drain through the overlap edges
-in proportion to W. The mirror diode sits on the int side,
-so MINT stays saturated in the hold with its drain about
-one VSG below its gate, and the two edge currents cancel} 0 120 0 0 0.2 0.2 {}
+in proportion to W, and short, because the channel part
+grows with L. The mirror diode sits on the int side, so
+MINT stays saturated in the hold with its drain below its
+gate, and the two edge currents largely cancel} 0 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MRAMP l=3.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 260 0 0 {name=l10 lab=ramp}
@@ -46,22 +47,53 @@ C {lab_pin.sym} 320 290 0 1 {name=l15 lab=mirror}
 C {lab_pin.sym} 320 260 0 1 {name=l16 lab=tail}
 
 T {mirror load 0.5u/40u, long for matching against
-the pair, diode on the int side, output on stage1} 0 360 0 0 0.2 0.2 {}
+the pair, diode on the int side. The stage1 side is
+cascoded from its own replica stack at 2.8 nA, because
+the diode's VGS is only 94 mV at fast_hot and a plain
+copy there gives stage1 22 dB of gain} 0 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOAD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 1 {name=l17 lab=stage1}
+C {lab_pin.sym} 120 450 0 1 {name=l17 lab=load_drain}
 C {lab_pin.sym} 80 480 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 120 510 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 480 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 380 0 0 {name=MLOADC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 350 0 1 {name=l65 lab=stage1}
+C {lab_pin.sym} 80 380 0 0 {name=l66 lab=cascode}
+C {lab_pin.sym} 120 410 0 1 {name=l67 lab=load_drain}
+C {lab_pin.sym} 120 380 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MLOADD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l21 lab=mirror}
 C {lab_pin.sym} 280 480 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 320 510 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 480 0 1 {name=l24 lab=vss}
 
-T {second stage, 27 nA cascoded load. MCS is ten
-load widths per length, so it trips with stage1
-at the mirror voltage and the systematic offset
-stays under 0.4 mV. stage1 is low while ramp is above int} 600 -200 0 0 0.2 0.2 {}
+T {cascode gate: a 2.8 nA copy into the load
+and cascode shapes stacked} 500 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 420 0 0 {name=MCB l=40u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 390 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 580 420 0 0 {name=l70 lab=vbp}
+C {lab_pin.sym} 620 450 0 1 {name=l71 lab=cascode_mid}
+C {lab_pin.sym} 620 420 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MCBC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 1 {name=l73 lab=cascode_mid}
+C {lab_pin.sym} 580 520 0 0 {name=l74 lab=vbpc}
+C {lab_pin.sym} 620 550 0 1 {name=l75 lab=cascode}
+C {lab_pin.sym} 620 520 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MCD2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 590 0 1 {name=l77 lab=cascode}
+C {lab_pin.sym} 580 620 0 0 {name=l78 lab=cascode}
+C {lab_pin.sym} 620 650 0 1 {name=l79 lab=replica}
+C {lab_pin.sym} 620 620 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 720 0 0 {name=MCD1 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=l81 lab=replica}
+C {lab_pin.sym} 580 720 0 0 {name=l82 lab=replica}
+C {lab_pin.sym} 620 750 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 620 720 0 1 {name=l84 lab=vss}
+
+T {second stage, 27 nA cascoded load. MCS is narrow
+and long so it stays off at stage1's low level
+(the cascode's source) and trips well above it.
+stage1 is low while ramp is above int} 600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCSL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbp}
@@ -72,7 +104,7 @@ C {lab_pin.sym} 720 -10 0 1 {name=l29 lab=load_mid}
 C {lab_pin.sym} 680 20 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 720 50 0 1 {name=l31 lab=stage2}
 C {lab_pin.sym} 720 20 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=MCS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=MCS l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 110 0 1 {name=l33 lab=stage2}
 C {lab_pin.sym} 680 140 0 0 {name=l34 lab=stage1}
 C {lab_pin.sym} 720 170 0 1 {name=l35 lab=vss}
