@@ -15,7 +15,7 @@ C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=vbpc}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=out}
 
-T {5 nA tail, a tenth of one PMOS unit, cascoded.
+T {5.6 nA tail, one PMOS unit drawn ten times longer, cascoded.
 A low tail keeps the pair in weak inversion
 with little inversion charge under the int gate} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MTAIL l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
