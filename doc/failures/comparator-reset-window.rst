@@ -101,6 +101,10 @@ channel's d.
      - 0.7
      - 114.4
 
+At the crossing of the ranges (``--corner slow_cold --at vdd=1.32``) the
+20 samples count 63 to 128, 5 of them at 128, against 45 to 128 in
+release 1.
+
 vstart - vrst spread with sigma 2.04, 2.32 and 1.81 mV in the same runs.
 Taking each sample's own vstart - vrst out of its crossing leaves 3.47,
 3.52 and 2.67 mV sigma, which is the comparator's offset in the channel
