@@ -1,12 +1,12 @@
 * tonslope node hold leakage
 .include $ROOT/benches/channel_fixture.sp
 
-* controls: reset to 100 us, hold with PD at the clamp, then ICAL onto the node to size the node's capacitance
+* controls: reset to 100 us, hold at vrst, 100 us of ICAL onto the node, hold 50 mV lower
 vrst rst_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.005u 0)
 vpre ramp_pre_in 0 pwl(0 0 10u {vddd})
 vclamp pd_clamp_in 0 pwl(0 0 10u {vddd})
-vcalint cal_int_in 0 pwl(0 0 420u 0 420.005u {vddd})
-vdump cal_dump_in 0 pwl(0 0 10u {vddd} 419u {vddd} 419.005u 0)
+vcalint cal_int_in 0 pwl(0 0 311u 0 311.005u {vddd} 411u {vddd} 411.005u 0)
+vdump cal_dump_in 0 pwl(0 0 10u {vddd} 310u {vddd} 310.005u 0 412u 0 412.005u {vddd})
 vtrim4 trim4_in 0 pwl(0 0 10u {vddd})
 vpdint pd_int_in 0 0
 vramprun ramp_run_in 0 0
@@ -18,21 +18,37 @@ vtrim3 trim3_in 0 0
 .options method=gear
 .control
 set num_threads=1
-save v(xchannel.xcore.int)
-tran 100n 520u
-meas tran hold_start find v(xchannel.xcore.int) at=150u
-meas tran hold_stop find v(xchannel.xcore.int) at=400u
-meas tran cal_start find v(xchannel.xcore.int) at=440u
-meas tran cal_stop find v(xchannel.xcore.int) at=500u
-* size the node from the 500 pA ICAL slope, then take the leakage from the hold slope
-let hold_slope = (hold_stop - hold_start) / 250u
-let cal_slope = (cal_stop - cal_start) / 60u
-let node_cap = 500p / (hold_slope - cal_slope)
-let leakage = abs(hold_slope * node_cap) * 1e12
+save v(xchannel.xcore.int) v(xchannel.vrst)
+tran 100n 620u
+
+* take each hold's slope over 180 us, well clear of the switch edges
+meas tran high_start find v(xchannel.xcore.int) at=120u
+meas tran high_stop find v(xchannel.xcore.int) at=300u
+meas tran cal_start find v(xchannel.xcore.int) at=330u
+meas tran cal_stop find v(xchannel.xcore.int) at=400u
+meas tran low_start find v(xchannel.xcore.int) at=430u
+meas tran low_stop find v(xchannel.xcore.int) at=610u
+meas tran vrst_level find v(xchannel.vrst) at=300u
+let high_slope = (high_stop - high_start) / 180u
+let low_slope = (low_stop - low_start) / 180u
+let cal_slope = (cal_stop - cal_start) / 70u
+
+* size the node from the 500 pA ICAL slope less the mean hold slope
+let node_cap = 500p / ((high_slope + low_slope) / 2 - cal_slope)
+let leakage_high = abs(high_slope * node_cap) * 1e12
+let leakage_low = abs(low_slope * node_cap) * 1e12
+let leakage = leakage_high
+if leakage_low > leakage_high
+  let leakage = leakage_low
+end
 let node_cap_pf = node_cap * 1e12
-let hold_drift = (hold_stop - hold_start) * 1e6
+let low_drop = (vrst_level - low_start) * 1e3
+let high_current = high_slope * node_cap * 1e12
+let low_current = low_slope * node_cap * 1e12
 echo "node_cap_pf = $&node_cap_pf"
-echo "hold_drift_uv = $&hold_drift"
+echo "low_level_below_vrst_mv = $&low_drop"
+echo "leakage_at_vrst_pa = $&high_current"
+echo "leakage_below_vrst_pa = $&low_current"
 echo "leakage_pa = $&leakage"
 .endc
 .end

@@ -16,21 +16,14 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CINT model=cap_cmim w=25.75e-6 l=25.7
 C {lab_pin.sym} 300 -30 0 1 {name=l1 lab=int}
 C {lab_pin.sym} 300 30 0 1 {name=l2 lab=vss}
 
-T {small switch: about 0.16 fC of channel charge,
-leakage far below 0.5 pA with the gate at vss} 500 -120 0 0 0.2 0.2 {}
+T {small switch, no dummy: a dummy on int would need its gate at vdd
+through the hold to cancel, and the off switch's own gate tunnelling
+takes the reset's whole share of the leakage at fast_hot} 500 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRST l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l3 lab=vrst}
 C {lab_pin.sym} 580 0 0 0 {name=l4 lab=rst}
 C {lab_pin.sym} 620 30 0 1 {name=l5 lab=int}
 C {lab_pin.sym} 620 0 0 1 {name=l6 lab=vss}
-
-T {half-size dummy, gate held off: keeps the
-switch's surroundings and junctions matched} 800 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MDUM l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l7 lab=int}
-C {lab_pin.sym} 880 0 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 920 30 0 1 {name=l9 lab=int}
-C {lab_pin.sym} 920 0 0 1 {name=l10 lab=vss}
 
 T {estimated wire load} 1100 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}

@@ -25,19 +25,31 @@ C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=vbnc}
 C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=ical}
 C {lab_pin.sym} 120 -180 0 1 {name=l4 lab=vss}
 
-T {switches: smallest devices, so each edge puts well under
-0.1 fC on the node; the PMOS half cancels part of it} 400 -300 0 0 0.2 0.2 {}
+T {switches: smallest devices. Each path to int is a T: a transmission gate
+to a middle node, then one NMOS onto int. The middle node is shunted to vclamp
+while the path is off, so the only device on int is an off NMOS with both sides
+near the node's level, and the PMOS halves, gates at vdd, leak into the shunt} 400 -360 0 0 0.2 0.2 {}
 T {pd to int} 400 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MPDIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} 480 -150 0 0 {name=l6 lab=pd_int}
-C {lab_pin.sym} 520 -120 0 1 {name=l7 lab=int}
+C {lab_pin.sym} 520 -120 0 1 {name=l7 lab=pd_mid}
 C {lab_pin.sym} 520 -150 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -30 0 0 {name=MPDIP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -60 0 1 {name=l9 lab=pd}
 C {lab_pin.sym} 480 -30 0 0 {name=l10 lab=pd_int_b}
-C {lab_pin.sym} 520 0 0 1 {name=l11 lab=int}
+C {lab_pin.sym} 520 0 0 1 {name=l11 lab=pd_mid}
 C {lab_pin.sym} 520 -30 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 90 0 0 {name=MPDIS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 60 0 1 {name=l73 lab=pd_mid}
+C {lab_pin.sym} 480 90 0 0 {name=l74 lab=pd_int}
+C {lab_pin.sym} 520 120 0 1 {name=l75 lab=int}
+C {lab_pin.sym} 520 90 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 90 0 0 {name=MPDSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 60 0 1 {name=l77 lab=pd_mid}
+C {lab_pin.sym} 630 90 0 0 {name=l78 lab=pd_int_b}
+C {lab_pin.sym} 670 120 0 1 {name=l79 lab=vclamp}
+C {lab_pin.sym} 670 90 0 1 {name=l80 lab=vss}
 
 T {pd to clamp} 800 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MPDCN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,13 +67,23 @@ T {cal to int} 1200 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MCLIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=l21 lab=cal}
 C {lab_pin.sym} 1280 -150 0 0 {name=l22 lab=cal_int}
-C {lab_pin.sym} 1320 -120 0 1 {name=l23 lab=int}
+C {lab_pin.sym} 1320 -120 0 1 {name=l23 lab=cal_mid}
 C {lab_pin.sym} 1320 -150 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -30 0 0 {name=MCLIP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -60 0 1 {name=l25 lab=cal}
 C {lab_pin.sym} 1280 -30 0 0 {name=l26 lab=cal_int_b}
-C {lab_pin.sym} 1320 0 0 1 {name=l27 lab=int}
+C {lab_pin.sym} 1320 0 0 1 {name=l27 lab=cal_mid}
 C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 90 0 0 {name=MCLIS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 60 0 1 {name=l81 lab=cal_mid}
+C {lab_pin.sym} 1280 90 0 0 {name=l82 lab=cal_int}
+C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=int}
+C {lab_pin.sym} 1320 90 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 90 0 0 {name=MCLSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_mid}
+C {lab_pin.sym} 1430 90 0 0 {name=l86 lab=cal_int_b}
+C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=vclamp}
+C {lab_pin.sym} 1470 90 0 1 {name=l88 lab=vss}
 
 T {cal to dump} 1600 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MCLDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -124,3 +146,9 @@ C {lab_pin.sym} 2100 -120 0 1 {name=l70 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2200 -150 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2200 -180 0 1 {name=l71 lab=pd}
 C {lab_pin.sym} 2200 -120 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 -150 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2300 -180 0 1 {name=l89 lab=pd_mid}
+C {lab_pin.sym} 2300 -120 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 -150 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2400 -180 0 1 {name=l91 lab=cal_mid}
+C {lab_pin.sym} 2400 -120 0 1 {name=l92 lab=vss}
