@@ -90,22 +90,27 @@ C {lab_pin.sym} 1320 120 0 1 {name=l46 lab=vss}
 
 T {vrst: 100 nA into two long diodes, 0.37 V at tt.
 No decoupling capacitor, so the node reset recovers at the diode's own rate} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS l=8u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 80 600 0 0 {name=l48 lab=vbp}
 C {lab_pin.sym} 120 630 0 1 {name=l49 lab=r1}
 C {lab_pin.sym} 120 600 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MRS2 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=lmrs_1_1 lab=vdd}
+C {lab_pin.sym} 2380 0 0 0 {name=lmrs_1_2 lab=vbp}
+C {lab_pin.sym} 2420 30 0 1 {name=lmrs_1_3 lab=r1}
+C {lab_pin.sym} 2420 0 0 1 {name=lmrs_1_4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 720 0 0 {name=MRSC l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 690 0 1 {name=l51 lab=r1}
 C {lab_pin.sym} 80 720 0 0 {name=l52 lab=vbpc}
 C {lab_pin.sym} 120 750 0 1 {name=l53 lab=vrst}
 C {lab_pin.sym} 120 720 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MRD1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MRD1 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 1 {name=l55 lab=vrst}
 C {lab_pin.sym} 80 840 0 0 {name=l56 lab=vrst}
 C {lab_pin.sym} 120 870 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 120 840 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 840 0 0 {name=MRD2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 840 0 0 {name=MRD2 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 810 0 1 {name=l59 lab=vrst}
 C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
@@ -114,11 +119,36 @@ C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 T {vstart: 300 nA into diodes at vrst's density, 41.7 kOhm of rppd
 for the 12.5 mV (64 LSB) start step. Three times vrst's current, so the
 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS l=8u w=16u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=s1}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MSS2 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=lmss_1_1 lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=lmss_1_2 lab=vbp}
+C {lab_pin.sym} 2420 630 0 1 {name=lmss_1_3 lab=s1}
+C {lab_pin.sym} 2420 600 0 1 {name=lmss_1_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MSS3 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=lmss_2_1 lab=vdd}
+C {lab_pin.sym} 2580 600 0 0 {name=lmss_2_2 lab=vbp}
+C {lab_pin.sym} 2620 630 0 1 {name=lmss_2_3 lab=s1}
+C {lab_pin.sym} 2620 600 0 1 {name=lmss_2_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MSS4 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=lmss_3_1 lab=vdd}
+C {lab_pin.sym} 2780 600 0 0 {name=lmss_3_2 lab=vbp}
+C {lab_pin.sym} 2820 630 0 1 {name=lmss_3_3 lab=s1}
+C {lab_pin.sym} 2820 600 0 1 {name=lmss_3_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MSS5 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=lmss_4_1 lab=vdd}
+C {lab_pin.sym} 2980 600 0 0 {name=lmss_4_2 lab=vbp}
+C {lab_pin.sym} 3020 630 0 1 {name=lmss_4_3 lab=s1}
+C {lab_pin.sym} 3020 600 0 1 {name=lmss_4_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MSS6 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 570 0 1 {name=lmss_5_1 lab=vdd}
+C {lab_pin.sym} 3180 600 0 0 {name=lmss_5_2 lab=vbp}
+C {lab_pin.sym} 3220 630 0 1 {name=lmss_5_3 lab=s1}
+C {lab_pin.sym} 3220 600 0 1 {name=lmss_5_4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
@@ -127,16 +157,36 @@ C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
 C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=40u w=0.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l73 lab=s2}
 C {lab_pin.sym} 580 960 0 0 {name=l74 lab=s2}
 C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD2 l=40u w=0.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSD2 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=lmsd1_1_1 lab=s2}
+C {lab_pin.sym} 2380 1200 0 0 {name=lmsd1_1_2 lab=s2}
+C {lab_pin.sym} 2420 1230 0 1 {name=lmsd1_1_3 lab=vss}
+C {lab_pin.sym} 2420 1200 0 1 {name=lmsd1_1_4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MSD3 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 1 {name=lmsd1_2_1 lab=s2}
+C {lab_pin.sym} 2580 1200 0 0 {name=lmsd1_2_2 lab=s2}
+C {lab_pin.sym} 2620 1230 0 1 {name=lmsd1_2_3 lab=vss}
+C {lab_pin.sym} 2620 1200 0 1 {name=lmsd1_2_4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD4 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l77 lab=s2}
 C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MSD5 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 1 {name=lmsd2_1_1 lab=s2}
+C {lab_pin.sym} 2380 1800 0 0 {name=lmsd2_1_2 lab=s2}
+C {lab_pin.sym} 2420 1830 0 1 {name=lmsd2_1_3 lab=vss}
+C {lab_pin.sym} 2420 1800 0 1 {name=lmsd2_1_4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=MSD6 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1770 0 1 {name=lmsd2_2_1 lab=s2}
+C {lab_pin.sym} 2580 1800 0 0 {name=lmsd2_2_2 lab=s2}
+C {lab_pin.sym} 2620 1830 0 1 {name=lmsd2_2_3 lab=vss}
+C {lab_pin.sym} 2620 1800 0 1 {name=lmsd2_2_4 lab=vss}
 
 T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
 T {level sources 16u/8u, unit W/L at 16 times the area: each percent of
@@ -151,7 +201,7 @@ C {lab_pin.sym} 1120 690 0 1 {name=l85 lab=c1}
 C {lab_pin.sym} 1080 720 0 0 {name=l86 lab=vbpc}
 C {lab_pin.sym} 1120 750 0 1 {name=l87 lab=vclamp}
 C {lab_pin.sym} 1120 720 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 840 0 0 {name=MCD l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 840 0 0 {name=MCD l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 810 0 1 {name=l89 lab=vclamp}
 C {lab_pin.sym} 1080 840 0 0 {name=l90 lab=vclamp}
 C {lab_pin.sym} 1120 870 0 1 {name=l91 lab=vss}
