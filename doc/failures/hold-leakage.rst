@@ -15,15 +15,211 @@ Cause
    carry. The comparator's int-side input (8u/4u) passed about
    0.05 pA/um2, 3.8 pA in all. Its drain also swings with the first stage
    output, and its overlap capacitance kicked the node as the ramp came
-   near. The PMOS halves of the two steering gates on int add about
-   0.2 pA each with their gates at vdd.
+   near. The PMOS halves of the two steering gates on int, with their
+   gates at vdd, add about 0.2 pA each at tt.
 
-Fix
-   The pair is now 4u/1u. That cut the hold leakage to 1.56 pA
-   (attempt 2, hold_leakage at tt and 70 °C, schematic), cut the node's
-   capacitance from 1.215 pF to 1.056 pF and moved the reset crossing
-   from step 81 to step 71. The channel then read 129 and 245 at tt. The steering gates are still to be resolved.
-   Their PMOS halves are kept because the specification asks for
-   transmission gates. Options are a gate drive below vdd for the
-   off PMOS or a smaller pair with the offset it brings. The row stays in
-   ``signoff/pending`` until then.
+Attempts
+   1. Comparator pair at 8u/4u: 4.3 pA at tt (hold_leakage, 70 °C,
+      schematic).
+   2. Comparator pair at 4u/1u: 1.56 pA at tt and 4.55 pA at fast_hot.
+      The node's capacitance fell from 1.215 pF to 1.056 pF and the
+      reset crossing moved from step 81 to step 71. The channel then read
+      129 and 245 at tt.
+   3. Steering onto int through T switches and no reset dummy, described
+      below. The node's own devices then pass at most 0.20 pA, inside
+      their 0.25 pA share. The bench still gives 1.88 pA at tt, 0.63 pA
+      at slow_cold and 5.77 pA at fast_hot, all at 70 °C, and the
+      comparator's int-side gate carries nearly all of it. The row stays
+      in ``signoff/pending`` until the comparator meets its 0.20 pA share.
+
+Steering and reset switch
+-------------------------
+
+Each path onto int (pd and cal) is a T. A transmission gate joins the
+source to a middle node, and one minimum NMOS joins the middle node to int.
+While the path is off, a minimum NMOS driven from the control's complement
+shunts the middle node to vclamp. The only device on int is then an off
+NMOS with its gate at vss and both sides near the node's level, and the
+PMOS half of the gate, whose gate sits at vdd, leaks into the shunt
+instead of the node. No bias level or port is added.
+
+The half-size dummy on int is removed. With its gate at vss it cancelled
+no charge and passed 0.10 pA of its own at fast_hot, and a dummy driven
+from rst's complement would hold its gate at vdd through the hold. The
+reset switch stays 0.3u/0.13u. Its off current is almost all tunnelling
+from int into its grounded gate through the overlap, so it grows with
+width, and 0.3 um is the widest switch inside the 0.10 pA share.
+
+Breakdown by device
+-------------------
+
+Each device on int was given its own zero-volt source in an operating
+point at 70 °C, in the hold state: rst, pd_int and cal_int low, pd_clamp
+and cal_dump high, the photodiode and ICAL's drain at vclamp, vclamp equal
+to vrst. vrst was set at both ends of its window (0.31 V and 0.47 V) and
+the node at vrst and at vrst - 50 mV. The comparator was biased from its
+own bias cell with the ramp at vrst + 12.5 mV, so the whole tail runs
+through its int side. A positive current flows into int and raises it.
+slow_cold means ss at 1.08 V, here at 70 °C.
+
+Release 1, pA into int, node at vrst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt, 0.31 V
+     - tt, 0.47 V
+     - slow_cold, 0.47 V
+     - fast_hot, 0.31 V
+     - fast_hot, 0.47 V
+   * - reset switch 0.3u/0.13u
+     - -0.011
+     - -0.026
+     - -0.009
+     - -0.038
+     - -0.097
+   * - dummy 0.15u/0.13u, gate at vss
+     - -0.012
+     - -0.028
+     - -0.011
+     - -0.041
+     - -0.105
+   * - pd gate, NMOS half
+     - -0.006
+     - -0.014
+     - -0.005
+     - -0.020
+     - -0.052
+   * - pd gate, PMOS half (gate and n-well at vdd)
+     - +0.241
+     - +0.189
+     - +0.116
+     - +0.565
+     - +0.430
+   * - cal gate, NMOS and PMOS halves
+     - +0.235
+     - +0.174
+     - +0.110
+     - +0.545
+     - +0.377
+   * - node's own devices in all
+     - +0.447
+     - +0.295
+     - +0.201
+     - +1.011
+     - +0.553
+
+Release 2, pA into int:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vrst, node
+     - reset switch
+     - both steering NMOS
+     - node's own devices
+     - comparator (not in this cell)
+   * - tt, 0.31 V, 0.31 V
+     - -0.011
+     - -0.012
+     - -0.023
+     - +1.13
+   * - tt, 0.31 V, 0.26 V
+     - -0.001
+     - +0.001
+     - 0.000
+     - +1.92
+   * - tt, 0.47 V, 0.47 V
+     - -0.027
+     - -0.028
+     - -0.055
+     - +1.11
+   * - tt, 0.47 V, 0.42 V
+     - -0.020
+     - -0.022
+     - -0.041
+     - +1.91
+   * - slow_cold, 0.31 V, 0.31 V
+     - -0.005
+     - -0.006
+     - -0.011
+     - +0.38
+   * - slow_cold, 0.31 V, 0.26 V
+     - -0.004
+     - -0.004
+     - -0.009
+     - +0.68
+   * - slow_cold, 0.47 V, 0.47 V
+     - -0.011
+     - -0.011
+     - -0.021
+     - +0.37
+   * - slow_cold, 0.47 V, 0.42 V
+     - -0.007
+     - -0.009
+     - -0.016
+     - +0.68
+   * - fast_hot, 0.31 V, 0.31 V
+     - -0.038
+     - -0.041
+     - -0.079
+     - +3.35
+   * - fast_hot, 0.31 V, 0.26 V
+     - +0.028
+     - +0.077
+     - +0.105
+     - +5.52
+   * - fast_hot, 0.47 V, 0.47 V
+     - -0.098
+     - -0.105
+     - -0.202
+     - +3.29
+   * - fast_hot, 0.47 V, 0.42 V
+     - -0.074
+     - -0.079
+     - -0.153
+     - +5.48
+
+The worst figures, both at fast_hot with vrst at 0.47 V, are 0.098 pA for
+the reset switch against its 0.10 pA share and 0.105 pA for the two
+steering NMOS against 0.15 pA. The cap_cmim passes no current in the
+kit's model. Note that the comparator's int-side gate passes 1.7 times
+more with the node 50 mV low, because the ramp then sits 62.5 mV above
+the node.
+
+Bench
+-----
+
+``benches/hold_leakage.sp`` resets the node to vrst until 100 us, takes
+the hold slope from 120 to 300 us, integrates ICAL onto the node for
+100 us (about 48 mV), and takes the second hold slope from 430 to 610 us.
+The node's capacitance comes from the ICAL slope less the mean of the two
+hold slopes. It prints both levels' currents, the node's capacitance and
+the larger magnitude as ``leakage_pa``::
+
+   signoff sim signoff/tonslope.toml hold_leakage --corner tt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, at 70 °C
+     - at vrst, pA
+     - at vrst - 45 to 51 mV, pA
+     - node, pF
+     - leakage_pa
+   * - tt
+     - 1.108
+     - 1.884
+     - 1.047
+     - 1.884
+   * - slow_cold
+     - 0.363
+     - 0.635
+     - 1.131
+     - 0.635
+   * - fast_hot
+     - 3.342
+     - 5.767
+     - 0.978
+     - 5.767
