@@ -88,7 +88,7 @@ C {lab_pin.sym} 1280 120 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1320 150 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1320 120 0 1 {name=l46 lab=vss}
 
-T {vrst: 100 nA into two long diodes, 0.37 V at tt.
+T {vrst: 100 nA into two 0.6u/80u diodes, 0.37 V at tt.
 No decoupling capacitor, so the node reset recovers at the diode's own rate} 0 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 600 0 0 {name=MRS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l47 lab=vdd}
@@ -190,7 +190,9 @@ C {lab_pin.sym} 2620 1800 0 1 {name=lmsd2_2_4 lab=vss}
 
 T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
 T {level sources 16u/8u, unit W/L at 16 times the area: each percent of
-current mismatch between them moves vstart - vrst by about 1 mV} 0 420 0 0 0.2 0.2 {}
+current mismatch between them moves vstart - vrst by about 1 mV.
+Every source and diode is its own instance, since m copies share one
+mismatch draw. Diodes at 4 times the area for their threshold mismatch} 0 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1080 600 0 0 {name=l82 lab=vbp}
