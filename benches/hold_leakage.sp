@@ -1,14 +1,15 @@
 * tonslope node hold leakage
 .include $ROOT/benches/channel_fixture.sp
 
-* controls: reset to 100 us, hold at vrst, 100 us of ICAL onto the node, hold 50 mV lower
+* controls: reset to 100 us, hold at vrst, 200 us of ICAL onto the node, hold 50 mV lower
+* ICAL reaches int only through the photodiode's path, so pd_int is raised with cal_int.
 vrst rst_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.005u 0)
 vpre ramp_pre_in 0 pwl(0 0 10u {vddd})
-vclamp pd_clamp_in 0 pwl(0 0 10u {vddd})
-vcalint cal_int_in 0 pwl(0 0 311u 0 311.005u {vddd} 411u {vddd} 411.005u 0)
-vdump cal_dump_in 0 pwl(0 0 10u {vddd} 310u {vddd} 310.005u 0 412u 0 412.005u {vddd})
+vclamp pd_clamp_in 0 pwl(0 0 10u {vddd} 310u {vddd} 310.005u 0 512u 0 512.005u {vddd})
+vdump cal_dump_in 0 pwl(0 0 10u {vddd} 310u {vddd} 310.005u 0 512u 0 512.005u {vddd})
+vpdint pd_int_in 0 pwl(0 0 311u 0 311.005u {vddd} 511u {vddd} 511.005u 0)
+vcalint cal_int_in 0 pwl(0 0 311u 0 311.005u {vddd} 511u {vddd} 511.005u 0)
 vtrim4 trim4_in 0 pwl(0 0 10u {vddd})
-vpdint pd_int_in 0 0
 vramprun ramp_run_in 0 0
 vtrim0 trim0_in 0 0
 vtrim1 trim1_in 0 0
@@ -19,22 +20,24 @@ vtrim3 trim3_in 0 0
 .control
 set num_threads=1
 save v(xchannel.xcore.int) v(xchannel.vrst)
-tran 100n 620u
+tran 100n 720u
 
 * take each hold's slope over 180 us, well clear of the switch edges
 meas tran high_start find v(xchannel.xcore.int) at=120u
 meas tran high_stop find v(xchannel.xcore.int) at=300u
 meas tran cal_start find v(xchannel.xcore.int) at=330u
-meas tran cal_stop find v(xchannel.xcore.int) at=400u
-meas tran low_start find v(xchannel.xcore.int) at=430u
-meas tran low_stop find v(xchannel.xcore.int) at=610u
+meas tran cal_stop find v(xchannel.xcore.int) at=500u
+meas tran low_start find v(xchannel.xcore.int) at=530u
+meas tran low_stop find v(xchannel.xcore.int) at=710u
 meas tran vrst_level find v(xchannel.vrst) at=300u
 let high_slope = (high_stop - high_start) / 180u
 let low_slope = (low_stop - low_start) / 180u
-let cal_slope = (cal_stop - cal_start) / 70u
+let cal_slope = (cal_stop - cal_start) / 170u
 
-* size the node from the 500 pA ICAL slope less the mean hold slope
-let node_cap = 500p / ((high_slope + low_slope) / 2 - cal_slope)
+* size the node from ICAL and the 2 pA dark current at 70 C on node and photodiode,
+* with half the mean hold slope for the leakage acting on both, then drop the photodiode's 1 pF
+let total_cap = 502p / ((high_slope + low_slope) / 4 - cal_slope)
+let node_cap = total_cap - 1p
 let leakage_high = abs(high_slope * node_cap) * 1e12
 let leakage_low = abs(low_slope * node_cap) * 1e12
 let leakage = leakage_high

@@ -25,10 +25,11 @@ C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=vbnc}
 C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=ical}
 C {lab_pin.sym} 120 -180 0 1 {name=l4 lab=vss}
 
-T {switches: smallest devices. Each path to int is a T: a transmission gate
-to a middle node, then one NMOS onto int. The middle node is shunted to vclamp
-while the path is off, so the only device on int is an off NMOS with both sides
-near the node's level, and the PMOS halves, gates at vdd, leak into the shunt} 400 -360 0 0 0.2 0.2 {}
+T {switches: smallest devices. pd reaches int as a T: a transmission gate to
+pd_mid, then one NMOS onto int, with pd_mid shunted to vclamp while pd_int is low.
+cal joins pd_mid through its own T, so the one NMOS on int switches with pd_int
+in every conversion and the cal_int edge never lands on int directly. In the hold
+the only device on int is an off NMOS with both sides near the node's level} 400 -400 0 0 0.2 0.2 {}
 T {pd to int} 400 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MPDIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l5 lab=pd}
@@ -77,7 +78,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 90 0 0 {name=MCLIS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 60 0 1 {name=l81 lab=cal_mid}
 C {lab_pin.sym} 1280 90 0 0 {name=l82 lab=cal_int}
-C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=int}
+C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=pd_mid}
 C {lab_pin.sym} 1320 90 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 90 0 0 {name=MCLSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_mid}
