@@ -25,23 +25,28 @@ Attempts
       The node's capacitance fell from 1.215 pF to 1.056 pF and the
       reset crossing moved from step 81 to step 71. The channel then read
       129 and 245 at tt.
-   3. Steering onto int through T switches and no reset dummy, described
-      below. The node's own devices then pass at most 0.20 pA, inside
-      their 0.25 pA share. The bench still gives 1.88 pA at tt, 0.63 pA
-      at slow_cold and 5.77 pA at fast_hot, all at 70 °C, and the
+   3. Steering onto int through a T switch and no reset dummy, described
+      below. The node's own devices then pass at most 0.15 pA, inside
+      their 0.25 pA share. The bench still gives 1.95 pA at tt, 0.67 pA
+      at slow_cold and 5.98 pA at fast_hot, all at 70 °C, and the
       comparator's int-side gate carries nearly all of it. The row stays
       in ``signoff/pending`` until the comparator meets its 0.20 pA share.
 
 Steering and reset switch
 -------------------------
 
-Each path onto int (pd and cal) is a T. A transmission gate joins the
-source to a middle node, and one minimum NMOS joins the middle node to int.
-While the path is off, a minimum NMOS driven from the control's complement
-shunts the middle node to vclamp. The only device on int is then an off
-NMOS with its gate at vss and both sides near the node's level, and the
-PMOS half of the gate, whose gate sits at vdd, leaks into the shunt
-instead of the node. No bias level or port is added.
+The photodiode reaches int through a T. A transmission gate joins pd to a
+middle node (pd_mid), and one minimum NMOS joins pd_mid to int. While
+pd_int is low, a minimum NMOS driven from its complement shunts pd_mid to
+vclamp. The calibration path is a T of its own (a transmission gate, a
+middle node shunted to vclamp, and an NMOS) that ends on pd_mid, not on
+int. The only device on int is then one off NMOS with its gate at vss and
+both sides near the node's level, and every PMOS half, whose gate sits at
+vdd, leaks into a shunt instead of the node. No bias level or port is
+added. ICAL reaches the node only while pd_int is high, as it is in every
+calibrating conversion, and most of the edge that int sees at the hold
+is then common to both conversions of a calibration pair (see the reset
+injection note).
 
 The half-size dummy on int is removed. With its gate at vss it cancelled
 no charge and passed 0.10 pA of its own at fast_hot, and a dummy driven
@@ -117,73 +122,73 @@ Release 2, pA into int:
 
    * - Corner, vrst, node
      - reset switch
-     - both steering NMOS
+     - steering NMOS
      - node's own devices
      - comparator (not in this cell)
    * - tt, 0.31 V, 0.31 V
      - -0.011
-     - -0.012
-     - -0.023
+     - -0.006
+     - -0.017
      - +1.13
    * - tt, 0.31 V, 0.26 V
      - -0.001
-     - +0.001
+     - 0.000
      - 0.000
      - +1.92
    * - tt, 0.47 V, 0.47 V
      - -0.027
-     - -0.028
-     - -0.055
+     - -0.014
+     - -0.041
      - +1.11
    * - tt, 0.47 V, 0.42 V
      - -0.020
-     - -0.022
-     - -0.041
+     - -0.011
+     - -0.030
      - +1.91
    * - slow_cold, 0.31 V, 0.31 V
      - -0.005
-     - -0.006
-     - -0.011
+     - -0.003
+     - -0.008
      - +0.38
    * - slow_cold, 0.31 V, 0.26 V
      - -0.004
-     - -0.004
-     - -0.009
+     - -0.002
+     - -0.007
      - +0.68
    * - slow_cold, 0.47 V, 0.47 V
      - -0.011
-     - -0.011
-     - -0.021
+     - -0.005
+     - -0.016
      - +0.37
    * - slow_cold, 0.47 V, 0.42 V
      - -0.007
-     - -0.009
-     - -0.016
+     - -0.004
+     - -0.011
      - +0.68
    * - fast_hot, 0.31 V, 0.31 V
      - -0.038
-     - -0.041
-     - -0.079
+     - -0.020
+     - -0.059
      - +3.35
    * - fast_hot, 0.31 V, 0.26 V
      - +0.028
-     - +0.077
-     - +0.105
+     - +0.039
+     - +0.067
      - +5.52
    * - fast_hot, 0.47 V, 0.47 V
      - -0.098
-     - -0.105
-     - -0.202
+     - -0.052
+     - -0.150
      - +3.29
    * - fast_hot, 0.47 V, 0.42 V
      - -0.074
-     - -0.079
-     - -0.153
+     - -0.039
+     - -0.113
      - +5.48
 
 The worst figures, both at fast_hot with vrst at 0.47 V, are 0.098 pA for
-the reset switch against its 0.10 pA share and 0.105 pA for the two
-steering NMOS against 0.15 pA. The cap_cmim passes no current in the
+the reset switch against its 0.10 pA share and 0.052 pA for the steering
+NMOS against 0.15 pA. The cap_cmim passes no current in the
 kit's model. Note that the comparator's int-side gate passes 1.7 times
 more with the node 50 mV low, because the ramp then sits 62.5 mV above
 the node.
@@ -191,12 +196,16 @@ the node.
 Bench
 -----
 
-``benches/hold_leakage.sp`` resets the node to vrst until 100 us, takes
-the hold slope from 120 to 300 us, integrates ICAL onto the node for
-100 us (about 48 mV), and takes the second hold slope from 430 to 610 us.
-The node's capacitance comes from the ICAL slope less the mean of the two
-hold slopes. It prints both levels' currents, the node's capacitance and
-the larger magnitude as ``leakage_pa``::
+``benches/hold_leakage.sp`` resets the node to vrst until 100 us and takes
+the hold slope from 120 to 300 us. It then raises pd_int and cal_int for
+200 us, so ICAL takes the node and the photodiode down about 50 mV, and
+takes the second hold slope from 530 to 710 us. The
+capacitance of node and photodiode comes from the ICAL slope (500 pA plus
+the 2 pA dark current), and the node's own is that less the bench's 1 pF
+photodiode. The few femtofarads of the photodiode's wiring stay in the
+node's figure, which overstates the leakage by about 2 %. The bench prints
+both levels' currents, the node's capacitance and the larger magnitude as
+``leakage_pa``::
 
    signoff sim signoff/tonslope.toml hold_leakage --corner tt
 
@@ -205,21 +214,21 @@ the larger magnitude as ``leakage_pa``::
 
    * - Corner, at 70 °C
      - at vrst, pA
-     - at vrst - 45 to 51 mV, pA
+     - 48 to 50 mV below vrst, pA
      - node, pF
      - leakage_pa
    * - tt
-     - 1.108
-     - 1.884
-     - 1.047
-     - 1.884
+     - 1.140
+     - 1.951
+     - 1.068
+     - 1.951
    * - slow_cold
-     - 0.363
-     - 0.635
-     - 1.131
-     - 0.635
+     - 0.371
+     - 0.668
+     - 1.146
+     - 0.668
    * - fast_hot
-     - 3.342
-     - 5.767
-     - 0.978
-     - 5.767
+     - 3.532
+     - 5.978
+     - 1.026
+     - 5.978

@@ -43,34 +43,34 @@ Measurement
         - +98.5
       * - tt
         - -123.6
-        - -244.9
-        - -142.8
-        - +121.3
-        - -21.5
+        - -245.1
+        - -142.7
+        - +121.5
+        - -21.2
       * - slow_cold
         - -95.1
-        - -180.1
-        - -94.2
-        - +85.0
-        - -9.2
+        - -180.0
+        - -93.9
+        - +84.9
+        - -9.0
       * - slow_cold at 1.32 V
         - -126.1
-        - -238.9
-        - -125.5
-        - +112.8
-        - -12.7
+        - -239.1
+        - -125.3
+        - +113.0
+        - -12.3
       * - fast_hot
-        - -159.2
+        - -159.0
         - -331.7
-        - -218.2
-        - +172.5
-        - -45.7
+        - -216.7
+        - +172.7
+        - -44.0
       * - fast_hot at 1.08 V
         - -121.3
-        - -253.1
-        - -154.7
-        - +131.8
-        - -22.9
+        - -253.4
+        - -154.4
+        - +132.1
+        - -22.3
 
    The signal read sees the first rst fall and the pd_int fall, and the
    reset read sees the second rst fall, so the code carries the last
@@ -86,18 +86,52 @@ Cause
    where the switch's rises (vrst is highest at slow_cold).
 
 Design
-   The dummy is removed. The pd path's inner NMOS of the T steering now
-   sits on int without a PMOS half, so its pd_int edge is a negative step
-   of about half the reset's charge on 1 pF. That is the part of the reset
-   charge that the first reset's larger capacitance does not cancel, so
-   the two nearly offset each other. What the code sees is -9 to -46 uV
-   (0.05 to 0.23 LSB) at the corners and crossings, against +57 to +99 uV
-   in release 1.
+   The dummy is removed. The photodiode's path reaches int through one
+   NMOS with no PMOS half (see the hold leakage note), so its pd_int edge
+   is a negative step of about half the reset's charge on 1 pF. That is
+   the part of the reset charge that the first reset's larger capacitance
+   does not cancel, so the two nearly offset each other. What the code
+   sees is -9 to -44 uV (0.05 to 0.23 LSB) at the corners and crossings,
+   against +57 to +99 uV in release 1.
+
+Calibration edge
+   Conversion A of a calibration pair also opens the calibration path at
+   the hold. With ICAL nulled in the same deck, the step at the hold in a
+   calibrating conversion less that in a plain one was:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arrangement
+        - tt
+        - slow_cold
+        - fast_hot
+      * - release 1, transmission gates on int
+        - -65 uV
+        - -33 uV
+        - -115 uV
+      * - both paths ending on int through their own NMOS
+        - -163 uV
+        - -100 uV
+        - -264 uV
+      * - cal path ending on pd_mid (as built)
+        - -23 uV
+        - -7 uV
+        - -58 uV
+
+   The first arrangement of the T switches lost the PMOS halves'
+   cancellation and tripled this edge, about 1 % of gain at fast_hot, so
+   the calibration path was moved onto pd_mid. Its own charge now lands
+   on pd_mid, and only the part that passes the inner NMOS while both
+   switch off at the same step reaches int. The first reset of conversion
+   A also sees the calibration path's few femtofarads, which makes its
+   rst step 4 to 8 uV smaller. Together these leave the node of A lower
+   at its signal read, so A - B reads high by 3 uV at slow_cold, 15 uV at
+   tt and 50 uV (0.26 LSB, 0.2 % of gain) at fast_hot, against 0.1 LSB.
 
 Status
    The rst edges alone still differ by 85 to 173 uV, against 0.1 LSB
    (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is
-   -94 to -218 uV. Only their sum is inside the budget's 0.3 LSB for all
-   such edges, and at fast_hot it takes 0.23 LSB of it. The cal_int edge,
-   which only conversion A of a calibration pair sees, comes from an
-   inner NMOS of the same size and is not yet measured.
+   -94 to -217 uV. Only their sum is inside the budget's 0.3 LSB for all
+   such edges, and at fast_hot it takes 0.23 LSB of it. The calibration
+   edge misses 0.1 LSB at fast_hot.
