@@ -116,9 +116,11 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 300 nA into diodes at vrst's density, 41.7 kOhm of rppd
-for the 12.5 mV (64 LSB) start step. Three times vrst's current, so the
-5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
+T {vstart: 300 nA into six diodes 5 % longer than vrst's, and 26 kOhm of rppd.
+The diodes' density step (about 4.7 mV) rises with temperature while the
+resistor's drop (about 7.8 mV) falls at the fast corner, so the 12.5 mV (64 LSB)
+start step holds within 0.5 mV over the corners. Three times vrst's current,
+so the 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
@@ -154,35 +156,35 @@ C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
 C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l73 lab=s2}
 C {lab_pin.sym} 580 960 0 0 {name=l74 lab=s2}
 C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSD2 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSD2 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=lmsd1_1_1 lab=s2}
 C {lab_pin.sym} 2380 1200 0 0 {name=lmsd1_1_2 lab=s2}
 C {lab_pin.sym} 2420 1230 0 1 {name=lmsd1_1_3 lab=vss}
 C {lab_pin.sym} 2420 1200 0 1 {name=lmsd1_1_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MSD3 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MSD3 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1170 0 1 {name=lmsd1_2_1 lab=s2}
 C {lab_pin.sym} 2580 1200 0 0 {name=lmsd1_2_2 lab=s2}
 C {lab_pin.sym} 2620 1230 0 1 {name=lmsd1_2_3 lab=vss}
 C {lab_pin.sym} 2620 1200 0 1 {name=lmsd1_2_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD4 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD4 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l77 lab=s2}
 C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
 C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MSD5 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MSD5 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1770 0 1 {name=lmsd2_1_1 lab=s2}
 C {lab_pin.sym} 2380 1800 0 0 {name=lmsd2_1_2 lab=s2}
 C {lab_pin.sym} 2420 1830 0 1 {name=lmsd2_1_3 lab=vss}
 C {lab_pin.sym} 2420 1800 0 1 {name=lmsd2_1_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=MSD6 l=80u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=MSD6 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1770 0 1 {name=lmsd2_2_1 lab=s2}
 C {lab_pin.sym} 2580 1800 0 0 {name=lmsd2_2_2 lab=s2}
 C {lab_pin.sym} 2620 1830 0 1 {name=lmsd2_2_3 lab=vss}
