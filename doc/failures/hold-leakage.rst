@@ -27,8 +27,8 @@ Attempts
       129 and 245 at tt.
    3. Steering onto int through a T switch and no reset dummy, described
       below. The node's own devices then pass at most 0.15 pA, inside
-      their 0.25 pA share. The bench still gives 1.95 pA at tt, 0.67 pA
-      at slow_cold and 5.98 pA at fast_hot, all at 70 °C, and the
+      their 0.25 pA share. The bench still gives 2.00 pA at tt, 0.68 pA
+      at slow_cold and 6.13 pA at fast_hot, all at 70 °C, and the
       comparator's int-side gate carries nearly all of it. The row stays
       in ``signoff/pending`` until the comparator meets its 0.20 pA share.
 
@@ -199,13 +199,13 @@ Bench
 ``benches/hold_leakage.sp`` resets the node to vrst until 100 us and takes
 the hold slope from 120 to 300 us. It then raises pd_int and cal_int for
 200 us, so ICAL takes the node and the photodiode down about 50 mV, and
-takes the second hold slope from 530 to 710 us. The
-capacitance of node and photodiode comes from the ICAL slope (500 pA plus
+takes the second hold slope from 530 to 710 us. The capacitance of node
+and photodiode comes from the ICAL slope (500 pA plus
 the 2 pA dark current), and the node's own is that less the bench's 1 pF
-photodiode. The few femtofarads of the photodiode's wiring stay in the
-node's figure, which overstates the leakage by about 2 %. The bench prints
-both levels' currents, the node's capacitance and the larger magnitude as
-``leakage_pa``::
+photodiode. The node's figure therefore keeps the photodiode side's wiring
+and the 24 fF on pd_mid (about 45 fF in all), which overstates the leakage
+by about 4 %. The bench prints both levels' currents, the node's
+capacitance and the larger magnitude as ``leakage_pa``::
 
    signoff sim signoff/tonslope.toml hold_leakage --corner tt
 
@@ -214,21 +214,21 @@ both levels' currents, the node's capacitance and the larger magnitude as
 
    * - Corner, at 70 °C
      - at vrst, pA
-     - 48 to 50 mV below vrst, pA
+     - 47 to 49 mV below vrst, pA
      - node, pF
      - leakage_pa
    * - tt
-     - 1.140
-     - 1.951
-     - 1.068
-     - 1.951
+     - 1.177
+     - 1.995
+     - 1.092
+     - 1.995
    * - slow_cold
-     - 0.371
-     - 0.668
-     - 1.146
-     - 0.668
+     - 0.380
+     - 0.680
+     - 1.172
+     - 0.680
    * - fast_hot
-     - 3.532
-     - 5.978
-     - 1.026
-     - 5.978
+     - 3.678
+     - 6.133
+     - 1.047
+     - 6.133

@@ -12,11 +12,95 @@ Cause
    that feed them moves their levels by about 1.1 mV, and the diodes' own
    threshold mismatch adds to it. Copies made with ``m`` share one
    mismatch draw, so the six vstart sources and the two vrst sources
-   mismatched as if they were one device each.
+   mismatched as if they were one device each. A third part is common to
+   both branches. The reference chain (MREF, MPN at 1u/4u and the vbp
+   diode at 4u/2u) moves every level current by about 7 % sigma, which
+   moves vrst by about 8.5 mV and the resistor's drop by the same 7 %.
+
+Design
+   vrst is two 16u/8u PMOS sources into two 0.6u/80u NMOS diodes. vstart
+   is six 16u/8u sources into six 0.6u/84u diodes and 26 kOhm of rppd
+   (0.5u by 50u). vclamp is one source into one 0.6u/80u diode. Every
+   source and diode is its own instance. The vstart diodes' 5 % longer
+   channel gives about 4.7 mV of the 12.5 mV step and the resistor the
+   rest. The diode part rises from slow_cold to fast_hot and the resistor
+   part falls, so the step holds within 0.5 mV over the corners, where the
+   resistor alone spread it from 11.2 to 14.0 mV. With the photodiode
+   dark, 0.1 us before the first rst fall:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vrst, V
+        - vclamp, V
+        - vstart - vrst, mV
+      * - tt
+        - 0.369
+        - 0.368
+        - 12.55
+      * - slow_cold
+        - 0.407
+        - 0.406
+        - 12.88
+      * - slow_cold at 1.32 V
+        - 0.407
+        - 0.406
+        - 12.91
+      * - fast_hot
+        - 0.327
+        - 0.326
+        - 12.42
+      * - fast_hot at 1.08 V
+        - 0.326
+        - 0.325
+        - 12.40
+
+   Both precharges still settle. The ramp's start, less vstart, differs
+   between the two reads by 0.6 to 6.4 uV at every corner and crossing,
+   against 20 uV.
+
+Results
+   ``signoff sim -j 2 signoff/tonslope.toml reset_crossing --corner tt``
+   (and the other corners, with ``--at vdd=`` for the crossings), 20
+   samples on the schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vstart - vrst, mV
+        - sigma, mV
+        - crossing steps
+      * - tt
+        - 10.7 to 15.3
+        - 1.14
+        - 57 to 97
+      * - slow_cold
+        - 10.8 to 15.9
+        - 1.26
+        - 66 to 114
+      * - fast_hot
+        - 10.8 to 15.0
+        - 1.03
+        - 47 to 79
+      * - fast_hot at 1.08 V
+        - 10.8 to 14.9
+        - 1.02
+        - 47 to 79
+
+   The run at slow_cold and 1.32 V lost sample 5 to 'timestep too small'
+   on iref at 3.4 us, while the supply ramps. The channel fixture's
+   ICAL sinks its 500 pA from the start with the supply off, which pulls
+   ical and pd to -0.58 V in the initial solution. The same sample with
+   ICAL ramped like IREF ran (11.8 mV, step 67). The plan's 12.5 mV plus or
+   minus 4 mV is met at every corner. The 1 mV sigma is still missed by
+   0.03 to 0.26 mV.
 
 Attempts
-   All runs are ``signoff sim signoff/tonslope.toml reset_crossing
-   --corner tt``, 20 samples on the schematic.
+   All are 20 samples of reset_crossing at tt on the schematic, except
+   where an operating point of the bias cell alone over 100 seeds is
+   named.
 
    .. list-table::
       :header-rows: 1
@@ -45,48 +129,28 @@ Attempts
         - 8.9 to 13.5
         - 1.22
         - 44 to 91
+      * - vstart's sources fed through the resistor into the vrst diodes,
+          one diode stack for both (operating point, 40 seeds)
+        - 11.4 to 15.9
+        - 0.85
+        -
+      * - MPN and the vbp diode as 2 by 2 composites of their units
+          (operating point, 100 seeds against 1.11 mV)
+        - 8.8 to 14.2
+        - 1.08
+        -
+      * - as built (operating point, 100 seeds)
+        - 9.5 to 15.8
+        - 1.01
+        -
 
-   The last attempt was taken back. It hardly narrowed the spread,
-   lowered the mean by 1.5 mV and added 770 um2 of gate on vbp. The
-   remaining spread is therefore not the sources' area, and the plan's
-   1 mV sigma is still missed by about 0.3 mV.
-
-Design
-   vrst is two 16u/8u PMOS sources into two 0.6u/80u NMOS diodes. vstart
-   is six 16u/8u sources into six diodes of the same kind at the same
-   density, behind 41.7 kOhm of rppd. vclamp is one source into one such
-   diode. Every source and diode is its own instance. The longer diodes
-   also narrowed vrst's spread over the corners:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - vrst, V
-        - vclamp, V
-        - vstart - vrst, mV
-      * - tt
-        - 0.369
-        - 0.368
-        - 12.6
-      * - slow_cold
-        - 0.407
-        - 0.406
-        - 14.0
-      * - slow_cold at 1.32 V
-        - 0.407
-        - 0.406
-        - 14.1
-      * - fast_hot
-        - 0.327
-        - 0.326
-        - 11.2
-      * - fast_hot at 1.08 V
-        - 0.326
-        - 0.325
-        - 11.2
-
-   These come from a deck that repeats one conversion's phases with the
-   photodiode dark (levels 0.1 us before the first rst fall). Both
-   precharges still settle, since the ramp's start differs between the
-   two reads by 0.6 to 6.8 uV at every corner against 20 uV.
+   Four 16u/16u vrst sources hardly narrowed the spread, lowered the mean
+   by 1.5 mV and added 770 um2 of gate on vbp, so they were taken back.
+   One diode stack for both levels removes the diodes' mismatch from the
+   step and leaves only the reference chain's. It was not kept, because
+   the reset switch then kicks vstart through vrst at the second rst fall,
+   which is also where the precharge ends. The ramp then started 9 to
+   15 uV higher in the reset read than in the signal read, and
+   ramp_start_match read -20.2 uV at slow_cold and 1.32 V. The
+   composites moved every vbp copy, the comparator's tail too, by 6 %,
+   for no clear gain.

@@ -42,39 +42,40 @@ Measurement
         - +175.6
         - +98.5
       * - tt
-        - -123.6
+        - -122.2
         - -245.1
-        - -142.7
-        - +121.5
-        - -21.2
+        - -130.4
+        - +122.9
+        - -7.4
       * - slow_cold
-        - -95.1
-        - -180.0
-        - -93.9
-        - +84.9
-        - -9.0
+        - -94.0
+        - -180.1
+        - -90.9
+        - +86.1
+        - -4.8
       * - slow_cold at 1.32 V
-        - -126.1
+        - -124.6
         - -239.1
-        - -125.3
-        - +113.0
-        - -12.3
+        - -122.0
+        - +114.5
+        - -7.5
       * - fast_hot
-        - -159.0
-        - -331.7
-        - -216.7
-        - +172.7
-        - -44.0
+        - -157.4
+        - -332.0
+        - -188.3
+        - +174.6
+        - -13.6
       * - fast_hot at 1.08 V
-        - -121.3
+        - -120.0
         - -253.4
-        - -154.4
-        - +132.1
-        - -22.3
+        - -138.6
+        - +133.4
+        - -5.2
 
    The signal read sees the first rst fall and the pd_int fall, and the
    reset read sees the second rst fall, so the code carries the last
    column. The release 1 dummy left the rst steps unchanged, as expected.
+   The rows without a release are as built.
 
 Cause
    The reset switch (0.3u/0.13u) puts 0.19 fC on the node at slow_cold
@@ -88,11 +89,15 @@ Cause
 Design
    The dummy is removed. The photodiode's path reaches int through one
    NMOS with no PMOS half (see the hold leakage note), so its pd_int edge
-   is a negative step of about half the reset's charge on 1 pF. That is
-   the part of the reset charge that the first reset's larger capacitance
-   does not cancel, so the two nearly offset each other. What the code
-   sees is -9 to -44 uV (0.05 to 0.23 LSB) at the corners and crossings,
-   against +57 to +99 uV in release 1.
+   is a negative step on 1 pF. The part of the reset charge that the first
+   reset's larger capacitance does not cancel is positive, so the two
+   offset each other. A bare inner NMOS gave a pd_int step 0.52 to 0.65
+   times the second rst step, against the 0.5 that cancels, and left -9 to
+   -44 uV. A 4u by 4u cap_cmim (24 fF) on pd_mid takes part of the inner
+   NMOS's charge, mostly at fast_hot, and what the code sees is now -5 to
+   -14 uV (under 0.07 LSB) at the corners and crossings, against +57 to
+   +99 uV in release 1. The capacitor adds 24 fF to the node while it
+   integrates, about 1.2 % of its 2 pF, which the trim takes out.
 
 Calibration edge
    Conversion A of a calibration pair also opens the calibration path at
@@ -114,10 +119,14 @@ Calibration edge
         - -163 uV
         - -100 uV
         - -264 uV
-      * - cal path ending on pd_mid (as built)
+      * - cal path ending on pd_mid
         - -23 uV
         - -7 uV
         - -58 uV
+      * - the same with 24 fF on pd_mid (as built)
+        - -12 uV
+        - -5 uV
+        - -31 uV
 
    The first arrangement of the T switches lost the PMOS halves'
    cancellation and tripled this edge, about 1 % of gain at fast_hot, so
@@ -126,12 +135,12 @@ Calibration edge
    switch off at the same step reaches int. The first reset of conversion
    A also sees the calibration path's few femtofarads, which makes its
    rst step 4 to 8 uV smaller. Together these leave the node of A lower
-   at its signal read, so A - B reads high by 3 uV at slow_cold, 15 uV at
-   tt and 50 uV (0.26 LSB, 0.2 % of gain) at fast_hot, against 0.1 LSB.
+   at its signal read, so A - B reads high by 0.1 uV at slow_cold, 5 uV
+   at tt and 23 uV (0.12 LSB, 0.09 % of gain) at fast_hot, against
+   0.1 LSB.
 
 Status
-   The rst edges alone still differ by 85 to 173 uV, against 0.1 LSB
-   (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is
-   -94 to -217 uV. Only their sum is inside the budget's 0.3 LSB for all
-   such edges, and at fast_hot it takes 0.23 LSB of it. The calibration
-   edge misses 0.1 LSB at fast_hot.
+   The rst edges alone still differ by 86 to 175 uV, against 0.1 LSB
+   (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is -91
+   to -188 uV. Only their sum meets 0.1 LSB, at every corner and crossing.
+   The calibration edge misses 0.1 LSB at fast_hot by 4 uV.
