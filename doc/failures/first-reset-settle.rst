@@ -50,15 +50,23 @@ Fix
       * - tt
         - -3.5 uV
         - 0.01 uV
-        - -0.7 uV
+        - -0.2 uV
       * - slow_cold
         - -17.2 uV
         - 0.00 uV
-        - 3.3 uV
+        - 3.4 uV
+      * - slow_cold at 1.32 V
+        - -3.3 uV
+        - 0.00 uV
+        - -2.4 uV
       * - fast_hot
         - -1.8 uV
         - 0.02 uV
-        - 6.1 uV
+        - 6.4 uV
+      * - fast_hot at 1.08 V
+        - -3.5 uV
+        - 0.02 uV
+        - 6.3 uV
 
    The row is met by 2.8 uV at slow_cold, at 500 pA only. The drop grows
    with the photocurrent (about -33 uV at 950 pA).

@@ -95,7 +95,7 @@ Results
    ical and pd to -0.58 V in the initial solution. The same sample with
    ICAL ramped like IREF ran (11.8 mV, step 67). The plan's 12.5 mV plus or
    minus 4 mV is met at every corner. The 1 mV sigma is still missed by
-   0.03 to 0.26 mV.
+   0.02 to 0.26 mV.
 
 Attempts
    All are 20 samples of reset_crossing at tt on the schematic, except
@@ -135,7 +135,7 @@ Attempts
         - 0.85
         -
       * - MPN and the vbp diode as 2 by 2 composites of their units
-          (operating point, 100 seeds against 1.11 mV)
+          (operating point, 40 seeds against 1.13 mV)
         - 8.8 to 14.2
         - 1.08
         -
