@@ -232,3 +232,10 @@ capacitance and the larger magnitude as ``leakage_pa``::
      - 6.133
      - 1.047
      - 6.133
+
+To see the node's own share in the real hold state, a scratch copy of the
+tt, slow_cold and fast_hot runs drove the comparator's int-side gate from
+a unity-gain copy of int, so that its tunnelling current no longer reached
+the node. The same bench then gave 0.024 pA at tt, 0.011 pA at slow_cold
+and 0.073 pA at fast_hot (the larger of the two levels each time), against
+the 0.25 pA shared by the reset switch and the steering.
