@@ -31,9 +31,9 @@ Cause
         - -20.73 uV
 
    The offset is flat through the reset, so it is a drop across about
-   41 kOhm, not a recovery. It is proportional to the photocurrent and
-   equal in both conversions of a calibration pair, so it is a gain term
-   of R x C / T (under 0.1 %), which the power-up trim takes out.
+   41 kOhm, not a recovery. It is proportional to the current on the
+   node, ICAL included, so it is a gain term of R x C / T (under 0.1 %)
+   that the power-up trim takes out with the rest of the gain.
 
 Fix
    The switch's on-resistance at slow_cold falls with vrst. With the
