@@ -7,7 +7,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim channel signoff crossings test clean
+.PHONY: all setup netlists cosim layout picture channel signoff crossings test clean
 
 all: netlists cosim
 
@@ -18,6 +18,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
+
+# core layout, drawn in batch by Magic from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS := tonslope_node tonslope_steering tonslope_comparator
+
+layout: build/layout/tonslope_core.gds build/lvs/tonslope_core.spice
+
+build/layout/tonslope_core.gds: layout/tonslope_core.tcl
+	$(MAGIC) layout/tonslope_core.tcl </dev/null
+	@test -s $@
+
+# core schematic for LVS: a drawn block carries no estimated wire loads
+build/lvs/tonslope_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/tonslope_core.spice
+	@mkdir -p build/lvs
+	grep -hvw cparasitic $^ > $@
+
+# layout picture for the documents
+picture: build/layout/tonslope_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/tonslope_core.gds doc/tonslope_core.png
 
 # cosimulation library
 COSIM_SOURCES := rtl/tonslope_sequencer.sv rtl/tonslope_sequencer_cosim.sv

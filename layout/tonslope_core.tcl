@@ -1,0 +1,402 @@
+# tonslope core layout
+
+# Devices: name type w l units. A device of several units is drawn as that many
+# parallel devices of w/units each, so that it can be interleaved with its pair.
+set devices {
+    MRST    nmos  0.3   0.13  1
+    MCAL    nmos  0.15  40    1
+    MPDIN   nmos  0.15  0.13  1
+    MPDIP   pmos  0.15  0.13  1
+    MPDIS   nmos  0.15  0.13  1
+    MPDSH   nmos  0.15  0.13  1
+    MPDCN   nmos  0.15  0.13  1
+    MPDCP   pmos  0.15  0.13  1
+    MCLIN   nmos  0.15  0.13  1
+    MCLIP   pmos  0.15  0.13  1
+    MCLIS   nmos  0.15  0.13  1
+    MCLSH   nmos  0.15  0.13  1
+    MCLDN   nmos  0.15  0.13  1
+    MCLDP   pmos  0.15  0.13  1
+    MI1P    pmos  0.3   0.13  1
+    MI1N    nmos  0.15  0.13  1
+    MI2P    pmos  0.3   0.13  1
+    MI2N    nmos  0.15  0.13  1
+    MI3P    pmos  0.3   0.13  1
+    MI3N    nmos  0.15  0.13  1
+    MI4P    pmos  0.3   0.13  1
+    MI4N    nmos  0.15  0.13  1
+    MTAIL   pmos  4     20    1
+    MTAILC  pmos  4     2     1
+    MRAMP   pmos  0.7   3.5   2
+    MINT    pmos  0.7   3.5   2
+    DPAIR   pmos  0.35  3.5   2
+    MLOAD   nmos  0.5   40    2
+    MLOADD  nmos  0.5   40    2
+    DLOAD   nmos  0.25  40    2
+    MCSL    pmos  4     4     1
+    MCSLC   pmos  4     2     1
+    MCS     nmos  1     4     1
+    MSTARVE pmos  4     2     1
+    MINVP   pmos  1     0.5   1
+    MINVN   nmos  0.3   4     1
+    MOUTP   pmos  0.3   0.5   1
+    MOUTN   nmos  0.3   0.5   1
+}
+
+# Connections: name drain gate source. Bulks follow from the wells.
+set connections {
+    MRST    vrst       rst        int
+    MCAL    cal        vbnc       ical
+    MPDIN   pd         pd_int     pd_mid
+    MPDIP   pd_mid     pd_int_b   pd
+    MPDIS   pd_mid     pd_int     int
+    MPDSH   pd_mid     pd_int_b   vclamp
+    MPDCN   pd         pd_clamp   vclamp
+    MPDCP   vclamp     pd_clamp_b pd
+    MCLIN   cal        cal_int    cal_mid
+    MCLIP   cal_mid    cal_int_b  cal
+    MCLIS   cal_mid    cal_int    pd_mid
+    MCLSH   cal_mid    cal_int_b  vclamp
+    MCLDN   cal        cal_dump   vclamp
+    MCLDP   vclamp     cal_dump_b cal
+    MI1P    pd_int_b   pd_int     vdd
+    MI1N    pd_int_b   pd_int     vss
+    MI2P    pd_clamp_b pd_clamp   vdd
+    MI2N    pd_clamp_b pd_clamp   vss
+    MI3P    cal_int_b  cal_int    vdd
+    MI3N    cal_int_b  cal_int    vss
+    MI4P    cal_dump_b cal_dump   vdd
+    MI4N    cal_dump_b cal_dump   vss
+    MTAIL   tail_mid   vbp        vdd
+    MTAILC  tail       vbpc       tail_mid
+    MRAMP   stage1     ramp       tail
+    MINT    mirror     int        tail
+    DPAIR   tail       tail       tail
+    MLOAD   stage1     mirror     vss
+    MLOADD  mirror     mirror     vss
+    DLOAD   vss        vss        vss
+    MCSL    load_mid   vbp        vdd
+    MCSLC   stage2     vbpc       load_mid
+    MCS     stage2     stage1     vss
+    MSTARVE starve     vbp        vdd
+    MINVP   stage3     stage2     starve
+    MINVN   stage3     stage2     vss
+    MOUTP   cmp        stage3     vdd
+    MOUTN   cmp        stage3     vss
+}
+
+# Rows from the bottom: name, tie (p for the substrate, n for an n-well), tie
+# net, left edge and gap (um), then the units from left to right as DEVICE.N.
+# Each row has a tie stripe along its foot. The input pair and the mirror load
+# are common-centroid in one dimension (A B B A) between dummies, and int's
+# devices sit at the right end, next to the capacitor.
+set rows {
+    load  p  vss   6.0    1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2}
+    nmos  p  vss   173.4  1.2  {MCAL.1 MCS.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
+                                MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
+    pmos  n  vdd   186.5  1.2  {MTAIL.1 MTAILC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
+                                MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
+    pair  n  tail  220.2  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
+}
+
+# Tracks on Metal3 in each channel, nearest the row first. Sources and drains
+# reach the channel below their row, gates the one above. int runs between
+# two vss tracks and shares no channel with a control wire.
+set channels {
+    load.sd  {vss stage1 mirror}
+    load.g   {mirror vss}
+    nmos.sd  {vss stage2 stage3 cmp ical cal cal_mid vclamp pd_mid pd
+              pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int vss}
+    nmos.g   {vbnc stage1 stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
+    pmos.sd  {vdd tail_mid tail load_mid stage2 starve stage3 cmp pd_int_b pd_clamp_b
+              cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
+    pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
+              cal_int_b cal_dump_b}
+    pair.sd  {tail stage1 mirror}
+    pair.g   {tail ramp vss int vss}
+}
+
+# Spines on Metal4 join a net's tracks across channels and carry the ports,
+# at these x (um). int and its vss shield run beside the capacitor, the
+# others west of the short rows.
+set spines {
+    stage1 150.0  mirror 150.8  tail 151.6  stage2 152.4  stage3 153.2  cmp 154.0
+    cal 154.8  cal_mid 155.6  vclamp 156.4  pd_mid 157.2  pd 158.0
+    pd_int 158.8  pd_clamp 159.6  cal_int 160.4  cal_dump 161.2
+    pd_int_b 162.0  pd_clamp_b 162.8  cal_int_b 163.6  cal_dump_b 164.4
+    vdd 165.2  ical 166.0  vbp 166.8  vbpc 167.6  vbnc 168.4  vrst 169.2
+    rst 170.0  ramp 170.8
+    vss 257.0  int 258.0
+}
+
+# Capacitor centre, and the height at which int reaches its top plate
+set mim {273.7 14.5}
+set mim_int_y 20.0
+
+# Core port order, as in spice/tonslope_core.spice
+set ports {vdd vss pd ical vbp vbpc vbnc vrst vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp}
+
+set pitch 0.8
+set track 0.3
+set stub 0.2
+set gate_rise 0.45
+
+# Work in build/layout
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag] { file delete $old }
+
+load tonslope_core -silent
+snap internal
+box 0 0 0 0
+
+# Paint a rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Read a generated cell's labels and extent from its .mag
+proc read_cell {def} {
+    set f [open $def.mag]
+    set text [read $f]
+    close $f
+    set labels {}
+    set llx 1e9; set lly 1e9; set urx -1e9; set ury -1e9
+    set layer ""
+    set top -1e9
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer in {ndiff pdiff poly} && [regexp {^rect \S+ \S+ \S+ (-?\d+)} $line -> d]} {
+            set top [expr {max($top, $d / 200.0)}]
+        }
+        if {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set llx [expr {min($llx, $a / 200.0)}]
+            set lly [expr {min($lly, $b / 200.0)}]
+            set urx [expr {max($urx, $c / 200.0)}]
+            set ury [expr {max($ury, $d / 200.0)}]
+        }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
+            dict set labels $name [list [expr {$x / 200.0}] [expr {$y / 200.0}]]
+        }
+    }
+    return [list $labels [list $llx $lly $urx [expr {$top + $::gate_rise + 0.36}]] $top]
+}
+
+# Generate one cell for each type and size
+set cells {}
+proc cell_for {type w l} {
+    global cells
+    set key "$type $w $l"
+    if {[dict exists $cells $key]} { return [dict get $cells $key] }
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type TEMPLATE w $w l $l nf 1 guard 0 topc 0 botc 0
+    set def [instance list celldef TEMPLATE]
+    select cell TEMPLATE
+    delete
+    writeall force $def
+    dict set cells $key [concat $def [read_cell $def]]
+    return [dict get $cells $key]
+}
+
+# Collect the devices
+foreach {name type w l units} $devices {
+    dict set device $name [list $type [expr {$w / $units}] $l $units]
+}
+foreach {name drain gate source} $connections {
+    dict set net $name [list $drain $gate $source]
+}
+
+# Terminal stubs wait for the tracks: channel net x y
+set stubs {}
+
+# Tie stripe along a row: diffusion, contact and Metal1, with a Via1 landing at each end
+proc stripe {kind x1 x2 y} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+}
+
+# Gate contact above the channel: poly neck and pad, contact, Metal1 and a Via1
+proc gate_pad {x top l} {
+    set neck [expr {min($l, 0.36) / 2}]
+    set y [expr {$top + $::gate_rise + 0.18}]
+    rect poly [expr {$x - $neck}] [expr {$top - 0.05}] [expr {$x + $neck}] [expr {$y - 0.18}]
+    rect poly [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    return $y
+}
+
+# Place the rows bottom up
+set y 0.0
+set rowbox {}
+foreach {row kind tie x0 gap units} $rows {
+    set sdtracks [llength [dict get $channels $row.sd]]
+    set gtracks [llength [dict get $channels $row.g]]
+
+    # size the row from its cells
+    set below 0.5; set above 0.5
+    foreach unit $units {
+        lassign [dict get $device [lindex [split $unit .] 0]] type w l
+        lassign [cell_for $type $w $l] def labels bbox
+        set below [expr {max($below, -[lindex $bbox 1])}]
+        set above [expr {max($above, [lindex $bbox 3])}]
+    }
+    set yrow [expr {$y + $sdtracks * $pitch + 1.6 + $below}]
+    set ytie [expr {$yrow - $below - 0.7}]
+    dict set rowbox $row.sd [expr {$ytie - 0.5}]
+    dict set rowbox $row.g [expr {$yrow + $above + 0.6}]
+
+    # place the cells and note their terminals
+    set x $x0
+    foreach unit $units {
+        lassign [split $unit .] name copy
+        lassign [dict get $device $name] type w l
+        lassign [cell_for $type $w $l] def labels bbox top
+        lassign $bbox llx lly urx ury
+        set xo [expr {$x - $llx}]
+        box 0 0 0 0
+        getcell $def child 0 0 parent $xo $yrow
+        select cell ${def}_0
+        identify $name.$copy
+        lassign [dict get $net $name] drain gate source
+        foreach {label terminal} [list D $drain S $source] {
+            lassign [dict get $labels $label] lx ly
+            set sx [expr {$xo + $lx}]
+            set sy [expr {$yrow + $ly}]
+            rect metal1 [expr {$sx - 0.1}] [expr {$sy - 0.45}] [expr {$sx + 0.1}] $sy
+            lappend stubs $row.sd $terminal $sx $sy
+        }
+        set gx [expr {$xo + ([lindex [dict get $labels D] 0] + [lindex [dict get $labels S] 0]) / 2}]
+        set gy [gate_pad $gx [expr {$yrow + $top}] $l]
+        lappend stubs $row.g $gate $gx $gy
+        set x [expr {$xo + $urx + $gap}]
+    }
+    set right [expr {$x - $gap}]
+    puts "row $row from $x0 to $right, y $yrow"
+
+    # tie stripe, and the well over the row
+    set x1 [expr {$x0 - 1.5}]
+    set x2 [expr {$right + 1.5}]
+    stripe $kind $x1 $x2 $ytie
+    lappend stubs $row.sd $tie [expr {$x1 + 0.5}] $ytie $row.sd $tie [expr {$x2 - 0.5}] $ytie
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$ytie - 0.7}] [expr {$x2 + 0.4}] [expr {$yrow + $above + 0.3}]
+    }
+    set y [expr {$yrow + $above + 0.6 + $gtracks * $pitch + 1.0}]
+}
+set top $y
+
+# Track positions: channel net -> y
+set tracky {}
+foreach {channel nets} $channels {
+    set edge [dict get $rowbox $channel]
+    set step [expr {[string match *.sd $channel] ? -$pitch : $pitch}]
+    set k 0
+    foreach n $nets {
+        set ty [expr {$edge + $step * ($k + 0.5)}]
+        if {![dict exists $tracky $channel $n]} { dict set tracky $channel $n $ty }
+        dict lappend trackall $channel [list $n $ty]
+        incr k
+    }
+}
+
+# Stubs on Metal2, from each terminal to its track, with a Via2 there
+set span {}
+foreach {channel n x ty0} $stubs {
+    if {![dict exists $tracky $channel $n]} { error "net $n has no track in $channel" }
+    set ty [dict get $tracky $channel $n]
+    set y1 [expr {min($ty0, $ty) - 0.15}]
+    set y2 [expr {max($ty0, $ty) + 0.15}]
+    rect metal2 [expr {$x - $stub / 2}] [expr {min($ty0, $ty)}] [expr {$x + $stub / 2}] [expr {max($ty0, $ty)}]
+    rect metal2 [expr {$x - $stub / 2}] [expr {$ty - 0.15}] [expr {$x + $stub / 2}] [expr {$ty + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    dict lappend span $channel.$n $x
+}
+
+# Spines on Metal4 and the ends of the tracks they join
+set spiney {}
+foreach {channel entries} $trackall {
+    foreach entry $entries {
+        lassign $entry n ty
+        set xs {}
+        if {[dict exists $span $channel.$n]} {
+            set xs [dict get $span $channel.$n]
+        } elseif {$n eq "vss"} {
+            # a shield spans the channel
+            foreach {key values} $span {
+                if {[string match $channel.* $key]} { lappend xs {*}$values }
+            }
+        }
+        if {[dict exists $spines $n]} {
+            lappend xs [dict get $spines $n]
+            dict lappend spiney $n $ty
+            set sx [dict get $spines $n]
+            rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+        }
+        if {[llength $xs] == 0} { error "track $n in $channel joins nothing" }
+        if {[llength $xs] == 1} { puts "track $n in $channel reaches only its spine" }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 1.0)}]
+        rect metal3 $x1 [expr {$ty - $track / 2}] $x2 [expr {$ty + $track / 2}]
+    }
+}
+foreach {n ys} $spiney {
+    set sx [dict get $spines $n]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 1.0)}]
+    rect metal4 [expr {$sx - 0.15}] $y1 [expr {$sx + 0.15}] $y2
+}
+
+# Capacitor, top plate on int through TopMetal1, bottom plate to vss on Metal5
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim TEMPLATE w 25.75 l 25.75
+set capdef [instance list celldef TEMPLATE]
+select cell TEMPLATE
+delete
+lassign $mim cx cy
+getcell $capdef child 0 0 parent $cx $cy
+select cell ${capdef}_0
+identify CINT
+set ix [dict get $spines int]
+set vx [dict get $spines vss]
+set plate [expr {$cx - 13.475}]
+rect metal4 [expr {$ix - 0.15}] [expr {$mim_int_y - 0.15}] [expr {$ix + 0.15}] [expr {$mim_int_y + 0.15}]
+rect via4 [expr {$ix - 0.1}] [expr {$mim_int_y - 0.1}] [expr {$ix + 0.1}] [expr {$mim_int_y + 0.1}]
+rect metal5 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$ix + 1.0}] [expr {$mim_int_y + 1.0}]
+rect metal6 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$plate + 2.0}] [expr {$mim_int_y + 1.0}]
+rect via5 [expr {$ix - 0.31}] [expr {$mim_int_y - 0.31}] [expr {$ix + 0.31}] [expr {$mim_int_y + 0.31}]
+set vy [tcl::mathfunc::min {*}[dict get $spiney vss]]
+rect metal5 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$vy + 0.3}]
+rect metal5 [expr {$plate - 0.1}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$cy - 13.0}]
+rect via4 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
+
+# Port labels in the core's order, on the spines
+proc mark {name index} {
+    global spines spiney
+    set x [dict get $spines $name]
+    set ys [dict get $spiney $name]
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+    box $x $y $x $y
+    label $name c metal4
+    if {$index > 0} { port make $index }
+}
+set index 0
+foreach name $ports { mark $name [incr index] }
+mark int 0
+
+save tonslope_core
+gds write tonslope_core.gds
+puts "tonslope_core written to $out"
+quit -noprompt
