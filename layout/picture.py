@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tonslope_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/tonslope_core.png"
-width = 800
+width = 480
 
 # Colours for the drawn layers: (layer, datatype), fill
 colours = {

@@ -85,53 +85,51 @@ set connections {
     MOUTN   cmp        stage3     vss
 }
 
-# Rows from the bottom: name, tie (p for the substrate, n for an n-well), tie
-# net, left edge and gap (um), then the units from left to right as DEVICE.N.
-# Each row has a tie stripe along its foot. The input pair and the mirror load
-# are common-centroid in one dimension (A B B A) between dummies, and int's
-# devices sit at the right end, next to the capacitor.
+# Rows from the bottom: name, orientation (0, or 90 to stand the long devices
+# upright), tie (p for the substrate, n for an n-well), tie net, left edge and
+# gap (um), then the units from left to right as DEVICE.N. Every row has a tie
+# stripe along its foot, and an upright row one up each side. The mirror load
+# and the input pair are common-centroid in one dimension (A B B A) between
+# dummies. The pair row sits under the row of switches, so that int's two
+# tracks meet between them next to the capacitor.
 set rows {
-    load  p  vss   6.0    1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2}
-    nmos  p  vss   173.4  1.2  {MCAL.1 MCS.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
-                                MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
-    pmos  n  vdd   186.5  1.2  {MTAIL.1 MTAILC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
-                                MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
-    pair  n  tail  220.2  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
+    long  90  p  vss   24.0  1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCAL.1}
+    pmos  0   n  vdd   24.0  1.2  {MTAIL.1 MTAILC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
+                                   MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
+    pair  0   n  tail  58.0  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
+    nmos  0   p  vss   52.8  1.2  {MCS.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
+                                   MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
 }
 
-# Tracks on Metal3 in each channel, nearest the row first. Sources and drains
-# reach the channel below their row, gates the one above. int runs between
-# two vss tracks and shares no channel with a control wire.
+# Tracks on Metal3 in each channel, nearest the row first. Terminals at the
+# foot of a row reach the channel below it, the others the one above. int
+# runs between vss tracks and shares no channel with a control wire.
 set channels {
-    load.sd  {vss stage1 mirror}
-    load.g   {mirror vss}
-    nmos.sd  {vss stage2 stage3 cmp ical cal cal_mid vclamp pd_mid pd
-              pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int vss}
-    nmos.g   {vbnc stage1 stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
+    long.sd  {vss ical}
+    long.g   {vss stage1 mirror cal vbnc}
     pmos.sd  {vdd tail_mid tail load_mid stage2 starve stage3 cmp pd_int_b pd_clamp_b
               cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
     pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
     pair.sd  {tail stage1 mirror}
-    pair.g   {tail ramp vss int vss}
+    pair.g   {tail ramp vss int}
+    nmos.sd  {vss stage2 stage3 cmp cal cal_mid vclamp pd_mid pd
+              pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
+    nmos.g   {stage1 stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,
 # at these x (um). int and its vss shield run beside the capacitor, the
-# others west of the short rows.
+# others west of the rows.
 set spines {
-    stage1 150.0  mirror 150.8  tail 151.6  stage2 152.4  stage3 153.2  cmp 154.0
-    cal 154.8  cal_mid 155.6  vclamp 156.4  pd_mid 157.2  pd 158.0
-    pd_int 158.8  pd_clamp 159.6  cal_int 160.4  cal_dump 161.2
-    pd_int_b 162.0  pd_clamp_b 162.8  cal_int_b 163.6  cal_dump_b 164.4
-    vdd 165.2  ical 166.0  vbp 166.8  vbpc 167.6  vbnc 168.4  vrst 169.2
-    rst 170.0  ramp 170.8
-    vss 257.0  int 258.0
+    stage1 1.0  mirror 1.8  tail 2.6  stage2 3.4  stage3 4.2  cmp 5.0
+    cal 5.8  cal_mid 6.6  vclamp 7.4  pd_mid 8.2  pd 9.0
+    pd_int 9.8  pd_clamp 10.6  cal_int 11.4  cal_dump 12.2
+    pd_int_b 13.0  pd_clamp_b 13.8  cal_int_b 14.6  cal_dump_b 15.4
+    vdd 16.2  ical 17.0  vbp 17.8  vbpc 18.6  vbnc 19.4  vrst 20.2
+    rst 21.0  ramp 21.8
+    vss 95.0  int 96.0
 }
-
-# Capacitor centre, and the height at which int reaches its top plate
-set mim {273.7 14.5}
-set mim_int_y 20.0
 
 # Core port order, as in spice/tonslope_core.spice
 set ports {vdd vss pd ical vbp vbpc vbnc vrst vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp}
@@ -212,13 +210,18 @@ foreach {name drain gate source} $connections {
 # Terminal stubs wait for the tracks: channel net x y
 set stubs {}
 
-# Tie stripe along a row: diffusion, contact and Metal1, with a Via1 landing at each end
-proc stripe {kind x1 x2 y} {
+# Tie: diffusion, contact and Metal1 over a rectangle
+proc tie_area {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# Tie stripe along a row, with a Via1 landing at each end
+proc stripe {kind x1 x2 y} {
+    tie_area $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
@@ -238,20 +241,39 @@ proc gate_pad {x top l} {
     return $y
 }
 
+# Gate contact east of an upright device, the poly's edge at x
+proc gate_east {edge y l} {
+    set neck [expr {min($l, 0.36) / 2}]
+    set x [expr {$edge + $::gate_rise + 0.18}]
+    rect poly [expr {$edge - 0.05}] [expr {$y - $neck}] [expr {$x - 0.18}] [expr {$y + $neck}]
+    rect poly [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    return [list $x $y]
+}
+
 # Place the rows bottom up
 set y 0.0
 set rowbox {}
-foreach {row kind tie x0 gap units} $rows {
+foreach {row turn kind tie x0 gap units} $rows {
     set sdtracks [llength [dict get $channels $row.sd]]
     set gtracks [llength [dict get $channels $row.g]]
 
-    # size the row from its cells
+    # size the row from its cells, upright ones turned by (x, y) -> (y, -x)
     set below 0.5; set above 0.5
     foreach unit $units {
         lassign [dict get $device [lindex [split $unit .] 0]] type w l
         lassign [cell_for $type $w $l] def labels bbox
-        set below [expr {max($below, -[lindex $bbox 1])}]
-        set above [expr {max($above, [lindex $bbox 3])}]
+        lassign $bbox llx lly urx ury
+        if {$turn} {
+            set below [expr {max($below, $urx)}]
+            set above [expr {max($above, -$llx)}]
+        } else {
+            set below [expr {max($below, -$lly)}]
+            set above [expr {max($above, $ury)}]
+        }
     }
     set yrow [expr {$y + $sdtracks * $pitch + 1.6 + $below}]
     set ytie [expr {$yrow - $below - 0.7}]
@@ -265,32 +287,57 @@ foreach {row kind tie x0 gap units} $rows {
         lassign [dict get $device $name] type w l
         lassign [cell_for $type $w $l] def labels bbox top
         lassign $bbox llx lly urx ury
-        set xo [expr {$x - $llx}]
+        lassign [dict get $net $name] drain gate source
         box 0 0 0 0
-        getcell $def child 0 0 parent $xo $yrow
+        if {$turn} {
+            set xo [expr {$x - $lly}]
+            getcell $def 90 child 0 0 parent $xo $yrow
+        } else {
+            set xo [expr {$x - $llx}]
+            getcell $def child 0 0 parent $xo $yrow
+        }
         select cell ${def}_0
         identify $name.$copy
-        lassign [dict get $net $name] drain gate source
+
+        # sources and drains, with Metal1 added outwards for area
         foreach {label terminal} [list D $drain S $source] {
             lassign [dict get $labels $label] lx ly
-            set sx [expr {$xo + $lx}]
-            set sy [expr {$yrow + $ly}]
-            rect metal1 [expr {$sx - 0.1}] [expr {$sy - 0.45}] [expr {$sx + 0.1}] $sy
-            lappend stubs $row.sd $terminal $sx $sy
+            if {$turn} {
+                set sx [expr {$xo + $ly}]
+                set sy [expr {$yrow - $lx}]
+            } else {
+                set sx [expr {$xo + $lx}]
+                set sy [expr {$yrow + $ly}]
+            }
+            set reach [expr {$sy > $yrow ? 0.45 : -0.45}]
+            rect metal1 [expr {$sx - 0.1}] [expr {min($sy, $sy + $reach)}] [expr {$sx + 0.1}] [expr {max($sy, $sy + $reach)}]
+            lappend stubs [expr {$sy > $yrow ? "$row.g" : "$row.sd"}] $terminal $sx $sy
         }
-        set gx [expr {$xo + ([lindex [dict get $labels D] 0] + [lindex [dict get $labels S] 0]) / 2}]
-        set gy [gate_pad $gx [expr {$yrow + $top}] $l]
+
+        # gate contact above the device, or east of an upright one
+        if {$turn} {
+            lassign [gate_east [expr {$xo + $top}] $yrow $l] gx gy
+            set x [expr {$xo + $ury + $gap}]
+        } else {
+            set gx [expr {$xo + ([lindex [dict get $labels D] 0] + [lindex [dict get $labels S] 0]) / 2}]
+            set gy [gate_pad $gx [expr {$yrow + $top}] $l]
+            set x [expr {$xo + $urx + $gap}]
+        }
         lappend stubs $row.g $gate $gx $gy
-        set x [expr {$xo + $urx + $gap}]
     }
     set right [expr {$x - $gap}]
     puts "row $row from $x0 to $right, y $yrow"
 
-    # tie stripe, and the well over the row
+    # tie stripes, and the well over the row
     set x1 [expr {$x0 - 1.5}]
     set x2 [expr {$right + 1.5}]
     stripe $kind $x1 $x2 $ytie
     lappend stubs $row.sd $tie [expr {$x1 + 0.5}] $ytie $row.sd $tie [expr {$x2 - 0.5}] $ytie
+    if {$turn} {
+        foreach xs [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+            tie_area $kind [expr {$xs - 0.3}] [expr {$ytie - 0.3}] [expr {$xs + 0.3}] [expr {$yrow + $above - 0.5}]
+        }
+    }
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$ytie - 0.7}] [expr {$x2 + 0.4}] [expr {$yrow + $above + 0.3}]
     }
@@ -365,13 +412,15 @@ magic::gencell sg13g2::cap_cmim TEMPLATE w 25.75 l 25.75
 set capdef [instance list celldef TEMPLATE]
 select cell TEMPLATE
 delete
-lassign $mim cx cy
+set ix [dict get $spines int]
+set vx [dict get $spines vss]
+set mim_int_y [expr {([tcl::mathfunc::min {*}[dict get $spiney int]] + [tcl::mathfunc::max {*}[dict get $spiney int]]) / 2}]
+set plate [expr {$ix + 2.2}]
+set cx [expr {$plate + 13.475}]
+set cy $mim_int_y
 getcell $capdef child 0 0 parent $cx $cy
 select cell ${capdef}_0
 identify CINT
-set ix [dict get $spines int]
-set vx [dict get $spines vss]
-set plate [expr {$cx - 13.475}]
 rect metal4 [expr {$ix - 0.15}] [expr {$mim_int_y - 0.15}] [expr {$ix + 0.15}] [expr {$mim_int_y + 0.15}]
 rect via4 [expr {$ix - 0.1}] [expr {$mim_int_y - 0.1}] [expr {$ix + 0.1}] [expr {$mim_int_y + 0.1}]
 rect metal5 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$ix + 1.0}] [expr {$mim_int_y + 1.0}]
