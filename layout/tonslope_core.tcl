@@ -119,15 +119,15 @@ set channels {
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,
-# at these x (um). int and its vss shield run beside the capacitor, the
-# others west of the rows.
+# at these x (um). The comparator's and the switches' spines stand between the
+# long devices and the pair, the ports that reach one channel only at the west
+# edge, and int and its vss shield beside the capacitor.
 set spines {
-    stage1 1.0  mirror 1.8  tail 2.6  stage2 3.4  stage3 4.2  cmp 5.0
-    cal 5.8  cal_mid 6.6  vclamp 7.4  pd_mid 8.2  pd 9.0
-    pd_int 9.8  pd_clamp 10.6  cal_int 11.4  cal_dump 12.2
-    pd_int_b 13.0  pd_clamp_b 13.8  cal_int_b 14.6  cal_dump_b 15.4
-    vdd 16.2  ical 17.0  vbp 17.8  vbpc 18.6  vbnc 19.4  vrst 20.2
-    rst 21.0  ramp 21.8
+    vdd 14.0  ical 14.8  vbp 15.6  vbpc 16.4  vbnc 17.2  vrst 18.0  rst 18.8  ramp 19.6
+    stage1 42.0  mirror 42.8  tail 43.6  stage2 44.4  stage3 45.2  cmp 46.0
+    cal 46.8  cal_mid 47.6  vclamp 48.4  pd_mid 49.2  pd 50.0
+    pd_int 50.8  pd_clamp 51.6  cal_int 52.4  cal_dump 53.2
+    pd_int_b 54.0  pd_clamp_b 54.8  cal_int_b 55.6  cal_dump_b 56.4
     vss 95.0  int 96.0
 }
 
