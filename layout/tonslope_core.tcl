@@ -1,46 +1,47 @@
 # tonslope core layout
 
-# Devices: name type w l units. A device of several units is drawn as that many
-# parallel devices of w/units each, so that it can be interleaved with its pair.
+# Devices: name, type, w and l as in the schematic (um), fingers, copies. A
+# device of several copies is drawn as that many parallel devices of w/copies
+# each, so that it can be interleaved with its pair.
 set devices {
-    MRST    nmos  0.3   0.13  1
-    MCAL    nmos  0.15  40    1
-    MPDIN   nmos  0.15  0.13  1
-    MPDIP   pmos  0.15  0.13  1
-    MPDIS   nmos  0.15  0.13  1
-    MPDSH   nmos  0.15  0.13  1
-    MPDCN   nmos  0.15  0.13  1
-    MPDCP   pmos  0.15  0.13  1
-    MCLIN   nmos  0.15  0.13  1
-    MCLIP   pmos  0.15  0.13  1
-    MCLIS   nmos  0.15  0.13  1
-    MCLSH   nmos  0.15  0.13  1
-    MCLDN   nmos  0.15  0.13  1
-    MCLDP   pmos  0.15  0.13  1
-    MI1P    pmos  0.3   0.13  1
-    MI1N    nmos  0.15  0.13  1
-    MI2P    pmos  0.3   0.13  1
-    MI2N    nmos  0.15  0.13  1
-    MI3P    pmos  0.3   0.13  1
-    MI3N    nmos  0.15  0.13  1
-    MI4P    pmos  0.3   0.13  1
-    MI4N    nmos  0.15  0.13  1
-    MTAIL   pmos  4     20    1
-    MTAILC  pmos  4     2     1
-    MRAMP   pmos  0.7   3.5   2
-    MINT    pmos  0.7   3.5   2
-    DPAIR   pmos  0.35  3.5   2
-    MLOAD   nmos  0.5   40    2
-    MLOADD  nmos  0.5   40    2
-    DLOAD   nmos  0.25  40    2
-    MCSL    pmos  4     4     1
-    MCSLC   pmos  4     2     1
-    MCS     nmos  1     4     1
-    MSTARVE pmos  4     2     1
-    MINVP   pmos  1     0.5   1
-    MINVN   nmos  0.3   4     1
-    MOUTP   pmos  0.3   0.5   1
-    MOUTN   nmos  0.3   0.5   1
+    MRST    nmos  0.3   0.13  1  1
+    MCAL    nmos  0.15  40    1  1
+    MPDIN   nmos  0.15  0.13  1  1
+    MPDIP   pmos  0.15  0.13  1  1
+    MPDIS   nmos  0.15  0.13  1  1
+    MPDSH   nmos  0.15  0.13  1  1
+    MPDCN   nmos  0.15  0.13  1  1
+    MPDCP   pmos  0.15  0.13  1  1
+    MCLIN   nmos  0.15  0.13  1  1
+    MCLIP   pmos  0.15  0.13  1  1
+    MCLIS   nmos  0.15  0.13  1  1
+    MCLSH   nmos  0.15  0.13  1  1
+    MCLDN   nmos  0.15  0.13  1  1
+    MCLDP   pmos  0.15  0.13  1  1
+    MI1P    pmos  0.3   0.13  1  1
+    MI1N    nmos  0.15  0.13  1  1
+    MI2P    pmos  0.3   0.13  1  1
+    MI2N    nmos  0.15  0.13  1  1
+    MI3P    pmos  0.3   0.13  1  1
+    MI3N    nmos  0.15  0.13  1  1
+    MI4P    pmos  0.3   0.13  1  1
+    MI4N    nmos  0.15  0.13  1  1
+    MTAIL   pmos  4     20    1  1
+    MTAILC  pmos  4     2     1  1
+    MRAMP   pmos  0.7   3.5   1  2
+    MINT    pmos  0.7   3.5   1  2
+    DPAIR   pmos  0.7   3.5   1  2
+    MLOAD   nmos  0.5   40    1  2
+    MLOADD  nmos  0.5   40    1  2
+    DLOAD   nmos  0.5   40    1  2
+    MCSL    pmos  4     4     1  1
+    MCSLC   pmos  4     2     1  1
+    MCS     nmos  1     4     1  1
+    MSTARVE pmos  4     2     1  1
+    MINVP   pmos  1     0.5   1  1
+    MINVN   nmos  0.3   4     1  1
+    MOUTP   pmos  0.3   0.5   1  1
+    MOUTN   nmos  0.3   0.5   1  1
 }
 
 # Connections: name drain gate source. Bulks follow from the wells.
@@ -185,12 +186,12 @@ proc read_cell {def} {
 
 # Generate one cell for each type and size
 set cells {}
-proc cell_for {type w l} {
+proc cell_for {type w l fingers} {
     global cells
-    set key "$type $w $l"
+    set key "$type $w $l $fingers"
     if {[dict exists $cells $key]} { return [dict get $cells $key] }
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type TEMPLATE w $w l $l nf 1 guard 0 topc 0 botc 0
+    magic::gencell sg13g2::sg13_lv_$type TEMPLATE w $w l $l nf $fingers guard 0 topc 0 botc 0
     set def [instance list celldef TEMPLATE]
     select cell TEMPLATE
     delete
@@ -200,8 +201,12 @@ proc cell_for {type w l} {
 }
 
 # Collect the devices
-foreach {name type w l units} $devices {
-    dict set device $name [list $type [expr {$w / $units}] $l $units]
+foreach {name type w l fingers copies} $devices {
+    set finger [expr {$w / $copies / $fingers}]
+    if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
+        error "$name: a finger of $finger um is off the 10 nm grid"
+    }
+    dict set device $name [list $type $finger $l $fingers]
 }
 foreach {name drain gate source} $connections {
     dict set net $name [list $drain $gate $source]
@@ -228,17 +233,23 @@ proc stripe {kind x1 x2 y} {
     }
 }
 
-# Gate contact above the channel: poly neck and pad, contact, Metal1 and a Via1
-proc gate_pad {x top l} {
+# Gate contact above the channel: a poly neck from each finger to one bar,
+# contact, Metal1 and a Via1 at the bar's centre
+proc gate_pad {xs top l} {
     set neck [expr {min($l, 0.36) / 2}]
     set y [expr {$top + $::gate_rise + 0.18}]
-    rect poly [expr {$x - $neck}] [expr {$top - 0.05}] [expr {$x + $neck}] [expr {$y - 0.18}]
-    rect poly [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    set x [expr {($x1 + $x2) / 2}]
+    foreach finger $xs {
+        rect poly [expr {$finger - $neck}] [expr {$top - 0.05}] [expr {$finger + $neck}] [expr {$y - 0.18}]
+    }
+    rect poly [expr {min($x1 - $neck, $x - 0.18)}] [expr {$y - 0.18}] [expr {max($x2 + $neck, $x + 0.18)}] [expr {$y + 0.18}]
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    return $y
+    return [list $x $y]
 }
 
 # Gate contact east of an upright device, the poly's edge at x
@@ -264,8 +275,8 @@ foreach {row turn kind tie x0 gap units} $rows {
     # size the row from its cells, upright ones turned by (x, y) -> (y, -x)
     set below 0.5; set above 0.5
     foreach unit $units {
-        lassign [dict get $device [lindex [split $unit .] 0]] type w l
-        lassign [cell_for $type $w $l] def labels bbox
+        lassign [dict get $device [lindex [split $unit .] 0]] type w l fingers
+        lassign [cell_for $type $w $l $fingers] def labels bbox
         lassign $bbox llx lly urx ury
         if {$turn} {
             set below [expr {max($below, $urx)}]
@@ -284,8 +295,8 @@ foreach {row turn kind tie x0 gap units} $rows {
     set x $x0
     foreach unit $units {
         lassign [split $unit .] name copy
-        lassign [dict get $device $name] type w l
-        lassign [cell_for $type $w $l] def labels bbox top
+        lassign [dict get $device $name] type w l fingers
+        lassign [cell_for $type $w $l $fingers] def labels bbox top
         lassign $bbox llx lly urx ury
         lassign [dict get $net $name] drain gate source
         box 0 0 0 0
@@ -299,34 +310,41 @@ foreach {row turn kind tie x0 gap units} $rows {
         select cell ${def}_0
         identify $name.$copy
 
-        # sources and drains, with Metal1 added outwards for area
-        foreach {label terminal} [list D $drain S $source] {
-            lassign [dict get $labels $label] lx ly
+        # strips alternate drain and source, with Metal1 added outwards for area
+        set first [expr {[dict exists $labels D] ? "D" : "D0"}]
+        set second [expr {[dict exists $labels S] ? "S" : "S1"}]
+        lassign [dict get $labels $first] lx ly
+        set step [expr {[lindex [dict get $labels $second] 0] - $lx}]
+        set fingerx {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set fx [expr {$lx + $k * $step}]
+            if {$k < $fingers} { lappend fingerx [expr {$xo + $fx + $step / 2}] }
             if {$turn} {
                 set sx [expr {$xo + $ly}]
-                set sy [expr {$yrow - $lx}]
+                set sy [expr {$yrow - $fx}]
             } else {
-                set sx [expr {$xo + $lx}]
+                set sx [expr {$xo + $fx}]
                 set sy [expr {$yrow + $ly}]
             }
             set reach [expr {$sy > $yrow ? 0.45 : -0.45}]
             rect metal1 [expr {$sx - 0.1}] [expr {min($sy, $sy + $reach)}] [expr {$sx + 0.1}] [expr {max($sy, $sy + $reach)}]
-            lappend stubs [expr {$sy > $yrow ? "$row.g" : "$row.sd"}] $terminal $sx $sy
+            lappend stubs [expr {$sy > $yrow ? "$row.g" : "$row.sd"}] [expr {$k % 2 ? $source : $drain}] $sx $sy
         }
 
         # gate contact above the device, or east of an upright one
         if {$turn} {
+            if {$fingers > 1} { error "$name: an upright device has one finger" }
             lassign [gate_east [expr {$xo + $top}] $yrow $l] gx gy
             set x [expr {$xo + $ury + $gap}]
         } else {
-            set gx [expr {$xo + ([lindex [dict get $labels D] 0] + [lindex [dict get $labels S] 0]) / 2}]
-            set gy [gate_pad $gx [expr {$yrow + $top}] $l]
+            lassign [gate_pad $fingerx [expr {$yrow + $top}] $l] gx gy
             set x [expr {$xo + $urx + $gap}]
         }
         lappend stubs $row.g $gate $gx $gy
     }
     set right [expr {$x - $gap}]
     puts "row $row from $x0 to $right, y $yrow"
+    if {$right + 2.0 > [dict get $spines vss]} { error "row $row runs into the vss spine" }
 
     # tie stripes, and the well over the row
     set x1 [expr {$x0 - 1.5}]
