@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 .PHONY: all setup netlists cosim layout picture channel signoff crossings test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
