@@ -42,6 +42,7 @@ set devices {
     MINVN   nmos  0.3   4     1  1
     MOUTP   pmos  0.3   0.5   1  1
     MOUTN   nmos  0.3   0.5   1  1
+    CINT    cmim  25.75 25.75 1  1
 }
 
 # Connections: name drain gate source. Bulks follow from the wells.
@@ -135,6 +136,7 @@ set spines {
 # Core port order, as in spice/tonslope_core.spice
 set ports {vdd vss pd ical vbp vbpc vbnc vrst vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp}
 
+# Track pitch and widths, and the gate contact's rise above the poly (um)
 set pitch 0.8
 set track 0.3
 set stub 0.2
@@ -157,7 +159,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Read a generated cell's labels and extent from its .mag
+# Read a generated cell's labels, extent and top of poly and diffusion
 proc read_cell {def} {
     set f [open $def.mag]
     set text [read $f]
@@ -184,7 +186,7 @@ proc read_cell {def} {
     return [list $labels [list $llx $lly $urx [expr {$top + $::gate_rise + 0.36}]] $top]
 }
 
-# Generate one cell for each type and size
+# Generate one cell for each type and size, and read it back
 set cells {}
 proc cell_for {type w l fingers} {
     global cells
@@ -202,6 +204,10 @@ proc cell_for {type w l fingers} {
 
 # Collect the devices
 foreach {name type w l fingers copies} $devices {
+    if {$type eq "cmim"} {
+        set mim_size [list $w $l]
+        continue
+    }
     set finger [expr {$w / $copies / $fingers}]
     if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
         error "$name: a finger of $finger um is off the 10 nm grid"
@@ -212,7 +218,7 @@ foreach {name drain gate source} $connections {
     dict set net $name [list $drain $gate $source]
 }
 
-# Terminal stubs wait for the tracks: channel net x y
+# Collect the terminals as channel, net, x and y until the tracks are placed
 set stubs {}
 
 # Tie: diffusion, contact and Metal1 over a rectangle
@@ -361,9 +367,8 @@ foreach {row turn kind tie x0 gap units} $rows {
     }
     set y [expr {$yrow + $above + 0.6 + $gtracks * $pitch + 1.0}]
 }
-set top $y
 
-# Track positions: channel net -> y
+# Place the tracks of each channel
 set tracky {}
 foreach {channel nets} $channels {
     set edge [dict get $rowbox $channel]
@@ -377,20 +382,18 @@ foreach {channel nets} $channels {
     }
 }
 
-# Stubs on Metal2, from each terminal to its track, with a Via2 there
+# Draw a Metal2 stub from each terminal to its track, with a Via2 there
 set span {}
 foreach {channel n x ty0} $stubs {
     if {![dict exists $tracky $channel $n]} { error "net $n has no track in $channel" }
     set ty [dict get $tracky $channel $n]
-    set y1 [expr {min($ty0, $ty) - 0.15}]
-    set y2 [expr {max($ty0, $ty) + 0.15}]
     rect metal2 [expr {$x - $stub / 2}] [expr {min($ty0, $ty)}] [expr {$x + $stub / 2}] [expr {max($ty0, $ty)}]
     rect metal2 [expr {$x - $stub / 2}] [expr {$ty - 0.15}] [expr {$x + $stub / 2}] [expr {$ty + 0.15}]
     rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
     dict lappend span $channel.$n $x
 }
 
-# Spines on Metal4 and the ends of the tracks they join
+# Draw the tracks to their last terminal or spine, and the spines on Metal4
 set spiney {}
 foreach {channel entries} $trackall {
     foreach entry $entries {
@@ -424,17 +427,20 @@ foreach {n ys} $spiney {
     rect metal4 [expr {$sx - 0.15}] $y1 [expr {$sx + 0.15}] $y2
 }
 
-# Capacitor, top plate on int through TopMetal1, bottom plate to vss on Metal5
+# Place the capacitor east of int's spine, level with int's tracks, with its
+# top plate on int through TopMetal1 and its bottom plate to vss on Metal5
 box 0 0 0 0
-magic::gencell sg13g2::cap_cmim TEMPLATE w 25.75 l 25.75
+magic::gencell sg13g2::cap_cmim TEMPLATE w [lindex $mim_size 0] l [lindex $mim_size 1]
 set capdef [instance list celldef TEMPLATE]
 select cell TEMPLATE
 delete
+writeall force $capdef
+lassign [lindex [read_cell $capdef] 1] capllx caplly
 set ix [dict get $spines int]
 set vx [dict get $spines vss]
 set mim_int_y [expr {([tcl::mathfunc::min {*}[dict get $spiney int]] + [tcl::mathfunc::max {*}[dict get $spiney int]]) / 2}]
 set plate [expr {$ix + 2.2}]
-set cx [expr {$plate + 13.475}]
+set cx [expr {$plate - $capllx}]
 set cy $mim_int_y
 getcell $capdef child 0 0 parent $cx $cy
 select cell ${capdef}_0
@@ -446,10 +452,10 @@ rect metal6 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$plate + 2.0}] [
 rect via5 [expr {$ix - 0.31}] [expr {$mim_int_y - 0.31}] [expr {$ix + 0.31}] [expr {$mim_int_y + 0.31}]
 set vy [tcl::mathfunc::min {*}[dict get $spiney vss]]
 rect metal5 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$vy + 0.3}]
-rect metal5 [expr {$plate - 0.1}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$cy - 13.0}]
+rect metal5 [expr {$plate - 0.1}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$cy + $caplly + 0.5}]
 rect via4 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
 
-# Port labels in the core's order, on the spines
+# Label the ports in the core's order on their spines, and int for the benches' probes
 proc mark {name index} {
     global spines spiney
     set x [dict get $spines $name]
