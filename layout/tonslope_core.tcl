@@ -33,10 +33,15 @@ set devices {
     DPAIR   pmos  0.7   3.5   1  2
     MLOAD   nmos  0.5   40    1  2
     MLOADD  nmos  0.5   40    1  2
+    MLOADC  nmos  1     4     1  1
+    MCB     pmos  4     40    1  1
+    MCBC    pmos  4     2     1  1
+    MCD2    nmos  1     4     1  1
+    MCD1    nmos  0.5   40    1  1
     DLOAD   nmos  0.5   40    1  2
     MCSL    pmos  4     4     1  1
     MCSLC   pmos  4     2     1  1
-    MCS     nmos  1     4     1  1
+    MCS     nmos  0.3   8     1  1
     MSTARVE pmos  4     2     1  1
     MINVP   pmos  1     0.5   1  1
     MINVN   nmos  0.3   4     1  1
@@ -74,8 +79,13 @@ set connections {
     MRAMP   stage1     ramp       tail
     MINT    mirror     int        tail
     DPAIR   tail       tail       tail
-    MLOAD   stage1     mirror     vss
+    MLOAD   load_drain mirror     vss
     MLOADD  mirror     mirror     vss
+    MLOADC  stage1     cascode    load_drain
+    MCB     cascode_mid vbp       vdd
+    MCBC    cascode    vbpc       cascode_mid
+    MCD2    cascode    cascode    replica
+    MCD1    replica    replica    vss
     DLOAD   vss        vss        vss
     MCSL    load_mid   vbp        vdd
     MCSLC   stage2     vbpc       load_mid
@@ -95,12 +105,12 @@ set connections {
 # dummies. The pair row sits under the row of switches, so that int's two
 # tracks meet between them next to the capacitor.
 set rows {
-    long  90  p  vss   24.0  1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCAL.1}
-    pmos  0   n  vdd   24.0  1.2  {MTAIL.1 MTAILC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
-                                   MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
-    pair  0   n  tail  58.0  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
-    nmos  0   p  vss   52.8  1.2  {MCS.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
-                                   MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
+    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MCAL.1}
+    pmos  0   n  vdd   24.0   1.2  {MTAIL.1 MTAILC.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
+                                    MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
+    pair  0   n  tail  104.6  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
+    nmos  0   p  vss   84.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
+                                    MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
 }
 
 # Tracks on Metal3 in each channel, nearest the row first. Terminals at the
@@ -108,16 +118,16 @@ set rows {
 # runs between vss tracks and shares no channel with a control wire.
 set channels {
     long.sd  {vss ical}
-    long.g   {vss stage1 mirror cal vbnc}
-    pmos.sd  {vdd tail_mid tail load_mid stage2 starve stage3 cmp pd_int_b pd_clamp_b
-              cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
+    long.g   {vss load_drain mirror replica cal vbnc}
+    pmos.sd  {vdd tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
+              pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
     pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
     pair.sd  {tail stage1 mirror}
     pair.g   {tail ramp vss int}
-    nmos.sd  {vss stage2 stage3 cmp cal cal_mid vclamp pd_mid pd
+    nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid vclamp pd_mid pd
               pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
-    nmos.g   {stage1 stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
+    nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,
@@ -126,11 +136,12 @@ set channels {
 # edge, and int and its vss shield beside the capacitor.
 set spines {
     vdd 14.0  ical 14.8  vbp 15.6  vbpc 16.4  vbnc 17.2  vrst 18.0  rst 18.8  ramp 19.6
-    stage1 42.0  mirror 42.8  tail 43.6  stage2 44.4  stage3 45.2  cmp 46.0
-    cal 46.8  cal_mid 47.6  vclamp 48.4  pd_mid 49.2  pd 50.0
-    pd_int 50.8  pd_clamp 51.6  cal_int 52.4  cal_dump 53.2
-    pd_int_b 54.0  pd_clamp_b 54.8  cal_int_b 55.6  cal_dump_b 56.4
-    vss 95.0  int 96.0
+    stage1 64.0  mirror 64.8  load_drain 65.6  replica 66.4  cascode 67.2  tail 68.0
+    stage2 68.8  stage3 69.6  cmp 70.4
+    cal 71.2  cal_mid 72.0  vclamp 72.8  pd_mid 73.6  pd 74.4
+    pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
+    pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8
+    vss 142.0  int 143.0
 }
 
 # Core port order, as in spice/tonslope_core.spice
