@@ -1,0 +1,41 @@
+Drawn wire loads above the schematic's estimates
+================================================
+
+Symptom
+   The extracted core carries more wiring capacitance on its inner nets
+   than the estimated wire loads of the leaf schematics. The figures are
+   each net's total in ``build/extracted/tonslope_core.spice`` after
+   ``signoff extract signoff/core.toml``, with the comparator of
+   r2-comparator 7297360 and the switches of r2-switches 237bcd0:
+
+   ==========  =========  =========
+   Net         Estimate   Extracted
+   ==========  =========  =========
+   int         8 fF       18.3 fF
+   tail        5 fF       28.9 fF
+   mirror      5 fF       41.9 fF
+   stage1      5 fF       23.6 fF
+   stage2      5 fF       35.0 fF
+   cal         3 fF       40.3 fF
+   pd          3 fF       36.1 fF
+   pd_mid      1 fF       43.3 fF
+   cal_mid     1 fF       38.9 fF
+   ==========  =========  =========
+
+Cause
+   Every net runs on Metal3 tracks in the channels above and below its rows
+   and joins across rows on a Metal4 spine, so a net that reaches both the
+   PMOS and the NMOS row crosses the pair row and its channels. The first
+   cut put every spine west of the rows, 60 um to 90 um from the devices,
+   and gave 71.5 fF on mirror and 55.0 fF on stage1.
+
+Fix
+   The comparator's and the switches' spines now stand between the upright
+   row and the rows they join, which roughly halved mirror and stage1. int
+   was kept short instead of the switches' nets: the pair row sits under the
+   switch row, so int's two tracks meet beside the capacitor, and its
+   coupling to rst, pd_int and their complements is under 0.01 fF each. Of
+   int's 18.3 fF, 12.0 fF is to its vss shields. The hold_leakage row is
+   met on the extracted core (0.19 pA at fast_hot against 0.5 pA), but the
+   channel's rows, the reset settling and the comparator's delay above all,
+   must be run again on the extracted core.
