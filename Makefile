@@ -19,7 +19,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
-# core layout, drawn in batch by Magic from the kit's device generators
+# core layout, drawn in batch by Magic from the kit's device generators.
+# The rc file names the IHP kit outright, because the environment's PDK may
+# name another kit and keep the default above from applying.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := tonslope_node tonslope_steering tonslope_comparator
 
@@ -34,9 +36,11 @@ build/lvs/tonslope_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/tonslo
 	@mkdir -p build/lvs
 	grep -hvw cparasitic $^ > $@
 
-# layout picture for the documents
+# layout picture for the documents, with a Python that has the klayout module
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
 picture: build/layout/tonslope_core.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/tonslope_core.gds doc/tonslope_core.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/tonslope_core.gds doc/tonslope_core.png
 
 # cosimulation library
 COSIM_SOURCES := rtl/tonslope_sequencer.sv rtl/tonslope_sequencer_cosim.sv
