@@ -1,14 +1,14 @@
 # tonslope core picture
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tonslope_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/tonslope_core.png"
 width = 480
 
-# Colours for the drawn layers: (layer, datatype), fill
+# Colours for the drawn layers: (layer, datatype), fill. The well and
+# TopMetal1 are hatched, so that what lies under them shows.
 colours = {
     (1, 0): 0x40c040,    # Activ
     (5, 0): 0xd02020,    # GatPoly
@@ -21,8 +21,9 @@ colours = {
     (36, 0): 0xff8080,   # MIM
     (126, 0): 0x606060,  # TopMetal1
 }
+hatched = {(31, 0), (126, 0)}
 
-# Load the layout and draw each layer once
+# Load the layout and draw the listed layers
 print(f"reading {gds}")
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -30,15 +31,13 @@ view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 view.max_hier()
 layout = view.active_cellview().layout()
-for info in list(view.each_layer()):
-    pass
 view.clear_layers()
 for (layer, datatype), colour in colours.items():
     props = lay.LayerProperties()
     props.source = f"{layer}/{datatype}@1"
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 1 if (layer, datatype) not in ((31, 0), (126, 0)) else 5
+    props.dither_pattern = 5 if (layer, datatype) in hatched else 1
     props.transparent = False
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
