@@ -48,10 +48,14 @@ set devices {
     MOUTP   pmos  0.3   0.5   1  1
     MOUTN   nmos  0.3   0.5   1  1
     CINT    cmim  25.75 25.75 1  1
+    CMID    cmim  4     4     1  1
 }
 
-# Connections: name drain gate source. Bulks follow from the wells.
+# Connections: name drain gate source, or for a capacitor top plate, -, bottom
+# plate. Bulks follow from the wells.
 set connections {
+    CINT    int        -          vss
+    CMID    pd_mid     -          vss
     MRST    vrst       rst        int
     MCAL    cal        vbnc       ical
     MPDIN   pd         pd_int     pd_mid
@@ -131,7 +135,7 @@ set channels {
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,
-# at these x (um). The comparator's and the switches' spines stand between the
+# at these x (um); a net may have more than one. The comparator's and the switches' spines stand between the
 # long devices and the pair, the ports that reach one channel only at the west
 # edge, and int and its vss shield beside the capacitor.
 set spines {
@@ -141,7 +145,15 @@ set spines {
     cal 71.2  cal_mid 72.0  vclamp 72.8  pd_mid 73.6  pd 74.4
     pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
     pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8
-    vss 142.0  int 143.0
+    vss {142.0 81.6}  int 143.0
+}
+
+# Capacitors: name, centre (um), or "int" for east of int's spine and level
+# with its tracks. Each top plate reaches the first spine of its net to the
+# west through TopMetal1, and each bottom plate a spine of its net on Metal5.
+set caps {
+    CINT  int
+    CMID  {77.6 88.0}
 }
 
 # Core port order, as in spice/tonslope_core.spice
@@ -216,7 +228,7 @@ proc cell_for {type w l fingers} {
 # Collect the devices
 foreach {name type w l fingers copies} $devices {
     if {$type eq "cmim"} {
-        set mim_size [list $w $l]
+        dict set mim_size $name [list $w $l]
         continue
     }
     set finger [expr {$w / $copies / $fingers}]
@@ -361,7 +373,7 @@ foreach {row turn kind tie x0 gap units} $rows {
     }
     set right [expr {$x - $gap}]
     puts "row $row from $x0 to $right, y $yrow"
-    if {$right + 2.0 > [dict get $spines vss]} { error "row $row runs into the vss spine" }
+    if {$right + 2.0 > [lindex [dict get $spines vss] 0]} { error "row $row runs into the vss spine" }
 
     # tie stripes, and the well over the row
     set x1 [expr {$x0 - 1.5}]
@@ -419,10 +431,11 @@ foreach {channel entries} $trackall {
             }
         }
         if {[dict exists $spines $n]} {
-            lappend xs [dict get $spines $n]
             dict lappend spiney $n $ty
-            set sx [dict get $spines $n]
-            rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+            foreach sx [dict get $spines $n] {
+                lappend xs $sx
+                rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+            }
         }
         if {[llength $xs] == 0} { error "track $n in $channel joins nothing" }
         if {[llength $xs] == 1} { puts "track $n in $channel reaches only its spine" }
@@ -432,44 +445,71 @@ foreach {channel entries} $trackall {
     }
 }
 foreach {n ys} $spiney {
-    set sx [dict get $spines $n]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 1.0)}]
-    rect metal4 [expr {$sx - 0.15}] $y1 [expr {$sx + 0.15}] $y2
+    foreach sx [dict get $spines $n] {
+        rect metal4 [expr {$sx - 0.15}] $y1 [expr {$sx + 0.15}] $y2
+    }
 }
 
-# Place the capacitor east of int's spine, level with int's tracks, with its
-# top plate on int through TopMetal1 and its bottom plate to vss on Metal5
-box 0 0 0 0
-magic::gencell sg13g2::cap_cmim TEMPLATE w [lindex $mim_size 0] l [lindex $mim_size 1]
-set capdef [instance list celldef TEMPLATE]
-select cell TEMPLATE
-delete
-writeall force $capdef
-lassign [lindex [read_cell $capdef] 1] capllx caplly
-set ix [dict get $spines int]
-set vx [dict get $spines vss]
-set mim_int_y [expr {([tcl::mathfunc::min {*}[dict get $spiney int]] + [tcl::mathfunc::max {*}[dict get $spiney int]]) / 2}]
-set plate [expr {$ix + 2.2}]
-set cx [expr {$plate - $capllx}]
-set cy $mim_int_y
-getcell $capdef child 0 0 parent $cx $cy
-select cell ${capdef}_0
-identify CINT
-rect metal4 [expr {$ix - 0.15}] [expr {$mim_int_y - 0.15}] [expr {$ix + 0.15}] [expr {$mim_int_y + 0.15}]
-rect via4 [expr {$ix - 0.1}] [expr {$mim_int_y - 0.1}] [expr {$ix + 0.1}] [expr {$mim_int_y + 0.1}]
-rect metal5 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$ix + 1.0}] [expr {$mim_int_y + 1.0}]
-rect metal6 [expr {$ix - 1.0}] [expr {$mim_int_y - 1.0}] [expr {$plate + 2.0}] [expr {$mim_int_y + 1.0}]
-rect via5 [expr {$ix - 0.31}] [expr {$mim_int_y - 0.31}] [expr {$ix + 0.31}] [expr {$mim_int_y + 0.31}]
-set vy [tcl::mathfunc::min {*}[dict get $spiney vss]]
-rect metal5 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$vy + 0.3}]
-rect metal5 [expr {$plate - 0.1}] [expr {$vy - 0.3}] [expr {$plate + 1.0}] [expr {$cy + $caplly + 0.5}]
-rect via4 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx + 0.1}] [expr {$vy + 0.1}]
+# Place each capacitor, joining its top plate through TopMetal1 to a pad over
+# its top net's spine to the west, and its bottom plate on Metal5 to the
+# nearest spine of its bottom net. A bottom spine to the west is met at its
+# foot, clear of the top plate's pad.
+proc mim {name cx cy} {
+    global mim_size net spines spiney
+    lassign [dict get $mim_size $name] w l
+    lassign [dict get $net $name] top - bottom
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim TEMPLATE w $w l $l
+    set def [instance list celldef TEMPLATE]
+    select cell TEMPLATE
+    delete
+    writeall force $def
+    lassign [lindex [read_cell $def] 1] llx lly urx
+    getcell $def child 0 0 parent $cx $cy
+    select cell ${def}_0
+    identify $name
+    set x1 [expr {$cx + $llx}]
+    set x2 [expr {$cx + $urx}]
+    set y1 [expr {$cy + $lly}]
+
+    # top plate
+    set tx [lindex [dict get $spines $top] 0]
+    rect via4 [expr {$tx - 0.1}] [expr {$cy - 0.1}] [expr {$tx + 0.1}] [expr {$cy + 0.1}]
+    rect metal4 [expr {$tx - 0.15}] [expr {$cy - 0.15}] [expr {$tx + 0.15}] [expr {$cy + 0.15}]
+    rect metal5 [expr {$tx - 1.0}] [expr {$cy - 1.0}] [expr {$tx + 1.0}] [expr {$cy + 1.0}]
+    rect via5 [expr {$tx - 0.31}] [expr {$cy - 0.31}] [expr {$tx + 0.31}] [expr {$cy + 0.31}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$cy - 1.0}] [expr {$x1 + 2.0}] [expr {$cy + 1.0}]
+
+    # bottom plate
+    set bx ""
+    foreach sx [dict get $spines $bottom] {
+        if {$bx eq "" || abs($sx - $cx) < abs($bx - $cx)} { set bx $sx }
+    }
+    set by [expr {$bx > $x2 ? $cy : [tcl::mathfunc::min {*}[dict get $spiney $bottom]]}]
+    rect via4 [expr {$bx - 0.1}] [expr {$by - 0.1}] [expr {$bx + 0.1}] [expr {$by + 0.1}]
+    if {$bx > $x2} {
+        rect metal5 [expr {$x2 - 1.0}] [expr {$by - 0.3}] [expr {$bx + 0.3}] [expr {$by + 0.3}]
+    } else {
+        rect metal5 [expr {$bx - 0.3}] [expr {$by - 0.3}] [expr {$x1 + 1.0}] [expr {$by + 0.3}]
+        rect metal5 [expr {$x1 - 0.1}] [expr {$by - 0.3}] [expr {$x1 + 1.0}] [expr {$y1 + 0.5}]
+    }
+}
+foreach {name place} $caps {
+    if {$place eq "int"} {
+        set ys [dict get $spiney int]
+        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        lassign [dict get $mim_size $name] w l
+        set place [list [expr {[dict get $spines int] + 2.2 + $w / 2 + 0.6}] $y]
+    }
+    mim $name {*}$place
+}
 
 # Label the ports in the core's order on their spines, and int for the benches' probes
 proc mark {name index} {
     global spines spiney
-    set x [dict get $spines $name]
+    set x [lindex [dict get $spines $name] 0]
     set ys [dict get $spiney $name]
     set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
     box $x $y $x $y
