@@ -6,21 +6,26 @@ Symptom
    than the estimated wire loads of the leaf schematics. The figures are
    each net's total in ``build/extracted/tonslope_core.spice`` after
    ``signoff extract signoff/core.toml``, with the comparator of
-   r2-comparator 7297360 and the switches of r2-switches 237bcd0:
+   r2-comparator 7297360 and the switches and node of r2-switches 267e540:
 
    ==========  =========  =========
    Net         Estimate   Extracted
    ==========  =========  =========
    int         8 fF       18.3 fF
-   tail        5 fF       28.9 fF
+   tail        5 fF       29.2 fF
    mirror      5 fF       41.9 fF
-   stage1      5 fF       23.6 fF
-   stage2      5 fF       35.0 fF
-   cal         3 fF       40.3 fF
-   pd          3 fF       36.1 fF
-   pd_mid      1 fF       43.3 fF
-   cal_mid     1 fF       38.9 fF
+   stage1      5 fF       23.7 fF
+   stage2      5 fF       35.1 fF
+   cal         3 fF       40.4 fF
+   pd          3 fF       36.4 fF
+   pd_mid      1 fF       45.3 fF
+   cal_mid     1 fF       39.0 fF
    ==========  =========  =========
+
+   pd_mid's figure is wiring only. The 24 fF capacitor that the switches
+   put on pd_mid (CMID) is drawn and extracted as a device besides, so the
+   charge balance at the pd_int fall that CMID was sized for must be
+   checked again with the wiring.
 
 Cause
    Every net runs on Metal3 tracks in the channels above and below its rows
@@ -36,6 +41,6 @@ Fix
    switch row, so int's two tracks meet beside the capacitor, and its
    coupling to rst, pd_int and their complements is under 0.01 fF each. Of
    int's 18.3 fF, 12.0 fF is to its vss shields. The hold_leakage row is
-   met on the extracted core (0.19 pA at fast_hot against 0.5 pA), but the
+   met on the extracted core (0.195 pA at fast_hot against 0.5 pA), but the
    channel's rows, the reset settling and the comparator's delay above all,
    must be run again on the extracted core.
