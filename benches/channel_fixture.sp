@@ -1,6 +1,5 @@
 * channel bench sources
 
-.include $ROOT/spice/tonslope_core.spice
 .include $ROOT/spice/tonslope_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -15,7 +14,8 @@ cref iref 0 1p
 * dark current, 2 pA at 70 C halving every 10 C
 bpd pd 0 i = 2p * pow(2, (temper - 70) / 10)
 cpd pd 0 1p
-ical ical 0 500p
+* ICAL starts with the supply, so the pins never pull below ground
+ical ical 0 pwl(0 0 10u 500p)
 rcal ical 0 1t
 ccal ical 0 1p
 
