@@ -236,13 +236,21 @@ def main():
                              f"{len(photocurrents)} expected")
         for (at, code), photo in zip(delivered, photocurrents):
             print(f"channel: {photo} pA read {code} at {at * 1e6:.1f} us in run {name}", file=sys.stderr)
-            begin = at - (STEPS - 1) * measure.STEP_S
-            reads = measure.read_displacements(table["time"], table["ramp_run"], table["cmp"], table["int"],
-                                               vdd / 2, begin, at)
-            if len(reads) != 2:
-                raise SystemExit(f"channel: {len(reads)} reads in the conversion ending at {at * 1e6:.1f} us")
             codes.append(code)
-            displacements.append((reads[0][2], reads[1][2]))
+            # a read that never crosses has no displacement, but the codes still stand
+            begin = at - (STEPS - 1) * measure.STEP_S
+            try:
+                reads = measure.read_displacements(table["time"], table["ramp_run"], table["cmp"],
+                                                   table["int"], vdd / 2, begin, at)
+            except measure.MeasureError as error:
+                print(f"channel: {photo} pA: {error}", file=sys.stderr)
+                reads = []
+            if len(reads) == 2:
+                displacements.append((reads[0][2], reads[1][2]))
+            else:
+                print(f"channel: {len(reads)} reads crossed in the conversion ending at {at * 1e6:.1f} us",
+                      file=sys.stderr)
+                displacements.append(None)
         if name == "middle":
             # power and levels over the 500 pA conversion
             at = delivered[0][0]
@@ -265,14 +273,21 @@ def main():
 
     # node displacement from each read's start to its crossing
     differences = []
-    for label, (signal_read, reset_read) in zip(LABELS, displacements):
+    for label, reads in zip(LABELS, displacements):
+        if reads is None:
+            differences.append(None)
+            continue
+        signal_read, reset_read = reads
         print(f"displacement_signal_{label}_uv = {signal_read * 1e6:.2f}")
         print(f"displacement_reset_{label}_uv = {reset_read * 1e6:.2f}")
         differences.append((signal_read - reset_read) * 1e6)
         print(f"displacement_difference_{label}_uv = {differences[-1]:.2f}")
-    bow = measure.nonproportional((codes[0], differences[0]), (codes[2], differences[2]),
-                                  (codes[3], differences[3]))
-    print(f"displacement_nonproportional_uv = {bow:.2f}")
+    if None in (differences[0], differences[2], differences[3]):
+        print("channel: no displacement_nonproportional_uv, since a read never crossed", file=sys.stderr)
+    else:
+        bow = measure.nonproportional((codes[0], differences[0]), (codes[2], differences[2]),
+                                      (codes[3], differences[3]))
+        print(f"displacement_nonproportional_uv = {bow:.2f}")
 
     # the model's mid-scale code at the same corner and word
     model_code = tonslope_model.code(parameters, 500e-12, trim)
