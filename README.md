@@ -41,16 +41,9 @@ The design review's own checks (switch gate levels, the first and last dark code
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met its last line is `SIGNOFF OPEN`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Verilator, Icarus Verilog, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met its last line is `SIGNOFF OPEN`.
 
-Set up once from the project's root:
-
-```
-make setup
-make
-```
-
-Run the channel at typical and print its codes:
+Two commands from the project's root do everything. Each installs the Python packages, netlists the schematics, draws the core and builds the cosimulation library before it runs. Run the channel at typical and print its codes:
 
 ```
 make channel
@@ -62,7 +55,7 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and then runs `make test`.
+`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/` (the channel in `tonslope.toml`, the drawn core alone in `core.toml`), prints `signoff/pending` and then runs `make test`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
 
 ## Layout of the project
 
@@ -70,11 +63,13 @@ make test
 |---|---|
 | `xschem` | leaf schematics (bias, ramp, node, steering, comparator) and the project's xschemrc |
 | `spice` | `tonslope_core.spice` and `tonslope_channel.spice` |
+| `layout` | the Magic script that draws the core, and the script for its picture |
 | `rtl` | the sequencer and its d_cosim wrapper |
-| `benches` | the channel bench and the plain ngspice decks |
-| `signoff` | the configuration, the copy of the specification's limits and the pending list |
-| `tests` | pytest for the measurements and the sequencer, test cases and fault patches |
-| `doc` | the design review table and design failure notes |
+| `model` | the model's equations and its fit from block runs |
+| `benches` | the channel bench, the block runs, the plain ngspice decks and the crossing runs |
+| `signoff` | the configurations, the copies of the specification's limits and the pending list |
+| `tests` | pytest for the measurements, the model and the sequencer, test cases and fault patches |
+| `doc` | the design review table, design failure notes, the crossing runs and the layout picture |
 
 ## References
 
