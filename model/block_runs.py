@@ -30,8 +30,10 @@ FIGURES = {
         "dark_drop_v", "photo_drop_v", "cal_drop_v", "cal_photo_drop_v", "dark_start_v", "photo_start_v",
     ],
     "core_displacement": [
-        "first_node_drop_v", "first_ramp_travel_v", "first_crossing_steps",
-        "second_node_drop_v", "second_ramp_travel_v", "second_crossing_steps", "node_follow",
+        "signal_node_drop_v", "signal_ramp_travel_v", "signal_crossing_steps",
+        "reset_node_drop_v", "reset_ramp_travel_v", "reset_crossing_steps", "signal_node_below_vrst_v",
+        "node_follow", "start_difference_v", "reset_start_offset_v", "second_reset_step_v",
+        "first_node_below_vrst_v",
     ],
 }
 
@@ -82,7 +84,11 @@ def run_deck(name, workdir):
 
 # node_integration's window, from 0.5 us after the rst fall to the pd_int fall
 WINDOW = 99.5e-6
+START_DELAY = 0.5e-6
 TEST_CURRENT = 500e-12
+
+# the displacement deck's reads must cross apart by this much travel
+MIN_TRAVEL_APART = 5e-3
 
 
 def parameters_from(figures, temp_c):
@@ -108,8 +114,21 @@ def parameters_from(figures, temp_c):
     cal_current = (integration["cal_drop_v"] - integration["dark_drop_v"]) * integration_cal_cap / WINDOW
     offset = integration["dark_drop_v"] - dark_current(temp_c) * WINDOW / integration_cap
 
-    # current through the reset switch lowers the level the integration starts from
-    reset_resistance = (integration["dark_start_v"] - integration["photo_start_v"]) / TEST_CURRENT
+    # Current through the reset switch lowers the level the integration starts
+    # from. The start levels are taken 0.5 us into the integration, so that
+    # part of the fall is taken out again.
+    reset_resistance = ((integration["dark_start_v"] - integration["photo_start_v"]) / TEST_CURRENT
+                        - START_DELAY / integration_cap)
+
+    # The first reset's step is taken against vrst at the reset read, so that
+    # vrst's drift between the two resets is part of it.
+    start_fall = (TEST_CURRENT + dark_current(temp_c)) * (reset_resistance + START_DELAY / integration_cap)
+    first_reset_step = core["first_node_below_vrst_v"] - start_fall
+
+    # the follow is a ratio of differences, so the reads must be far apart
+    travel_apart = core["signal_ramp_travel_v"] - core["reset_ramp_travel_v"]
+    if travel_apart < MIN_TRAVEL_APART:
+        raise BlockRunError(f"core_displacement: the reads' ramp travels differ by {travel_apart} V only")
     return Parameters(
         temp_c=temp_c,
         integration_cap=integration_cap,
@@ -122,8 +141,11 @@ def parameters_from(figures, temp_c):
         ramp_cap=ramp["ramp_cap"],
         ramp_fixed_current=fixed,
         ramp_bit_currents=tuple(ramp[f"ramp_current_bit{bit}"] - fixed for bit in range(5)),
-        start_offset=ramp["vstart_v"] - ramp["vrst_v"],
+        start_offset=core["reset_start_offset_v"],
         node_follow=core["node_follow"],
+        start_difference=core["start_difference_v"],
+        first_reset_step=first_reset_step,
+        second_reset_step=core["second_reset_step_v"],
     )
 
 

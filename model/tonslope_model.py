@@ -32,6 +32,9 @@ class Parameters:
     ramp_bit_currents: tuple
     start_offset: float
     node_follow: float
+    start_difference: float
+    first_reset_step: float
+    second_reset_step: float
 
 
 def dark_current(temp_c):
@@ -73,12 +76,25 @@ def read_count(distance, step, steps):
     return min(steps, math.ceil(distance / step) - 1)
 
 
+def read_distances(parameters, photocurrent, calibrating=False):
+    """Ramp start less the node at the signal read and at the reset read.
+
+    The first reset leaves the node on the integration capacitance and the
+    second on the held node alone, so each has its own step below vrst, and
+    the ramp starts the two reads from different precharges.
+    """
+    reset = parameters.start_offset + parameters.second_reset_step
+    signal = (parameters.start_offset + parameters.start_difference + parameters.first_reset_step
+              + signal_drop(parameters, photocurrent, calibrating))
+    return signal, reset
+
+
 def raw_code(parameters, photocurrent, word, calibrating=False):
     """Count of the signal read less that of the reset read, signed and not limited."""
     step = ramp_step(parameters, word)
-    drop = signal_drop(parameters, photocurrent, calibrating)
-    signal = read_count(parameters.start_offset + drop, step, SIGNAL_READ_STEPS)
-    reset = read_count(parameters.start_offset, step, RESET_READ_STEPS)
+    signal_distance, reset_distance = read_distances(parameters, photocurrent, calibrating)
+    signal = read_count(signal_distance, step, SIGNAL_READ_STEPS)
+    reset = read_count(reset_distance, step, RESET_READ_STEPS)
     return signal - reset
 
 
@@ -113,6 +129,18 @@ def gain_pct(parameters, word):
 
 def untrimmed_gain_pct(parameters):
     return gain_pct(parameters, UNTRIMMED_WORD)
+
+
+def offset_lsb(parameters, word):
+    """Code at zero photocurrent and dark current, without quantization."""
+    signal_distance, reset_distance = read_distances(parameters, -dark_current(parameters.temp_c))
+    return (signal_distance - reset_distance) / ramp_step(parameters, word)
+
+
+def exact_code(parameters, photocurrent, word):
+    """Code without quantization or limits, for the model's agreement with the transistors."""
+    signal_distance, reset_distance = read_distances(parameters, photocurrent)
+    return (signal_distance - reset_distance) / ramp_step(parameters, word)
 
 
 def worst_signed(values):
@@ -150,7 +178,12 @@ def report(parameters, ramp_sigma_pct=None):
         f"gain_trimmed_pct = {gain_pct(parameters, word):.4f}",
         f"gain_trimmed_worst_pct = {worst_trimmed_gain_pct(parameters, range(0, 400, 19)):.4f}",
         f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
+        f"offset_trimmed_lsb = {offset_lsb(parameters, word):.4f}",
     ]
+    for photocurrent_pa in (0, 50, 500, 950):
+        lines.append(f"model_code_{photocurrent_pa}pA = {code(parameters, photocurrent_pa * 1e-12, word)}")
+        lines.append(f"model_exact_code_{photocurrent_pa}pA = "
+                     f"{exact_code(parameters, photocurrent_pa * 1e-12, word):.3f}")
     if ramp_sigma_pct is not None:
         for label, sign in (("minus", -1), ("plus", 1)):
             part = scaled_ramp(parameters, 1.0 + sign * 3.0 * ramp_sigma_pct / 100.0)

@@ -30,6 +30,9 @@ def parameters(**changes):
         ramp_bit_currents=tuple(10e-12 * 2 ** bit for bit in range(5)),
         start_offset=12.6e-3,
         node_follow=0.0,
+        start_difference=0.0,
+        first_reset_step=0.0,
+        second_reset_step=0.0,
     )
     return dataclasses.replace(base, **changes)
 
@@ -51,6 +54,31 @@ def test_known_codes():
     assert model.code(parameters(integration_cap=1e-12), 498e-12, 16) == 255
     assert model.untrimmed_gain_pct(p) == pytest.approx(0.0, abs=1e-9)
     assert model.untrimmed_gain_pct(parameters(integration_cap=1e-12)) == pytest.approx(100.0)
+
+
+def test_read_start_terms():
+    print("checking the ramp start difference and the two reset steps")
+    p = parameters()
+    # a signal read starting 1 mV higher counts 5.12 steps more: 197.63 counts 197
+    assert model.code(parameters(start_difference=1e-3), 498e-12, 16) == 133
+    assert model.code(parameters(start_difference=-1e-3), 498e-12, 16) == 123
+    # the first reset's step lowers the signal read's node only
+    assert model.code(parameters(first_reset_step=1e-3), 498e-12, 16) == 133
+    # the second reset's step lowers the reset read's node: 69.63 counts 69
+    assert model.code(parameters(second_reset_step=1e-3), 498e-12, 16) == 123
+    # equal steps at both resets cancel, as far as quantization allows
+    both = parameters(first_reset_step=0.5e-3, second_reset_step=0.5e-3)
+    assert model.code(both, 498e-12, 16) == 128
+    # the offset without quantization, in LSB of the step at trim 16
+    assert model.offset_lsb(parameters(start_difference=1e-3), 16) == pytest.approx(5.12)
+    assert model.offset_lsb(parameters(second_reset_step=0.39e-3), 16) == pytest.approx(-1.9968)
+    assert model.offset_lsb(p, 16) == pytest.approx(0.0, abs=1e-9)
+    # the follow scales the exact code as 1 / (1 - f)
+    assert model.exact_code(p, 498e-12, 16) == pytest.approx(128.0)
+    assert model.exact_code(parameters(node_follow=0.02), 498e-12, 16) == pytest.approx(128.0 / 0.98)
+    assert model.exact_code(parameters(node_follow=-0.02), 498e-12, 16) == pytest.approx(128.0 / 1.02)
+    # none of these moves the gain, which is a slope
+    assert model.gain_pct(parameters(start_difference=1e-3, second_reset_step=1e-3), 16) == pytest.approx(0.0)
 
 
 def test_calibration_difference_sign():
@@ -167,9 +195,10 @@ def test_fit_from_known_logs(tmp_path):
             "dark_start_v": 0.3718, "photo_start_v": 0.3713,
         },
         "core_displacement": {
-            "first_node_drop_v": 0.0, "first_ramp_travel_v": 0.0125, "first_crossing_steps": 64,
-            "second_node_drop_v": 0.0, "second_ramp_travel_v": 0.0325, "second_crossing_steps": 166,
-            "node_follow": 0.01,
+            "signal_node_drop_v": 0.0, "signal_ramp_travel_v": 0.0375, "signal_crossing_steps": 192,
+            "reset_node_drop_v": 0.0, "reset_ramp_travel_v": 0.0125, "reset_crossing_steps": 64,
+            "signal_node_below_vrst_v": 0.025, "node_follow": 0.01, "start_difference_v": 0.3e-3,
+            "reset_start_offset_v": 12.6e-3, "second_reset_step_v": 0.2e-3, "first_node_below_vrst_v": 0.8e-3,
         },
     }
     for name, values in figures.items():
@@ -180,7 +209,13 @@ def test_fit_from_known_logs(tmp_path):
     assert p.cal_current == pytest.approx(500e-12)
     assert p.ramp_bit_currents == pytest.approx((10e-12, 20e-12, 40e-12, 80e-12, 160e-12))
     assert p.start_offset == pytest.approx(12.6e-3)
-    assert p.reset_resistance == pytest.approx(1e6)
+    assert p.start_difference == pytest.approx(0.3e-3)
+    assert p.second_reset_step == pytest.approx(0.2e-3)
+    assert p.node_follow == pytest.approx(0.01)
+    # 0.5 mV between the starts, less 0.5 us of 500 pA on 2 pF (0.125 mV), is 0.75 MOhm
+    assert p.reset_resistance == pytest.approx(0.75e6)
+    # 0.8 mV below vrst, less 500 pA through 0.75 MOhm and for 0.5 us on 2 pF
+    assert p.first_reset_step == pytest.approx(0.3e-3)
     assert model.ramp_current(p, 16) == pytest.approx(1e-9)
 
     # a probe away from vrst - 25 mV means the operating point went astray
@@ -188,6 +223,32 @@ def test_fit_from_known_logs(tmp_path):
     (tmp_path / "ramp_current.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
     with pytest.raises(block_runs.BlockRunError, match="probe"):
         block_runs.refit(tmp_path, COLD)
+    (tmp_path / "ramp_current.log").write_text(
+        "".join(f"{key} = {value}\n" for key, value in figures["ramp_current"].items()))
+
+    # reads that cross close together give no follow
+    values = dict(figures["core_displacement"], signal_ramp_travel_v=0.0126)
+    (tmp_path / "core_displacement.log").write_text(
+        "".join(f"{key} = {value}\n" for key, value in values.items()))
+    with pytest.raises(block_runs.BlockRunError, match="travels"):
+        block_runs.refit(tmp_path, COLD)
+
+
+def test_fit_takes_out_the_dark_start(tmp_path):
+    print("fitting the first reset step with dark current at 70 C")
+    write_logs(tmp_path)
+    figures = {name: block_runs.parse_log(tmp_path / f"{name}.log", names)
+               for name, names in block_runs.FIGURES.items()}
+    figures["ramp_current"].update(probe_v=0.345, vrst_v=0.37)
+    figures["node_capacitance"].update(probe_v=0.345, vrst_v=0.37)
+    figures["node_integration"].update(
+        dark_start_v=0.3718, photo_start_v=0.3713,
+        dark_drop_v=0.0, photo_drop_v=0.024875, cal_drop_v=0.0199, cal_photo_drop_v=0.0398)
+    figures["core_displacement"].update(
+        signal_ramp_travel_v=0.0375, reset_ramp_travel_v=0.0125, first_node_below_vrst_v=0.8e-3)
+    p = block_runs.parameters_from(figures, 70.0)
+    # 502 pA through 0.75 MOhm and for 0.5 us on 2 pF fall 0.5020 mV
+    assert p.first_reset_step == pytest.approx(0.8e-3 - 0.502e-3)
 
 
 def test_missing_log_fails(tmp_path):
