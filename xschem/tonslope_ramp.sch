@@ -22,8 +22,8 @@ C {iopin.sym} -200 130 0 0 {name=p12 lab=trim4}
 C {iopin.sym} -200 160 0 0 {name=p13 lab=ramp}
 
 T {trim mirror: units of 0.4u/20u, long L for matching.
-Diode of 98 units centres the untrimmed gain between slow_cold and fast_hot} 0 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPD l=20u w=0.4u ng=1 m=98 model=sg13_lv_pmos spiceprefix=X}
+Diode of 101 units centres the untrimmed gain between slow_cold and fast_hot on the drawn core} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPD l=20u w=0.4u ng=1 m=101 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=iramp}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=iramp}
