@@ -162,14 +162,14 @@ def test_worst_signed_empty():
         model.worst_signed([])
 
 
-def write_logs(folder, drop=None, garble=None):
-    """Logs with every figure at 1.0, less one figure, or with node_follow garbled."""
+def write_logs(folder, drop=None, garble=None, garbled="node_follow"):
+    """Logs with every figure at 1.0, less one figure, or with one figure garbled."""
     for name, figures in block_runs.FIGURES.items():
         lines = []
         for figure in figures:
             if figure == drop:
                 continue
-            text = garble if garble is not None and figure == "node_follow" else "1.0"
+            text = garble if garble is not None and figure == garbled else "1.0"
             lines.append(f"{figure} = {text}")
         (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
 
@@ -278,3 +278,18 @@ def test_block_runs_need_the_header(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(block_runs.BlockRunError):
         block_runs.fit(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("figure", ["start_difference_v", "first_node_below_vrst_v", "second_reset_step_v"])
+def test_garbled_read_figure_fails(tmp_path, figure):
+    print(f"checking that a garbled {figure} fails the fit")
+    write_logs(tmp_path, garble="inf", garbled=figure)
+    with pytest.raises(block_runs.BlockRunError, match=figure):
+        block_runs.refit(tmp_path, 27.0)
+
+
+def test_missing_read_figure_fails(tmp_path):
+    print("checking that a log without the first reset's level fails the fit")
+    write_logs(tmp_path, drop="first_node_below_vrst_v")
+    with pytest.raises(block_runs.BlockRunError, match="first_node_below_vrst_v"):
+        block_runs.refit(tmp_path, 27.0)
