@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model.tonslope_model import Parameters, dark_current
+from model.tonslope_model import CLOCK_PERIOD, Parameters, dark_current, pick_trim
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "blocks"
@@ -33,7 +33,7 @@ FIGURES = {
         "signal_node_drop_v", "signal_ramp_travel_v", "signal_crossing_steps",
         "reset_node_drop_v", "reset_ramp_travel_v", "reset_crossing_steps", "signal_node_below_vrst_v",
         "node_follow", "start_difference_v", "reset_start_offset_v", "second_reset_step_v",
-        "first_node_below_vrst_v",
+        "first_node_below_vrst_v", "trim_word", "ramp_slope_v",
     ],
 }
 
@@ -68,10 +68,15 @@ def parse_log(path, names):
     return values
 
 
-def run_deck(name, workdir):
+def run_deck(name, workdir, trim=None):
     """Run one block deck with one thread and keep its log."""
     deck = workdir / f"{name}.sp"
-    shutil.copyfile(DECKS / f"{name}.sp", deck)
+    text = (DECKS / f"{name}.sp").read_text()
+    if trim is not None:
+        if ".param trim=16\n" not in text:
+            raise BlockRunError(f"{name}: the deck takes no trim word")
+        text = text.replace(".param trim=16\n", f".param trim={trim}\n")
+    deck.write_text(text)
     environment = dict(os.environ, ROOT=str(ROOT))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
                          capture_output=True, text=True)
@@ -89,14 +94,19 @@ TEST_CURRENT = 500e-12
 
 # the displacement deck's reads must cross apart by this much travel
 MIN_TRAVEL_APART = 5e-3
+MAX_SLOPE_FACTOR = 0.05
 
 
 def parameters_from(figures, temp_c):
-    """Build the model's parameters from the decks' figures."""
+    """Build the model's parameters from the decks' figures.
+
+    Without core_displacement's figures the node follows nothing and both
+    reads start alike, which is enough for a first pick of the trim word.
+    """
     ramp = figures["ramp_current"]
     node = figures["node_capacitance"]
     integration = figures["node_integration"]
-    core = figures["core_displacement"]
+    core = figures.get("core_displacement")
     fixed = ramp["ramp_current_trim0"]
 
     # each probe must sit 25 mV below vrst
@@ -120,15 +130,30 @@ def parameters_from(figures, temp_c):
     reset_resistance = ((integration["dark_start_v"] - integration["photo_start_v"]) / TEST_CURRENT
                         - START_DELAY / integration_cap)
 
-    # The first reset's step is taken against vrst at the reset read, so that
-    # vrst's drift between the two resets is part of it.
-    start_fall = (TEST_CURRENT + dark_current(temp_c)) * (reset_resistance + START_DELAY / integration_cap)
-    first_reset_step = core["first_node_below_vrst_v"] - start_fall
+    if core is None:
+        core = {"node_follow": 0.0, "start_difference_v": 0.0, "second_reset_step_v": 0.0,
+                "reset_start_offset_v": ramp["vstart_v"] - ramp["vrst_v"]}
+        first_reset_step = 0.0
+        slope_factor = 1.0
+    else:
+        # The first reset's step is taken against vrst at the reset read, so
+        # that vrst's drift between the two resets is part of it.
+        start_fall = (TEST_CURRENT + dark_current(temp_c)) * (reset_resistance + START_DELAY / integration_cap)
+        first_reset_step = core["first_node_below_vrst_v"] - start_fall
 
-    # the follow is a ratio of differences, so the reads must be far apart
-    travel_apart = core["signal_ramp_travel_v"] - core["reset_ramp_travel_v"]
-    if travel_apart < MIN_TRAVEL_APART:
-        raise BlockRunError(f"core_displacement: the reads' ramp travels differ by {travel_apart} V only")
+        # the follow is a ratio of differences, so the reads must be far apart
+        travel_apart = core["signal_ramp_travel_v"] - core["reset_ramp_travel_v"]
+        if travel_apart < MIN_TRAVEL_APART:
+            raise BlockRunError(f"core_displacement: the reads' ramp travels differ by {travel_apart} V only")
+
+        # The signal read's slope, against the current and capacitance taken
+        # at a fixed ramp level, scales every word's step.
+        word = round(core["trim_word"])
+        bits = sum(ramp[f"ramp_current_bit{bit}"] - fixed for bit in range(5) if (word >> bit) & 1)
+        slope_factor = core["ramp_slope_v"] * ramp["ramp_cap"] / ((fixed + bits) * CLOCK_PERIOD)
+        if abs(slope_factor - 1.0) > MAX_SLOPE_FACTOR:
+            raise BlockRunError(f"core_displacement: ramp slope {core['ramp_slope_v']} V a step is "
+                                f"{slope_factor:.4f} times the ramp current's")
     return Parameters(
         temp_c=temp_c,
         integration_cap=integration_cap,
@@ -146,10 +171,11 @@ def parameters_from(figures, temp_c):
         start_difference=core["start_difference_v"],
         first_reset_step=first_reset_step,
         second_reset_step=core["second_reset_step_v"],
+        ramp_slope_factor=slope_factor,
     )
 
 
-def run_all(workdir, workers=2):
+def run_all(workdir, temp_c, workers=2):
     """Run every block deck in workdir, as parallel one-thread ngspice runs, and read their figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -158,13 +184,21 @@ def run_all(workdir, workers=2):
             raise BlockRunError(f"{variable} is not set")
 
     # longest run first
-    names = ["node_integration", "core_displacement", "ramp_current", "node_capacitance"]
+    names = ["node_integration", "ramp_current", "node_capacitance"]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_deck, name, workdir) for name in names}
         figures = {}
         for name, future in futures.items():
             figures[name] = future.result()
             print(f"block runs: {name} done", file=sys.stderr)
+
+    # read the node at the first pick's word
+    word = pick_trim(parameters_from(figures, temp_c))
+    figures["core_displacement"] = run_deck("core_displacement", workdir, trim=word)
+    read_word = figures["core_displacement"]["trim_word"]
+    if abs(read_word - word) > 0.01:
+        raise BlockRunError(f"core_displacement: ran at trim {read_word}, {word} asked")
+    print(f"block runs: core_displacement done at trim {word}", file=sys.stderr)
     return figures
 
 
@@ -172,7 +206,7 @@ def fit(workdir, temp_c=None, workers=2):
     """Block runs at the corner that $SIGNOFF_HEADER gives, and the model's parameters."""
     if temp_c is None:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-    return parameters_from(run_all(workdir, workers), temp_c)
+    return parameters_from(run_all(workdir, temp_c, workers), temp_c)
 
 
 def refit(workdir, temp_c):

@@ -35,6 +35,7 @@ class Parameters:
     start_difference: float
     first_reset_step: float
     second_reset_step: float
+    ramp_slope_factor: float
 
 
 def dark_current(temp_c):
@@ -49,8 +50,8 @@ def ramp_current(parameters, word):
 
 
 def ramp_step(parameters, word):
-    """Ramp fall per clock, less the part of it that the held node follows."""
-    step = ramp_current(parameters, word) * CLOCK_PERIOD / parameters.ramp_cap
+    """Ramp fall per clock, as the reads see it, less the part of it that the held node follows."""
+    step = ramp_current(parameters, word) * CLOCK_PERIOD / parameters.ramp_cap * parameters.ramp_slope_factor
     return step * (1.0 - parameters.node_follow)
 
 

@@ -33,6 +33,7 @@ def parameters(**changes):
         start_difference=0.0,
         first_reset_step=0.0,
         second_reset_step=0.0,
+        ramp_slope_factor=1.0,
     )
     return dataclasses.replace(base, **changes)
 
@@ -73,6 +74,9 @@ def test_read_start_terms():
     assert model.offset_lsb(parameters(start_difference=1e-3), 16) == pytest.approx(5.12)
     assert model.offset_lsb(parameters(second_reset_step=0.39e-3), 16) == pytest.approx(-1.9968)
     assert model.offset_lsb(p, 16) == pytest.approx(0.0, abs=1e-9)
+    # a ramp 1 % faster than its current and capacitance give reads 1 % fewer codes
+    assert model.exact_code(parameters(ramp_slope_factor=1.01), 498e-12, 16) == pytest.approx(128.0 / 1.01)
+    assert model.gain_pct(parameters(ramp_slope_factor=1.01), 16) == pytest.approx(100.0 / 1.01 - 100.0)
     # the follow scales the exact code as 1 / (1 - f)
     assert model.exact_code(p, 498e-12, 16) == pytest.approx(128.0)
     assert model.exact_code(parameters(node_follow=0.02), 498e-12, 16) == pytest.approx(128.0 / 0.98)
@@ -199,6 +203,7 @@ def test_fit_from_known_logs(tmp_path):
             "reset_node_drop_v": 0.0, "reset_ramp_travel_v": 0.0125, "reset_crossing_steps": 64,
             "signal_node_below_vrst_v": 0.025, "node_follow": 0.01, "start_difference_v": 0.3e-3,
             "reset_start_offset_v": 12.6e-3, "second_reset_step_v": 0.2e-3, "first_node_below_vrst_v": 0.8e-3,
+            "trim_word": 16, "ramp_slope_v": 197.265625e-6,
         },
     }
     for name, values in figures.items():
@@ -212,6 +217,8 @@ def test_fit_from_known_logs(tmp_path):
     assert p.start_difference == pytest.approx(0.3e-3)
     assert p.second_reset_step == pytest.approx(0.2e-3)
     assert p.node_follow == pytest.approx(0.01)
+    # 1 nA into 5.12 pF is 195.3125 uV a step, and the deck's ramp ran 1 % faster
+    assert p.ramp_slope_factor == pytest.approx(1.01)
     # 0.5 mV between the starts, less 0.5 us of 500 pA on 2 pF (0.125 mV), is 0.75 MOhm
     assert p.reset_resistance == pytest.approx(0.75e6)
     # 0.8 mV below vrst, less 500 pA through 0.75 MOhm and for 0.5 us on 2 pF
@@ -225,6 +232,13 @@ def test_fit_from_known_logs(tmp_path):
         block_runs.refit(tmp_path, COLD)
     (tmp_path / "ramp_current.log").write_text(
         "".join(f"{key} = {value}\n" for key, value in figures["ramp_current"].items()))
+
+    # a slope far from the ramp current's means a run gone astray
+    values = dict(figures["core_displacement"], ramp_slope_v=215e-6)
+    (tmp_path / "core_displacement.log").write_text(
+        "".join(f"{key} = {value}\n" for key, value in values.items()))
+    with pytest.raises(block_runs.BlockRunError, match="slope"):
+        block_runs.refit(tmp_path, COLD)
 
     # reads that cross close together give no follow
     values = dict(figures["core_displacement"], signal_ramp_travel_v=0.0126)
@@ -245,7 +259,8 @@ def test_fit_takes_out_the_dark_start(tmp_path):
         dark_start_v=0.3718, photo_start_v=0.3713,
         dark_drop_v=0.0, photo_drop_v=0.024875, cal_drop_v=0.0199, cal_photo_drop_v=0.0398)
     figures["core_displacement"].update(
-        signal_ramp_travel_v=0.0375, reset_ramp_travel_v=0.0125, first_node_below_vrst_v=0.8e-3)
+        signal_ramp_travel_v=0.0375, reset_ramp_travel_v=0.0125, first_node_below_vrst_v=0.8e-3,
+        ramp_slope_v=1e-6)
     p = block_runs.parameters_from(figures, 70.0)
     # 502 pA through 0.75 MOhm and for 0.5 us on 2 pF fall 0.5020 mV
     assert p.first_reset_step == pytest.approx(0.8e-3 - 0.502e-3)
@@ -280,7 +295,8 @@ def test_block_runs_need_the_header(monkeypatch, tmp_path):
         block_runs.fit(tmp_path, 27.0)
 
 
-@pytest.mark.parametrize("figure", ["start_difference_v", "first_node_below_vrst_v", "second_reset_step_v"])
+@pytest.mark.parametrize("figure", ["start_difference_v", "first_node_below_vrst_v", "second_reset_step_v",
+                                    "ramp_slope_v", "trim_word"])
 def test_garbled_read_figure_fails(tmp_path, figure):
     print(f"checking that a garbled {figure} fails the fit")
     write_logs(tmp_path, garble="inf", garbled=figure)
@@ -293,3 +309,45 @@ def test_missing_read_figure_fails(tmp_path):
     write_logs(tmp_path, drop="first_node_below_vrst_v")
     with pytest.raises(block_runs.BlockRunError, match="first_node_below_vrst_v"):
         block_runs.refit(tmp_path, 27.0)
+
+
+def test_first_pick_without_the_reads(tmp_path):
+    print("fitting without core_displacement for the first pick")
+    write_logs(tmp_path)
+    figures = {name: block_runs.parse_log(tmp_path / f"{name}.log", names)
+               for name, names in block_runs.FIGURES.items() if name != "core_displacement"}
+    figures["ramp_current"].update(probe_v=0.345, vrst_v=0.37, vstart_v=0.3826)
+    figures["node_capacitance"].update(probe_v=0.345, vrst_v=0.37)
+    figures["node_integration"].update(
+        dark_start_v=0.3718, photo_start_v=0.3713,
+        dark_drop_v=0.0, photo_drop_v=0.024875, cal_drop_v=0.0199, cal_photo_drop_v=0.0398)
+    p = block_runs.parameters_from(figures, COLD)
+    assert p.start_offset == pytest.approx(12.6e-3)
+    assert (p.node_follow, p.start_difference, p.first_reset_step, p.second_reset_step) == (0, 0, 0, 0)
+
+
+class FakeRun:
+    def __init__(self, text):
+        self.returncode = 0
+        self.stdout = text
+        self.stderr = ""
+
+
+def test_deck_runs_at_the_asked_word(tmp_path, monkeypatch):
+    print("checking that core_displacement runs at the word asked")
+    decks = []
+
+    def fake_run(command, cwd, **options):
+        text = (Path(cwd) / command[-1]).read_text()
+        decks.append(text)
+        figures = {name: 1.0 for name in block_runs.FIGURES["core_displacement"]}
+        figures["trim_word"] = 7
+        return FakeRun("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+    monkeypatch.setattr(block_runs.subprocess, "run", fake_run)
+    figures = block_runs.run_deck("core_displacement", tmp_path, trim=7)
+    assert ".param trim=7\n" in decks[0]
+    assert ".param trim=16\n" not in decks[0]
+    assert figures["trim_word"] == 7
+    with pytest.raises(block_runs.BlockRunError, match="no trim word"):
+        block_runs.run_deck("node_integration", tmp_path, trim=7)

@@ -3,68 +3,93 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/channel_fixture.sp
 
-* controls on the sequencer's steps: bias settle with the node in reset, the
-* 128-step ramp run of a preceding conversion's reset read from 110 us, then a
-* conversion from 239 us: 24 steps of reset with the photodiode on the node from
-* the second, 100 of integration, hold and settle, the 384-step signal read, the
-* node reset and the 128-step reset read
-vrst rst_in 0 pwl(0 0 10u {vddd} 263u {vddd} 263.005u 0 751u 0 751.005u {vddd} 775u {vddd} 775.005u 0)
-vpre ramp_pre_in 0 pwl(0 0 10u {vddd} 108u {vddd} 108.005u 0 238u 0 238.005u {vddd} 365u {vddd}
-+ 365.005u 0 751u 0 751.005u {vddd} 775u {vddd} 775.005u 0)
-vrun ramp_run_in 0 pwl(0 0 110u 0 110.005u {vddd} 238u {vddd} 238.005u 0 367u 0 367.005u {vddd}
-+ 751u {vddd} 751.005u 0 777u 0 777.005u {vddd})
-vclamp pd_clamp_in 0 pwl(0 0 10u {vddd} 240u {vddd} 240.005u 0 364u 0 364.005u {vddd})
-vpdint pd_int_in 0 pwl(0 0 240u 0 240.005u {vddd} 363u {vddd} 363.005u 0)
+* controls on the sequencer's steps for two conversions of 667 steps, from 76 us
+* and 743 us, the first of them dark and discarded as in the channel: 24 steps of
+* reset with the photodiode on the node from the second, 100 of integration, hold
+* and settle, the 384-step signal read, the node reset and the 128-step reset read.
+* vrst and vstart recover from the first conversion for hundreds of microseconds,
+* so the second starts from the levels that a conversion leaves.
+vrst rst_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.005u 0 588u 0 588.005u {vddd} 612u {vddd}
++ 612.005u 0 743u 0 743.005u {vddd} 767u {vddd} 767.005u 0 1255u 0 1255.005u {vddd} 1279u {vddd}
++ 1279.005u 0)
+vpre ramp_pre_in 0 pwl(0 0 10u {vddd} 202u {vddd} 202.005u 0 588u 0 588.005u {vddd} 612u {vddd}
++ 612.005u 0 742u 0 742.005u {vddd} 869u {vddd} 869.005u 0 1255u 0 1255.005u {vddd} 1279u {vddd}
++ 1279.005u 0)
+vrun ramp_run_in 0 pwl(0 0 204u 0 204.005u {vddd} 588u {vddd} 588.005u 0 614u 0 614.005u {vddd}
++ 742u {vddd} 742.005u 0 871u 0 871.005u {vddd} 1255u {vddd} 1255.005u 0 1281u 0 1281.005u {vddd})
+vclamp pd_clamp_in 0 pwl(0 0 10u {vddd} 77u {vddd} 77.005u 0 201u 0 201.005u {vddd} 744u {vddd}
++ 744.005u 0 868u 0 868.005u {vddd})
+vpdint pd_int_in 0 pwl(0 0 77u 0 77.005u {vddd} 200u {vddd} 200.005u 0 744u 0 744.005u {vddd}
++ 867u {vddd} 867.005u 0)
 vdump cal_dump_in 0 pwl(0 0 10u {vddd})
 vcalint cal_int_in 0 0
-vtrim4 trim4_in 0 pwl(0 0 10u {vddd})
-vtrim0 trim0_in 0 0
-vtrim1 trim1_in 0 0
-vtrim2 trim2_in 0 0
-vtrim3 trim3_in 0 0
 
-* 500 pA lowers the held node to mid-scale. ICAL is not used, because its pin
-* is still charging from the supply's start and adds several millivolts.
-itest pd 0 pwl(0 0 20u 0 20.1u 500p)
+* trim word, which the block runs set to the model's first pick, because vrst and
+* vstart recover from a conversion by amounts that depend on the ramp's current
+.param trim=16
+.param bit0={trim - 2*floor(trim/2)}
+.param bit1={floor(trim/2) - 2*floor(trim/4)}
+.param bit2={floor(trim/4) - 2*floor(trim/8)}
+.param bit3={floor(trim/8) - 2*floor(trim/16)}
+.param bit4={floor(trim/16) - 2*floor(trim/32)}
+vtrim0 trim0_in 0 pwl(0 0 10u {vddd*bit0})
+vtrim1 trim1_in 0 pwl(0 0 10u {vddd*bit1})
+vtrim2 trim2_in 0 pwl(0 0 10u {vddd*bit2})
+vtrim3 trim3_in 0 pwl(0 0 10u {vddd*bit3})
+vtrim4 trim4_in 0 pwl(0 0 10u {vddd*bit4})
+
+* 500 pA in the second conversion lowers the held node to mid-scale. ICAL is not
+* used, because its pin is still charging from the supply's start and adds
+* several millivolts.
+itest pd 0 pwl(0 0 650u 0 650.1u 500p)
 
 .options method=gear
 .control
 set num_threads=1
-save v(vdd) v(cmp) v(xchannel.ramp) v(xchannel.xcore.int) v(xchannel.vrst) v(xchannel.vstart)
-tran 100n 905u
+save v(vdd) v(cmp) v(xchannel.ramp) v(xchannel.xcore.int) v(xchannel.vrst) v(xchannel.vstart) v(trim0_in) v(trim1_in) v(trim2_in) v(trim3_in) v(trim4_in)
+tran 100n 1409u
 meas tran supply find v(vdd) at=90u
+meas tran trim0_level find v(trim0_in) at=90u
+meas tran trim1_level find v(trim1_in) at=90u
+meas tran trim2_level find v(trim2_in) at=90u
+meas tran trim3_level find v(trim3_in) at=90u
+meas tran trim4_level find v(trim4_in) at=90u
 let half = supply / 2
 
 * node 0.5 us after the first rst fall, and node, ramp and vrst at each read start
 * and at each crossing
-meas tran signal_cross when v(cmp)=half fall=1 td=367u
-meas tran reset_cross when v(cmp)=half fall=1 td=777u
-meas tran signal_node_start find v(xchannel.xcore.int) at=366.9u
-meas tran signal_ramp_start find v(xchannel.ramp) at=366.9u
-meas tran signal_node_cross find v(xchannel.xcore.int) when v(cmp)=half fall=1 td=367u
-meas tran signal_ramp_cross find v(xchannel.ramp) when v(cmp)=half fall=1 td=367u
-meas tran first_node_start find v(xchannel.xcore.int) at=263.5u
-meas tran signal_vrst find v(xchannel.vrst) at=366.9u
-meas tran signal_vstart find v(xchannel.vstart) at=366.9u
-meas tran reset_vrst find v(xchannel.vrst) at=776.9u
-meas tran reset_vstart find v(xchannel.vstart) at=776.9u
-meas tran reset_node_start find v(xchannel.xcore.int) at=776.9u
-meas tran reset_ramp_start find v(xchannel.ramp) at=776.9u
-meas tran reset_node_cross find v(xchannel.xcore.int) when v(cmp)=half fall=1 td=777u
-meas tran reset_ramp_cross find v(xchannel.ramp) when v(cmp)=half fall=1 td=777u
+meas tran signal_cross when v(cmp)=half fall=1 td=871u
+meas tran reset_cross when v(cmp)=half fall=1 td=1281u
+meas tran signal_node_start find v(xchannel.xcore.int) at=870.9u
+meas tran signal_ramp_start find v(xchannel.ramp) at=870.9u
+meas tran signal_ramp_early find v(xchannel.ramp) at=876u
+meas tran signal_node_cross find v(xchannel.xcore.int) when v(cmp)=half fall=1 td=871u
+meas tran signal_ramp_cross find v(xchannel.ramp) when v(cmp)=half fall=1 td=871u
+meas tran first_node_start find v(xchannel.xcore.int) at=767.5u
+meas tran signal_vrst find v(xchannel.vrst) at=870.9u
+meas tran signal_vstart find v(xchannel.vstart) at=870.9u
+meas tran reset_vrst find v(xchannel.vrst) at=1280.9u
+meas tran reset_vstart find v(xchannel.vstart) at=1280.9u
+meas tran reset_node_start find v(xchannel.xcore.int) at=1280.9u
+meas tran reset_ramp_start find v(xchannel.ramp) at=1280.9u
+meas tran reset_node_cross find v(xchannel.xcore.int) when v(cmp)=half fall=1 td=1281u
+meas tran reset_ramp_cross find v(xchannel.ramp) when v(cmp)=half fall=1 td=1281u
 
 let signal_drop = signal_node_start - signal_node_cross
 let signal_travel = signal_ramp_start - signal_ramp_cross
 let reset_drop = reset_node_start - reset_node_cross
 let reset_travel = reset_ramp_start - reset_ramp_cross
 let follow = (signal_drop - reset_drop) / (signal_travel - reset_travel)
-let signal_steps = (signal_cross - 367u) / 1u
-let reset_steps = (reset_cross - 777u) / 1u
+let signal_steps = (signal_cross - 871u) / 1u
+let reset_steps = (reset_cross - 1281u) / 1u
 let start_difference = signal_ramp_start - reset_ramp_start
+let ramp_slope = (signal_ramp_early - signal_ramp_cross) / ((signal_cross - 876u) / 1u)
 let reset_start_offset = reset_ramp_start - reset_vrst
 let second_reset_step = reset_vrst - reset_node_start
 let signal_node_below_vrst = reset_vrst - signal_node_start
 let first_node_below_vrst = reset_vrst - first_node_start
+let word = (trim0_level + 2 * trim1_level + 4 * trim2_level + 8 * trim3_level + 16 * trim4_level) / supply
+echo "trim_word = $&word"
 echo "signal_node_drop_v = $&signal_drop"
 echo "signal_ramp_travel_v = $&signal_travel"
 echo "signal_crossing_steps = $&signal_steps"
@@ -73,6 +98,7 @@ echo "reset_ramp_travel_v = $&reset_travel"
 echo "reset_crossing_steps = $&reset_steps"
 echo "signal_node_below_vrst_v = $&signal_node_below_vrst"
 echo "node_follow = $&follow"
+echo "ramp_slope_v = $&ramp_slope"
 echo "start_difference_v = $&start_difference"
 echo "reset_start_offset_v = $&reset_start_offset"
 echo "second_reset_step_v = $&second_reset_step"
