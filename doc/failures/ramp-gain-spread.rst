@@ -86,7 +86,7 @@ Attempts
       drop (word)                        16         23         7
    5. 98 units, drawn core               -2.75 %    +3.28 %    -9.67 %
       (word)                             10         16         3
-   6. 101 units, drawn core              +0.24 %    +6.47 %    -6.96 %
+   6. 101 units, drawn core              +0.05 %    +6.04 %    -7.16 %
       (word)                             13         20         5
    ====================================  =========  =========  =========
 
@@ -98,7 +98,8 @@ Attempts
    The drawn core adds node capacitance (pd_mid 45 fF, CMID 24 fF, cal_mid
    39 fF), which lowered every untrimmed gain by about 3 %, so the diode
    went from 98 to 101 units. The untrimmed gain is then centred at
-   -0.25 %. Each word of attempt 6 is about 4 below the word that the
+   -0.56 %, and the channel bench picks the same words (``signoff sim
+   signoff/tonslope.toml channel --corner CORNER``). Each word of attempt 6 is about 4 below the word that the
    same untrimmed gain would give, because conversion A still integrates
    ICAL on 4 to 5 % more capacitance than conversion B integrates the
    photocurrent (2.177 against 2.085 pF at tt), and the search ends about
@@ -114,11 +115,13 @@ Attempts
    crossings of the ranges gave -7.06 % at fast_hot with vdd = 1.08 V
    and +7.14 % at slow_cold with vdd = 1.32 V, inside the corners.
 
-   With the ramp's own 3 sigma (5.4 %), attempt 6 picks words from 15 to
-   26 at slow_cold and from 1 to 11 at fast_hot, so the 3 to 28 window
-   is missed by two words at fast_hot while the calibration capacitance
+   With the ramp's own 3 sigma (5.4 %), attempt 6 picks words from 14 to
+   26 at slow_cold and from 0 to 10 at fast_hot, so the 3 to 28 window
+   is missed by three words at fast_hot while the calibration capacitance
    stays. With it gone, the words would run from about 17 to 28 and 4 to
-   14. At attempt 4 the words ran from 18 to 30 at
+   14. The bias's iramp copy at 1.5 % sigma would widen each end by about
+   two more words, which the 5-bit trim of 1 % steps cannot hold at
+   both corners. At attempt 4 the words ran from 18 to 30 at
    slow_cold and from 1 to 11 at fast_hot, so the 3 to 28 window was
    missed by two words at each end (``python3 -m
    model.tonslope_model --from-logs --ramp-sigma-pct 1.8`` on each
