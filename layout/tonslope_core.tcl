@@ -6,6 +6,8 @@
 set devices {
     MRST    nmos  0.3   0.13  1  1
     MCAL    nmos  0.15  40    1  1
+    MCLA    nmos  0.15  10    1  1
+    MCLB    pmos  0.3   2     1  1
     MPDIN   nmos  0.15  0.13  1  1
     MPDIP   pmos  0.15  0.13  1  1
     MPDIS   nmos  0.15  0.13  1  1
@@ -16,6 +18,8 @@ set devices {
     MCLIP   pmos  0.15  0.13  1  1
     MCLIS   nmos  0.15  0.13  1  1
     MCLSH   nmos  0.15  0.13  1  1
+    MCLIT   nmos  0.15  0.13  1  1
+    MCLSU   nmos  0.15  0.13  1  1
     MCLDN   nmos  0.15  0.13  1  1
     MCLDP   pmos  0.15  0.13  1  1
     MI1P    pmos  0.3   0.13  1  1
@@ -57,7 +61,9 @@ set connections {
     CINT    int        -          vss
     CMID    pd_mid     -          vss
     MRST    vrst       rst        int
-    MCAL    cal        vbnc       ical
+    MCAL    cal        cal_gate   ical
+    MCLA    cal_gate   ical       vss
+    MCLB    cal_gate   vbp        vdd
     MPDIN   pd         pd_int     pd_mid
     MPDIP   pd_mid     pd_int_b   pd
     MPDIS   pd_mid     pd_int     int
@@ -67,7 +73,9 @@ set connections {
     MCLIN   cal        cal_int    cal_mid
     MCLIP   cal_mid    cal_int_b  cal
     MCLIS   cal_mid    cal_int    pd_mid
-    MCLSH   cal_mid    cal_int_b  vclamp
+    MCLSH   cal_mid    cal_int_b  cal_sh
+    MCLIT   cal_mid    pd_int     pd_mid
+    MCLSU   cal_sh     pd_int_b   vclamp
     MCLDN   cal        cal_dump   vclamp
     MCLDP   vclamp     cal_dump_b cal
     MI1P    pd_int_b   pd_int     vdd
@@ -109,12 +117,13 @@ set connections {
 # dummies. The pair row sits under the row of switches, so that int's two
 # tracks meet between them next to the capacitor.
 set rows {
-    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MCAL.1}
-    pmos  0   n  vdd   24.0   1.2  {MTAIL.1 MTAILC.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
+    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MCAL.1 MCLA.1}
+    pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
                                     MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  104.6  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
-    nmos  0   p  vss   84.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
-                                    MCLDN.1 MCLSH.1 MCLIN.1 MCLIS.1 MPDCN.1 MPDSH.1 MPDIN.1 MPDIS.1 MRST.1}
+    nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
+                                    MCLDN.1 MCLSU.1 MCLSH.1 MCLIN.1 MCLIS.1 MCLIT.1 MPDCN.1 MPDSH.1 MPDIN.1
+                                    MPDIS.1 MRST.1}
 }
 
 # Tracks on Metal3 in each channel, nearest the row first. Terminals at the
@@ -122,14 +131,14 @@ set rows {
 # runs between vss tracks and shares no channel with a control wire.
 set channels {
     long.sd  {vss ical}
-    long.g   {vss load_drain mirror replica cal vbnc}
-    pmos.sd  {vdd tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
+    long.g   {vss load_drain mirror replica cal cal_gate ical vbnc}
+    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
               pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
     pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
     pair.sd  {tail stage1 mirror}
     pair.g   {tail ramp vss int}
-    nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid vclamp pd_mid pd
+    nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid cal_sh vclamp pd_mid pd
               pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
     nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
 }
@@ -145,6 +154,7 @@ set spines {
     cal 71.2  cal_mid 72.0  vclamp 72.8  pd_mid 73.6  pd 74.4
     pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
     pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8
+    cal_gate 44.0
     vss {142.0 81.6}  int 143.0
 }
 

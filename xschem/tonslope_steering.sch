@@ -9,7 +9,7 @@ C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=pd}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=ical}
-C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbnc}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=int}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=vclamp}
 C {iopin.sym} -200 10 0 0 {name=p8 lab=pd_int}
@@ -17,13 +17,27 @@ C {iopin.sym} -200 40 0 0 {name=p9 lab=pd_clamp}
 C {iopin.sym} -200 70 0 0 {name=p10 lab=cal_int}
 C {iopin.sym} -200 100 0 0 {name=p11 lab=cal_dump}
 
-T {common-gate device on ICAL: long and narrow so its source
-sits about 0.15 V below vbnc and the drain stays saturated} 0 -300 0 0 0.2 0.2 {}
+T {common-gate device on ICAL with its gate regulated: MCLA holds the pin at its
+own VGS (about 0.17 V at tt, 0.09 V at fast_hot), so the pin stays put while
+cal follows the node. A plain cascode from vbnc moved the pin by 1/20 of the
+node's fall and put 37 to 46 fF of the pin's 1 pF on the node in conversion A.
+MCLB's 5 nA from vbp keeps the gate node's pole well above the pin's} 0 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=MCAL l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -210 0 1 {name=l1 lab=cal}
-C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=vbnc}
+C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=cal_gate}
 C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=ical}
 C {lab_pin.sym} 120 -180 0 1 {name=l4 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=MCLA l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -80 0 1 {name=l103 lab=cal_gate}
+C {lab_pin.sym} 80 -50 0 0 {name=l104 lab=ical}
+C {lab_pin.sym} 120 -20 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 120 -50 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 80 0 0 {name=MCLB l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 50 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 80 80 0 0 {name=l108 lab=vbp}
+C {lab_pin.sym} 120 110 0 1 {name=l109 lab=cal_gate}
+C {lab_pin.sym} 120 80 0 1 {name=l110 lab=vdd}
 
 T {switches: smallest devices. pd reaches int as a T: a transmission gate to
 pd_mid, then one NMOS onto int, with pd_mid shunted to vclamp while pd_int is low.
@@ -89,8 +103,23 @@ C {lab_pin.sym} 1320 90 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 90 0 0 {name=MCLSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_mid}
 C {lab_pin.sym} 1430 90 0 0 {name=l86 lab=cal_int_b}
-C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=vclamp}
+C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=cal_sh}
 C {lab_pin.sym} 1470 90 0 1 {name=l88 lab=vss}
+
+T {cal_mid joins pd_mid in every integration, through MCLIT on pd_int, so
+the node carries the same switches and wiring whether ICAL is on it or dumped.
+The shunt is two devices in series and lets go of cal_mid while either
+control is high} 1200 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=MCLIT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 60 0 1 {name=l95 lab=cal_mid}
+C {lab_pin.sym} 1580 90 0 0 {name=l96 lab=pd_int}
+C {lab_pin.sym} 1620 120 0 1 {name=l97 lab=pd_mid}
+C {lab_pin.sym} 1620 90 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 90 0 0 {name=MCLSU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 60 0 1 {name=l99 lab=cal_sh}
+C {lab_pin.sym} 1730 90 0 0 {name=l100 lab=pd_int_b}
+C {lab_pin.sym} 1770 120 0 1 {name=l101 lab=vclamp}
+C {lab_pin.sym} 1770 90 0 1 {name=l102 lab=vss}
 
 T {cal to dump} 1600 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MCLDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
