@@ -73,9 +73,9 @@ set connections {
     MCLIN   cal        cal_int    cal_mid
     MCLIP   cal_mid    cal_int_b  cal
     MCLIS   cal_mid    cal_int    pd_mid
-    MCLSH   cal_mid    cal_int_b  cal_sh
+    MCLSH   cal_sh     cal_int_b  vclamp
     MCLIT   cal_mid    pd_int     pd_mid
-    MCLSU   cal_sh     pd_int_b   vclamp
+    MCLSU   cal_mid    pd_int_b   cal_sh
     MCLDN   cal        cal_dump   vclamp
     MCLDP   vclamp     cal_dump_b cal
     MI1P    pd_int_b   pd_int     vdd
@@ -122,7 +122,7 @@ set rows {
                                     MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  104.6  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
     nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
-                                    MCLDN.1 MCLSU.1 MCLSH.1 MCLIN.1 MCLIS.1 MCLIT.1 MPDCN.1 MPDSH.1 MPDIN.1
+                                    MCLDN.1 MCLSH.1 MCLSU.1 MCLIN.1 MCLIS.1 MCLIT.1 MPDCN.1 MPDSH.1 MPDIN.1
                                     MPDIS.1 MRST.1}
 }
 
@@ -140,7 +140,7 @@ set channels {
     pair.g   {tail ramp vss int}
     nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid cal_sh vclamp pd_mid pd
               pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
-    nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b rst}
+    nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b vss rst}
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,

@@ -101,24 +101,25 @@ C {lab_pin.sym} 1280 90 0 0 {name=l82 lab=cal_int}
 C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=pd_mid}
 C {lab_pin.sym} 1320 90 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 90 0 0 {name=MCLSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_mid}
+C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_sh}
 C {lab_pin.sym} 1430 90 0 0 {name=l86 lab=cal_int_b}
-C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=cal_sh}
+C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=vclamp}
 C {lab_pin.sym} 1470 90 0 1 {name=l88 lab=vss}
 
 T {cal_mid joins pd_mid in every integration, through MCLIT on pd_int, so
 the node carries the same switches and wiring whether ICAL is on it or dumped.
 The shunt is two devices in series and lets go of cal_mid while either
-control is high} 1200 160 0 0 0.2 0.2 {}
+control is high. Its pd_int_b half sits on cal_mid, so that cal_int_b, which
+the rst edge kicks, touches the node in no conversion but A} 1200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=MCLIT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 60 0 1 {name=l95 lab=cal_mid}
 C {lab_pin.sym} 1580 90 0 0 {name=l96 lab=pd_int}
 C {lab_pin.sym} 1620 120 0 1 {name=l97 lab=pd_mid}
 C {lab_pin.sym} 1620 90 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 90 0 0 {name=MCLSU l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 60 0 1 {name=l99 lab=cal_sh}
+C {lab_pin.sym} 1770 60 0 1 {name=l99 lab=cal_mid}
 C {lab_pin.sym} 1730 90 0 0 {name=l100 lab=pd_int_b}
-C {lab_pin.sym} 1770 120 0 1 {name=l101 lab=vclamp}
+C {lab_pin.sym} 1770 120 0 1 {name=l101 lab=cal_sh}
 C {lab_pin.sym} 1770 90 0 1 {name=l102 lab=vss}
 
 T {cal to dump} 1600 -240 0 0 0.2 0.2 {}
