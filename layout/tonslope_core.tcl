@@ -151,10 +151,9 @@ set spines {
     vdd 14.0  ical 14.8  vbp 15.6  vbpc 16.4  vbnc 17.2  vrst 18.0  rst 18.8  ramp 19.6
     stage1 64.0  mirror 64.8  load_drain 65.6  replica 66.4  cascode 67.2  tail 68.0
     stage2 68.8  stage3 69.6  cmp 70.4
-    cal 71.2  cal_mid 72.0  vclamp 72.8  pd_mid 73.6  pd 74.4
     pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
     pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8
-    cal_gate 44.0
+    cal_gate 44.0  vclamp 112.0  pd 112.8  cal 113.6  cal_mid 115.2  pd_mid 116.0
     vss {142.0 81.6}  int 143.0
 }
 
@@ -163,7 +162,7 @@ set spines {
 # west through TopMetal1, and each bottom plate a spine of its net on Metal5.
 set caps {
     CINT  int
-    CMID  {77.6 88.0}
+    CMID  {120.6 80.0}
 }
 
 # Core port order, as in spice/tonslope_core.spice
