@@ -52,7 +52,7 @@ set devices {
     MOUTP   pmos  0.3   0.5   1  1
     MOUTN   nmos  0.3   0.5   1  1
     CINT    cmim  25.75 25.75 1  1
-    CMID    cmim  4     4     1  1
+    CMID    cmim  6     6     1  1
 }
 
 # Connections: name drain gate source, or for a capacitor top plate, -, bottom
@@ -162,7 +162,7 @@ set spines {
 # west through TopMetal1, and each bottom plate a spine of its net on Metal5.
 set caps {
     CINT  int
-    CMID  {120.6 80.0}
+    CMID  {121.8 80.0}
 }
 
 # Core port order, as in spice/tonslope_core.spice
