@@ -66,8 +66,8 @@ C {lab_pin.sym} 630 90 0 0 {name=l78 lab=pd_int_b}
 C {lab_pin.sym} 670 120 0 1 {name=l79 lab=vclamp}
 C {lab_pin.sym} 670 90 0 1 {name=l80 lab=vss}
 
-T {24 fF on pd_mid takes part of the inner NMOS's charge at the pd_int fall,
-so that edge offsets the reset charge that the two resets do not cancel} 700 160 0 0 0.2 0.2 {}
+T {54 fF on pd_mid takes part of the inner NMOS's and MCLIT's charge at the
+pd_int fall, so that edge offsets the reset charge that the two resets do not cancel} 700 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 230 0 0 {name=CMID model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 200 0 1 {name=l93 lab=pd_mid}
 C {lab_pin.sym} 800 260 0 1 {name=l94 lab=vss}
