@@ -2,28 +2,140 @@ Calibration sees a larger node than the photocurrent
 ====================================================
 
 The model picks the trim word with the power-up search, which sets A - B
-to 128 codes, and then reports the photocurrent gain at that word.
+to 128 codes, and then reports the photocurrent gain at that word. The
+search holds only if conversions A (ICAL on the node) and B (ICAL dumped)
+integrate on the same capacitance, to within about 6 fF of 2.1 pF at
+every corner.
 
 Symptom
    At the word it picks with no background, the model's photocurrent gain
-   is +0.91 %, +0.47 % and +1.36 % at tt, slow_cold and fast_hot. Over
-   steady backgrounds of 0 to 399 pA the worst is +2.97 %, +1.42 % and
-   +5.91 %, against the specification's 2 % after calibration (the noise
-   of the search is not in these figures yet).
+   was +0.91 %, +0.47 % and +1.36 % at tt, slow_cold and fast_hot on the
+   schematic. On the extracted core it was +2.99 %, +2.24 % and +3.16 %,
+   and +6.35 %, +5.37 % and +7.95 % at the worst of 0 to 399 pA of
+   background, against 2 % after calibration.
 
 Cause
-   node_integration integrates 500 pA more photocurrent with ICAL dumped
-   and with ICAL on the node. The node's capacitance is 2.034, 2.135 and
-   1.935 pF in the first case and 2.090, 2.169 and 2.021 pF in the
-   second, so ICAL's path adds 56, 34 and 86 fF to the node during
-   conversion A. The search then sets ICAL's code on a node up to 4.4 %
-   larger than the one the photocurrent sees, and background current no
-   longer cancels in A - B. The rest is the 0.8 % quantization of A - B.
+   Two parts of the calibration path joined the node in conversion A
+   only. The first was wiring and junctions: cal_mid (39 fF drawn) and cal
+   (40 fF) reached pd_mid, and so int, only while cal_int was high. The
+   second was the common-gate device on ICAL. With its gate at vbnc it had
+   only 70 to 100 mV across it, so it was barely saturated, and its source
+   followed its drain by about 1/20. In conversion A the drain follows the
+   node down by 50 mV, so the pin's 1 pF took charge from the node, which
+   the node saw as 37 fF at slow_cold, 43 fF at tt and 46 fF at fast_hot.
+   node_capacitance with the pin's capacitor reduced to 1 fF separated
+   the two parts.
 
 Fix
-   None in the model, which carries both capacitances. The added
-   capacitance belongs to the ICAL path in tonslope_steering (the common
-   gate's drain and the pin's 1 pF seen through it), so the figure is
-   open there. The model prints ``integration_cap`` and
-   ``integration_cal_cap`` at every corner, from ``signoff sim
-   signoff/tonslope.toml model --corner CORNER``.
+   The steering cell now treats both conversions alike:
+
+   * cal_mid joins pd_mid in every integration through MCLIT, a minimum
+     NMOS on pd_int beside MCLIS. The shunt from cal_mid to vclamp is two
+     NMOS in series (MCLSU on pd_int_b next to cal_mid, MCLSH on
+     cal_int_b next to vclamp), so it lets go whenever either path is on.
+     In the hold both controls are low, cal_mid sits at vclamp, and int
+     still sees only MPDIS.
+   * The common gate is regulated. MCLA (0.15u/10u) senses the pin and
+     drives MCAL's gate, and MCLB (0.3u/2u, gate at vbp) loads it with
+     about 5 nA. The pin now sits at MCLA's own VGS and moves by under
+     20 uV while cal falls 45 to 49 mV in conversion A. The steering
+     cell takes vbp in place of vbnc, which the core no longer uses.
+   * The switch nets' spines stand beside the switches, with cal one
+     track from pd and clear of cal_mid. The cal node then adds to A
+     about what its coupling to cal_mid adds to B.
+
+   What is left in A - B is under 1.3 fF, and the search leaves the gain
+   within the 1 % trim step.
+
+Results
+   Each pair is the model's ``integration_cap`` and
+   ``integration_cal_cap`` on the extracted core, with the trim word and
+   gain that the noise-free search leaves:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Integration cap
+        - With ICAL
+        - A less B
+        - Trim word
+        - Gain at no background
+        - Worst over backgrounds
+      * - tt, before
+        - 2.0847 pF
+        - 2.1767 pF
+        - +92.0 fF
+        - 11
+        - +2.99 %
+        - +6.35 %
+      * - tt
+        - 2.1240 pF
+        - 2.1234 pF
+        - -0.6 fF
+        - 12
+        - -0.07 %
+        - +0.98 %
+      * - slow_cold, before
+        - 2.1864 pF
+        - 2.2731 pF
+        - +86.7 fF
+        - 17
+        - +2.24 %
+        - +5.37 %
+      * - slow_cold
+        - 2.2295 pF
+        - 2.2288 pF
+        - -0.7 fF
+        - 17
+        - +0.17 %
+        - -0.82 %
+      * - fast_hot, before
+        - 1.9842 pF
+        - 2.0822 pF
+        - +98.0 fF
+        - 4
+        - +3.16 %
+        - +7.95 %
+      * - fast_hot
+        - 2.0200 pF
+        - 2.0212 pF
+        - +1.2 fF
+        - 5
+        - +0.12 %
+        - +1.23 %
+
+   The figures come from ``signoff sim signoff/tonslope.toml model
+   --corner CORNER -j 2`` with a temporary ``model`` bench (command
+   ``python3 -m model.tonslope_model``, cells tonslope_bias,
+   tonslope_ramp and tonslope_core). Two changes to the block decks were
+   needed for a meaningful gain, and neither is committed:
+
+   * core_displacement steps the held node with ICAL while pd_int stays
+     low. Since the calibration path ends on pd_mid, that current goes to
+     vclamp, both reads cross at the same step, and ``node_follow`` is a
+     ratio of two differences of a few microvolts (0.22 at tt, -0.09 at
+     fast_hot). The runs above raise pd_int with cal_int and drop
+     pd_clamp for that window, which gives 0.0028 at tt and 0.0035 at
+     fast_hot.
+   * At slow_cold the first read of core_displacement does not cross in
+     its 100 steps, so ``node_follow`` reads 1700 in either form. The
+     slow_cold rows are refitted from the same run's logs with
+     ``node_follow`` set to 0.0035 (``python3 -m model.tonslope_model
+     --workdir DIR --from-logs --temp 0``).
+
+   ICAL's pin sits at 0.173 V, 0.254 V and 0.085 V at tt, slow_cold and
+   fast_hot, and MCAL's gate at 0.314 V, 0.493 V and 0.110 V.
+
+Attempts
+   All on the extracted core, A less B from node_integration:
+
+   1. cal_mid joined in every integration, plain common gate: +53 fF,
+      +48 fF and +59 fF at tt, slow_cold and fast_hot.
+   2. The same with the regulated common gate, spines west of the rows:
+      -0.0, -0.7 and +2.2 fF.
+   3. Spines beside the switches, cal between pd and cal_mid: -4.3,
+      -4.6 and -2.4 fF.
+   4. Spines beside the switches, cal between vclamp and pd: +6.2, +6.2
+      and +7.9 fF.
+   5. As built, cal one track from cal_mid: -0.6, -0.7 and +1.2 fF.

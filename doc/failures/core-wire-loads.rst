@@ -44,3 +44,28 @@ Fix
    met on the extracted core (0.195 pA at fast_hot against 0.5 pA), but the
    channel's rows, the reset settling and the comparator's delay above all,
    must be run again on the extracted core.
+
+Switch nets
+   The switch nets' spines (vclamp, pd, cal, cal_mid, pd_mid) now stand
+   at x = 112 to 116 um, between the comparator's devices and the
+   switches and west of int's tracks in the pair row, and CMID sits
+   beside pd_mid's spine. Each net's total in the extracted core, from the
+   netlist of ``signoff sim signoff/tonslope.toml ... --corner tt``:
+
+   ==========  ==============  =========
+   Net         Spines at 72 um  As built
+   ==========  ==============  =========
+   int         18.7 fF         18.7 fF
+   cal         40.4 fF         26.8 fF
+   cal_mid     38.3 fF         22.6 fF
+   pd_mid      47.6 fF         29.8 fF
+   pd          36.4 fF         27.4 fF
+   vclamp      43.8 fF         28.2 fF
+   cal_sh      4.5 fF          4.5 fF
+   cal_gate    14.0 fF         14.0 fF
+   ==========  ==============  =========
+
+   cal's spine is placed one track from pd and two from cal_mid. Its
+   coupling to cal_mid counts in conversion B only and its coupling to
+   pd and vclamp in A only, so the order of these spines sets A - B by
+   up to 10 fF (see the calibration node capacitance note).

@@ -139,8 +139,88 @@ Calibration edge
    at tt and 23 uV (0.12 LSB, 0.09 % of gain) at fast_hot, against
    0.1 LSB.
 
+Matched calibration path
+   cal_mid now joins pd_mid in every integration through MCLIT, which
+   switches with pd_int (see the calibration node capacitance note). Its
+   channel charge adds to the pd_int edge of every conversion, and CMID
+   was grown from 4u by 4u (24 fF) to 6u by 6u (54 fF) to take it. The
+   same deck, run on the core's LVS netlist (``signoff sim ...
+   --schematic``), gives in microvolts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Arrangement
+        - Corner
+        - pd_int fall
+        - all three, as the code sees them
+        - calibrating less plain
+      * - before
+        - tt
+        - -134.1
+        - -9.0
+        - -9.1
+      * - before
+        - slow_cold
+        - -93.1
+        - -5.5
+        - +0.9
+      * - before
+        - fast_hot
+        - -194.1
+        - -15.8
+        - -32.7
+      * - MCLIT, CMID 24 fF
+        - tt
+        - -139.4
+        - -14.2
+        - -10.9
+      * - MCLIT, CMID 24 fF
+        - fast_hot
+        - -212.0
+        - -33.9
+        - -35.7
+      * - MCLIT, CMID 37 fF
+        - fast_hot
+        - -203.2
+        - -24.0
+        - -27.8
+      * - as built, CMID 54 fF
+        - tt
+        - -133.8
+        - -6.7
+        - -6.1
+      * - as built
+        - slow_cold
+        - -93.0
+        - -3.7
+        - -0.1
+      * - as built
+        - fast_hot
+        - -196.7
+        - -16.1
+        - -22.6
+
+   The last column is the whole node change from the first reset to the
+   signal read, calibrating (ICAL nulled) less plain, so it holds the
+   cal_int edge and the first reset's change together.
+
+   On the extracted core the same deck gives -66.0, +9.1 and -21.7 uV as
+   the code sees them at tt, slow_cold and fast_hot (-42.8 uV at tt before
+   the change), and -17.9, -4.2 and -15.0 uV calibrating less plain. These
+   are not yet trustworthy at this level. The extracted second rst step is
+   -159 uV at tt against -248 uV on the netlist, before and after the
+   change. vclamp also dips by 3.3 mV for about 10 us after the first rst
+   fall, and the switch nets' coupling to vclamp (pd_mid's and cal_mid's
+   wiring) carries that onto the node. The step taken 1 us to 3 us after
+   the edge then includes part of a dip that recovers during the
+   integration.
+
 Status
    The rst edges alone still differ by 86 to 175 uV, against 0.1 LSB
-   (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is -91
-   to -188 uV. Only their sum meets 0.1 LSB, at every corner and crossing.
-   The calibration edge misses 0.1 LSB at fast_hot by 4 uV.
+   (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is -93
+   to -197 uV. Only their sum meets 0.1 LSB on the netlist, at every
+   corner. The crossings of the ranges have not been run since MCLIT and
+   the larger CMID were added.
+   The calibration edge, counted with the first reset's change, misses
+   0.1 LSB (19.5 uV) at fast_hot by 3 uV on the netlist.
