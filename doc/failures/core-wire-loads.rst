@@ -66,6 +66,7 @@ Switch nets
    ==========  ==============  =========
 
    cal's spine is placed one track from pd and two from cal_mid. Its
-   coupling to cal_mid counts in conversion B only and its coupling to
-   pd and vclamp in A only, so the order of these spines sets A - B by
-   up to 10 fF (see the calibration node capacitance note).
+   coupling to pd and cal_mid counts in conversion B only (cal sits at
+   vclamp while both are on the node) and its coupling to vclamp in A
+   only, so the order of these spines sets A - B by up to 10 fF (see the
+   calibration node capacitance note).
