@@ -239,3 +239,26 @@ a unity-gain copy of int, so that its tunnelling current no longer reached
 the node. The same bench then gave 0.024 pA at tt, 0.011 pA at slow_cold
 and 0.073 pA at fast_hot (the larger of the two levels each time), against
 the 0.25 pA shared by the reset switch and the steering.
+
+Matched calibration path
+------------------------
+
+The calibration path's new devices (MCLIT and the two-device shunt on
+cal_mid, MCLA and MCLB on ICAL's common gate) touch pd_mid, cal_mid and
+the pin only, so MPDIS is still the one steering device on int. The hold
+bench's node capacitance now also holds cal_mid's wiring and the 54 fF
+CMID, which pd_int joins to the node for the ICAL slope, so its figure
+overstates the node's leakage by about 7 %. On the extracted core,
+``signoff run signoff/core.toml`` gives at 70 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_leakage, pA
+   * - tt
+     - 0.064
+   * - slow_cold
+     - 0.031
+   * - fast_hot
+     - 0.148
