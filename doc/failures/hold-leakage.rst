@@ -245,10 +245,10 @@ Matched calibration path
 
 The calibration path's new devices (MCLIT and the two-device shunt on
 cal_mid, MCLA and MCLB on ICAL's common gate) touch pd_mid, cal_mid and
-the pin only, so MPDIS is still the one steering device on int. The hold
-bench's node capacitance now also holds cal_mid's wiring and the 54 fF
-CMID, which pd_int joins to the node for the ICAL slope, so its figure
-overstates the node's leakage by about 7 %. On the extracted core,
+the pin only, so MPDIS is still the one steering device on int. CMID is
+now 54 fF, so the capacitance that the hold bench takes from its ICAL
+slope, and with it the node's leakage, is overstated by 30 fF more than
+before. On the extracted core,
 ``signoff run signoff/core.toml`` gives at 70 °C:
 
 .. list-table::
