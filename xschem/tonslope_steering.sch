@@ -17,11 +17,9 @@ C {iopin.sym} -200 40 0 0 {name=p9 lab=pd_clamp}
 C {iopin.sym} -200 70 0 0 {name=p10 lab=cal_int}
 C {iopin.sym} -200 100 0 0 {name=p11 lab=cal_dump}
 
-T {common-gate device on ICAL with its gate regulated: MCLA holds the pin at its
-own VGS (about 0.17 V at tt, 0.09 V at fast_hot), so the pin stays put while
-cal follows the node. A plain cascode from vbnc moved the pin by 1/20 of the
-node's fall and put 37 to 46 fF of the pin's 1 pF on the node in conversion A.
-MCLB's 5 nA from vbp keeps the gate node's pole well above the pin's} 0 -330 0 0 0.2 0.2 {}
+T {regulated common gate on ICAL: MCLA holds the pin at its own VGS while cal
+follows the node, so the pin's 1 pF stays off the node in conversion A.
+MCLB gives MCLA about 5 nA, enough to keep the gate's pole above the pin's} 0 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=MCAL l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -210 0 1 {name=l1 lab=cal}
 C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=cal_gate}
@@ -106,11 +104,9 @@ C {lab_pin.sym} 1430 90 0 0 {name=l86 lab=cal_int_b}
 C {lab_pin.sym} 1470 120 0 1 {name=l87 lab=vclamp}
 C {lab_pin.sym} 1470 90 0 1 {name=l88 lab=vss}
 
-T {cal_mid joins pd_mid in every integration, through MCLIT on pd_int, so
-the node carries the same switches and wiring whether ICAL is on it or dumped.
-The shunt is two devices in series and lets go of cal_mid while either
-control is high. Its pd_int_b half sits on cal_mid, so that cal_int_b, which
-the rst edge kicks, touches the node in no conversion but A} 1200 160 0 0 0.2 0.2 {}
+T {MCLIT joins cal_mid to pd_mid in every integration, so the node is the same
+with ICAL on it or dumped. The shunt lets go while either path is on, and its
+pd_int_b half sits on cal_mid to keep cal_int_b off the node in conversion B} 1200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=MCLIT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 60 0 1 {name=l95 lab=cal_mid}
 C {lab_pin.sym} 1580 90 0 0 {name=l96 lab=pd_int}
