@@ -127,6 +127,12 @@ Results
    ICAL's pin sits at 0.173 V, 0.254 V and 0.085 V at tt, slow_cold and
    fast_hot, and MCAL's gate at 0.314 V, 0.493 V and 0.110 V.
 
+   With the same core_displacement change, ``signoff sim
+   signoff/tonslope.toml channel --corner tt`` picks trim 12 and reads 13,
+   127 and 243 for 50, 500 and 950 pA (errors of +0.17, -1.03 and -0.23
+   LSB), with 0.869 uW of analog power. MCLB adds about 5 nA at tt and
+   7 nA at fast_hot.
+
 Attempts
    All on the extracted core, A less B from node_integration:
 

@@ -221,6 +221,12 @@ Status
    (19.5 uV) for a non-cancelling edge, and the pd_int edge alone is -93
    to -197 uV. Only their sum meets 0.1 LSB on the netlist, at every
    corner. The crossings of the ranges have not been run since MCLIT and
-   the larger CMID were added.
+   the larger CMID were added. On the extracted core the same deck's ramp start
+   difference (signal read less reset read) grew from 157 uV to 299 uV at
+   tt with these changes, against 73 uV and 93 uV on the netlist, and the
+   channel at tt reads 352.7 uV for ramp_start_match against 20 uV. The
+   jump came with the first layout step (cal_mid's new switches and the
+   NMOS row moved 6 um west), and its path onto the ramp is not yet
+   known.
    The calibration edge, counted with the first reset's change, misses
    0.1 LSB (19.5 uV) at fast_hot by 3 uV on the netlist.
