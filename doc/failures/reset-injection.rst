@@ -226,7 +226,11 @@ Status
    tt with these changes, against 73 uV and 93 uV on the netlist, and the
    channel at tt reads 352.7 uV for ramp_start_match against 20 uV. The
    jump came with the first layout step (cal_mid's new switches and the
-   NMOS row moved 6 um west), and its path onto the ramp is not yet
-   known.
+   NMOS row moved 6 um west). The ramp itself starts both reads within
+   16 uV of where it did before, in absolute terms. What moved is vstart,
+   the figure's reference, which 1.9 us after the second rst fall sits
+   147 uV higher than before (vrst 125 uV higher, vclamp 122 uV lower),
+   so the bias recovers from the rst kick differently. Why it does is not
+   yet known.
    The calibration edge, counted with the first reset's change, misses
    0.1 LSB (19.5 uV) at fast_hot by 3 uV on the netlist.
