@@ -229,8 +229,11 @@ Status
    NMOS row moved 6 um west). The ramp itself starts both reads within
    16 uV of where it did before, in absolute terms. What moved is vstart,
    the figure's reference, which 1.9 us after the second rst fall sits
-   147 uV higher than before (vrst 125 uV higher, vclamp 122 uV lower),
-   so the bias recovers from the rst kick differently. Why it does is not
-   yet known.
+   147 uV higher than before (vrst 125 uV higher, vclamp 122 uV lower).
+   cmp rises between 1.9 us and 2.5 us after the second rst fall, just as
+   the figure is taken, and its edge lifts vstart. It rises a few
+   nanoseconds earlier now, so more of that lift falls inside the figure.
+   The same edge used to lift vclamp by 6.8 mV through cal's coupling to
+   cmp (8 fF), and now moves it by 0.1 mV.
    The calibration edge, counted with the first reset's change, misses
    0.1 LSB (19.5 uV) at fast_hot by 3 uV on the netlist.
