@@ -231,8 +231,9 @@ Status
    the figure's reference, which 1.9 us after the second rst fall sits
    147 uV higher than before (vrst 125 uV higher, vclamp 122 uV lower).
    cmp rises between 1.9 us and 2.5 us after the second rst fall, just as
-   the figure is taken, and its edge lifts vstart. It rises a few
-   nanoseconds earlier now, so more of that lift falls inside the figure.
+   the figure is taken, and its edge lifts vstart. It starts slightly
+   earlier now (cmp at 12 mV against 0.1 mV at that instant), so more of
+   that lift falls inside the figure.
    The same edge used to lift vclamp by 6.8 mV through cal's coupling to
    cmp (8 fF), and now moves it by 0.1 mV.
    The calibration edge, counted with the first reset's change, misses
