@@ -145,3 +145,18 @@ Attempts
    4. Spines beside the switches, cal between vclamp and pd: +6.2, +6.2
       and +7.9 fF.
    5. As built, cal one track from cal_mid: -0.6, -0.7 and +1.2 fF.
+
+The regulated common gate is a feedback loop
+   MCLA senses ICAL's pin and drives MCAL's gate, so the ICAL path now
+   holds a feedback amplifier, which the architecture ruled out and the
+   specification's limits hold no stability row for. Its step response
+   was taken with ``tests/cases/ical_loop.sp`` (the bias and the
+   steering from their schematics, ICAL with its bench 1 pF, the node
+   stepped 50 mV down and back with pd_int and cal_int high), at tt,
+   ss at 0 °C and 1.08 V, and ff at 70 °C and 1.32 V. The pin moved at
+   most 30, 242 and 13 uV and came back; the delivered current was back
+   within 5 pA (1 %) of 500 pA after 2.2, 58 and 0.6 us. At ss the loop
+   rings: the current crossed its final value 9 times, with a period of
+   about 20 us, before it settled. No compensation was added. The loop's
+   stability still needs its own locked row and a review of the
+   architecture, and stands in ``signoff/pending`` until then.
