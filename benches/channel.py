@@ -168,16 +168,19 @@ def conversion_levels(table, vdd, valid_at):
         settle = measure.sample(time, table["int"], before) - measure.sample(time, table["vrst"], before)
         print(f"int_minus_vrst_{label}_reset_uv = {settle * 1e6:.2f}")
     starts = []
+    levels = []
     for label, rise in zip(["signal", "reset"], run_rises):
         before = rise - 0.1e-6
         offset = measure.sample(time, table["ramp"], before) - measure.sample(time, table["vstart"], before)
         starts.append(offset)
+        levels.append(measure.sample(time, table["ramp"], before))
         print(f"ramp_start_{label}_read_uv = {offset * 1e6:.2f}")
         print(f"ramp_start_minus_vrst_{label}_read_mv = "
               f"{(measure.sample(time, table['ramp'], before) - measure.sample(time, table['vrst'], before)) * 1e3:.3f}")
 
     # only the difference of the two read starts reaches the code
     print(f"ramp_start_difference_uv = {(starts[0] - starts[1]) * 1e6:.2f}")
+    print(f"ramp_start_level_difference_uv = {(levels[0] - levels[1]) * 1e6:.2f}")
 
     # switch gate levels at their pins, as a share of vdd
     mid_reset = begin + 12 * measure.STEP_S
