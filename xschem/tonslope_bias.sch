@@ -6,7 +6,9 @@ S {}
 E {}
 T {tonslope bias} 0 -360 0 0 0.6 0.6 {}
 T {NMOS unit 1u/4u at 50 nA, PMOS unit 4u/2u at 50 nA
-every current source is a unit pair (bottom and cascode) scaled by m} 0 -300 0 0 0.3 0.3 {}
+every current source is a unit pair (bottom and cascode) scaled by m.
+The NMOS bottom devices on vbn are 4u/16u, 16 times the unit's area,
+so iramp matches its reference within about 2 % sigma} 0 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=iref}
@@ -26,7 +28,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbnc}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vbn}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MREF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MREF l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 90 0 1 {name=l5 lab=vbn}
 C {lab_pin.sym} 80 120 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 120 150 0 1 {name=l7 lab=vss}
@@ -48,7 +50,7 @@ C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vbpc}
 C {lab_pin.sym} 480 60 0 0 {name=l16 lab=vbnc}
 C {lab_pin.sym} 520 90 0 1 {name=l17 lab=pc1}
 C {lab_pin.sym} 520 60 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MPCB l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MPCB l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 150 0 1 {name=l19 lab=pc1}
 C {lab_pin.sym} 480 180 0 0 {name=l20 lab=vbn}
 C {lab_pin.sym} 520 210 0 1 {name=l21 lab=vss}
@@ -70,7 +72,7 @@ C {lab_pin.sym} 920 90 0 1 {name=l31 lab=vbp}
 C {lab_pin.sym} 880 120 0 0 {name=l32 lab=vbnc}
 C {lab_pin.sym} 920 150 0 1 {name=l33 lab=p1}
 C {lab_pin.sym} 920 120 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MPN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=MPN l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l35 lab=p1}
 C {lab_pin.sym} 880 240 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 920 270 0 1 {name=l37 lab=vss}
@@ -82,7 +84,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l39 lab=iramp}
 C {lab_pin.sym} 1280 0 0 0 {name=l40 lab=vbnc}
 C {lab_pin.sym} 1320 30 0 1 {name=l41 lab=i1}
 C {lab_pin.sym} 1320 0 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MIR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MIR l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 90 0 1 {name=l43 lab=i1}
 C {lab_pin.sym} 1280 120 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1320 150 0 1 {name=l45 lab=vss}
@@ -116,11 +118,12 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 300 nA into six diodes 5 % longer than vrst's, and 26 kOhm of rppd.
-The diodes' density step (about 4.7 mV) rises with temperature while the
-resistor's drop (about 7.8 mV) falls at the fast corner, so the 12.5 mV (64 LSB)
-start step holds within 0.5 mV over the corners. Three times vrst's current,
-so the 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
+T {vstart: 300 nA into six diodes 5 % longer than vrst's, and 15 kOhm of rppd.
+The diodes' density step (about 4.7 mV) rises with temperature and the
+resistor's drop (about 4.4 mV) falls at the fast corner. The 9.1 mV (47 LSB)
+start step puts the reset read's count, crossing plus the drawn comparator's
+delay of about 33 steps, near the middle of its 128 steps. Three times vrst's
+current, so the 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
@@ -156,7 +159,7 @@ C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
 C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
