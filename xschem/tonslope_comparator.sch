@@ -110,6 +110,16 @@ C {lab_pin.sym} 680 140 0 0 {name=l34 lab=stage1}
 C {lab_pin.sym} 720 170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 720 140 0 1 {name=l36 lab=vss}
 
+T {stage1 clamp, on only once stage2 has fallen. It holds stage1 a
+little above the trip while ramp is below int, so the comparator
+recovers within the node reset instead of slewing down from the tail.
+In the pair's n-well} 600 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 340 0 0 {name=MCLAMP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 310 0 1 {name=l85 lab=stage1}
+C {lab_pin.sym} 680 340 0 0 {name=l86 lab=stage2}
+C {lab_pin.sym} 720 370 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 720 340 0 1 {name=l88 lab=tail}
+
 T {starved inverter, pull-up limited to one
 50 nA unit, long NMOS lifts its trip off the rail.
 A plain inverter then restores the polarity of out} 1000 -200 0 0 0.2 0.2 {}
