@@ -118,12 +118,13 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 300 nA into six diodes 5 % longer than vrst's, and 15 kOhm of rppd.
+T {vstart: 450 nA into nine diodes 5 % longer than vrst's, and 10 kOhm of rppd.
 The diodes' density step (about 4.7 mV) rises with temperature and the
 resistor's drop (about 4.4 mV) falls at the fast corner. The 9.1 mV (47 LSB)
 start step puts the reset read's count, crossing plus the drawn comparator's
-delay of about 33 steps, near the middle of its 128 steps. Three times vrst's
-current, so the 5.1 pF precharge settles to 20 uV within the 24-step node reset} 500 500 0 0 0.2 0.2 {}
+delay of about 33 steps, near the middle of its 128 steps. 4.5 times vrst's
+current, so that the ramp is back above the node early in the node reset and
+vstart recovers from the comparator's edge before the precharge ends} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
@@ -154,12 +155,12 @@ C {lab_pin.sym} 3220 570 0 1 {name=lmss_5_1 lab=vdd}
 C {lab_pin.sym} 3180 600 0 0 {name=lmss_5_2 lab=vbp}
 C {lab_pin.sym} 3220 630 0 1 {name=lmss_5_3 lab=s1}
 C {lab_pin.sym} 3220 600 0 1 {name=lmss_5_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
 C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -192,6 +193,37 @@ C {lab_pin.sym} 2620 1770 0 1 {name=lmsd2_2_1 lab=s2}
 C {lab_pin.sym} 2580 1800 0 0 {name=lmsd2_2_2 lab=s2}
 C {lab_pin.sym} 2620 1830 0 1 {name=lmsd2_2_3 lab=vss}
 C {lab_pin.sym} 2620 1800 0 1 {name=lmsd2_2_4 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 600 0 0 {name=MSS7 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 570 0 1 {name=lmss_6_1 lab=vdd}
+C {lab_pin.sym} 3380 600 0 0 {name=lmss_6_2 lab=vbp}
+C {lab_pin.sym} 3420 630 0 1 {name=lmss_6_3 lab=s1}
+C {lab_pin.sym} 3420 600 0 1 {name=lmss_6_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MSS8 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=lmss_7_1 lab=vdd}
+C {lab_pin.sym} 3580 600 0 0 {name=lmss_7_2 lab=vbp}
+C {lab_pin.sym} 3620 630 0 1 {name=lmss_7_3 lab=s1}
+C {lab_pin.sym} 3620 600 0 1 {name=lmss_7_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 600 0 0 {name=MSS9 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 570 0 1 {name=lmss_8_1 lab=vdd}
+C {lab_pin.sym} 3780 600 0 0 {name=lmss_8_2 lab=vbp}
+C {lab_pin.sym} 3820 630 0 1 {name=lmss_8_3 lab=s1}
+C {lab_pin.sym} 3820 600 0 1 {name=lmss_8_4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MSD7 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1770 0 1 {name=lmsd3_7_1 lab=s2}
+C {lab_pin.sym} 2780 1800 0 0 {name=lmsd3_7_2 lab=s2}
+C {lab_pin.sym} 2820 1830 0 1 {name=lmsd3_7_3 lab=vss}
+C {lab_pin.sym} 2820 1800 0 1 {name=lmsd3_7_4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=MSD8 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 1 {name=lmsd3_8_1 lab=s2}
+C {lab_pin.sym} 2980 1800 0 0 {name=lmsd3_8_2 lab=s2}
+C {lab_pin.sym} 3020 1830 0 1 {name=lmsd3_8_3 lab=vss}
+C {lab_pin.sym} 3020 1800 0 1 {name=lmsd3_8_4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MSD9 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1770 0 1 {name=lmsd3_9_1 lab=s2}
+C {lab_pin.sym} 3180 1800 0 0 {name=lmsd3_9_2 lab=s2}
+C {lab_pin.sym} 3220 1830 0 1 {name=lmsd3_9_3 lab=vss}
+C {lab_pin.sym} 3220 1800 0 1 {name=lmsd3_9_4 lab=vss}
 
 T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
 T {level sources 16u/8u, unit W/L at 16 times the area: each percent of
