@@ -130,3 +130,45 @@ two levels (``comparator-gate-leakage.rst``). The rest of that drift and
 the +0.54 % gain come from the other devices on int, which
 ``hold_leakage`` puts at about 1 pA at fast_hot. In release 1 the comparator's
 coupling happened to offset part of that gain at fast_hot.
+
+On the extracted core
+---------------------
+
+The channel bench on the extracted core gave -42.6 uV at tt for the part
+not proportional to the code, against -12.9 uV from the schematic. The
+drawn core couples the pair's n-well, which is the tail, to the wires
+that cross it: 2.7 fF to stage2, 5.6 fF to stage1, 6.8 fF to ramp and
+1.6 fF to int. When the comparator trips, stage2 falls by the supply and
+pulls the tail down by about 11 mV for a few microseconds, and the node
+follows through MINT's gate and the drawn int-to-tail capacitance.
+
+A reset_crossing sample at tt, rerun with single coupling capacitors
+taken out of the extracted netlist, gave these node displacements from
+the read's start to the crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist
+     - Displacement (uV)
+     - Tail dip (mV)
+   * - as drawn
+     - -112.5
+     - -10.7
+   * - without stage2 to tail (2.7 fF)
+     - -67.1
+     - -6.2
+   * - without int to tail (1.6 fF)
+     - -86.6
+     - -10.8
+   * - without both, and without stage2 to vbpc (3.3 fF)
+     - -53.8
+     - -6.1
+
+The comparator's own part, MINT's gate to its source and n-well while
+the tail follows the ramp past the crossing, stays. The drawn part is cut
+by routing stage2 and int clear of the pair's n-well, which is a change
+to the layout. With the schematic of this release the channel gave
+-13.0 uV at tt and -10.7 uV at slow_cold
+(``signoff sim signoff/tonslope.toml channel --corner CORNER
+--schematic``).

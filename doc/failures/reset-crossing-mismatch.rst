@@ -154,3 +154,94 @@ Attempts
    ramp_start_match read -20.2 uV at slow_cold and 1.32 V. The
    composites moved every vbp copy, the comparator's tail too, by 6 %,
    for no clear gain.
+
+Centring on the drawn comparator
+--------------------------------
+
+The reset read counts S + d, where S is the static crossing and d the
+comparator's delay, and it must hold S - 3 sigma >= 1 and
+S + d + 3 sigma <= 127. On the extracted core d is 38 to 44 steps, not
+the schematic's 18 to 22, because stage1 carries 23 fF of drawn load
+(``vstart-precharge-settling.rst``). With the 12.5 mV step the counted
+mean sat at 97 at tt, 110 at slow_cold and 92 at fast_hot, so the window's
+top edge was missed. The step is now 9.1 mV: the resistor is 10 kOhm
+(0.5u by 18.7u) on the 450 nA branch, and the diodes' 5 % longer channel
+still gives about 4.7 mV of it. The bottom devices on vbn are 4u/16u
+(``bias-mirror-dibl.rst``), which halves the reference chain's share of
+the spread.
+
+Operating point of tonslope_bias alone, nominal and over 20 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vrst, V
+     - vstart - vrst, mV
+     - sigma, mV
+   * - tt
+     - 0.3692
+     - 9.13
+     - 0.85
+   * - slow_cold
+     - 0.4068
+     - 9.08
+     - 0.89
+   * - fast_hot
+     - 0.3279
+     - 9.45
+     - 0.84
+
+Reset crossing over the 20 samples of the row, on the extracted core with
+the comparator's changes added by hand (``comparator-recovery.rst``).
+The bench runs at trim 16, where the ramp falls 197.8, 179.4 and
+226.1 uV a step at tt, slow_cold and fast_hot. S is the mean step over
+the slope and d the counted mean less S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vstart - vrst, mV
+     - sigma, mV
+     - vrst, V
+     - Counted
+     - S
+     - d
+     - S - 3 sigma
+     - S + d + 3 sigma
+   * - tt
+     - 7.79 to 11.30
+     - 0.75
+     - 0.361 to 0.377
+     - 49 to 99
+     - 46.6
+     - 37.6
+     - 11.8
+     - 119.0
+   * - slow_cold
+     - 7.69 to 11.42
+     - 0.80
+     - 0.398 to 0.414
+     - 51 to 111
+     - 51.1
+     - 44.0
+     - 9.4
+     - 136.8
+   * - fast_hot
+     - 8.16 to 11.53
+     - 0.73
+     - 0.320 to 0.335
+     - 52 to 97
+     - 42.2
+     - 40.3
+     - 11.6
+     - 113.1
+
+Every sample is inside 1 to 127, but at slow_cold the 3 sigma edge is
+missed by 10 steps. The channel loads the model's word instead of 16, and
+a word moves the ramp's current by about 1 % a step. At slow_cold the
+model picked 21 on the schematic, which shortens S by about 2.4 steps and
+sigma by 0.7, and still leaves S + d + 3 sigma near 132. At fast_hot a
+word near 3 to 8 lengthens S by 8 to 13 %, about 4 steps. The remaining
+miss is d at slow_cold, which the drawn stage1 load sets.
