@@ -93,10 +93,9 @@ C {lab_pin.sym} 620 720 0 1 {name=l84 lab=vss}
 T {second stage, 27 nA cascoded load. MCS is narrow
 and long so it stays off at stage1's low level
 (the cascode's source) and trips well above it.
-stage1 is low while ramp is above int. The load and
-the starving source are small, because their gate
-capacitance kicks vbp and vbpc, and so vstart and
-vrst, when stage2 swings} 600 -200 0 0 0.2 0.2 {}
+stage1 is low while ramp is above int. The load is
+small, because its gate capacitance kicks vbp and
+vbpc, and so vstart and vrst, when stage2 swings} 600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCSL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbp}
@@ -113,20 +112,21 @@ C {lab_pin.sym} 680 140 0 0 {name=l34 lab=stage1}
 C {lab_pin.sym} 720 170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 720 140 0 1 {name=l36 lab=vss}
 
-T {stage1 clamp, on only once stage2 has fallen. It holds stage1 a
-little above the trip while ramp is below int, so the comparator
-recovers within the node reset instead of slewing down from the tail.
-In the pair's n-well} 600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 340 0 0 {name=MCLAMP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage1 clamp, on only once stage2 has fallen. It holds stage1
+above the trip while ramp is below int, so the comparator recovers
+from a long wrong state in microseconds instead of slewing down
+from the tail. Bulk at vdd, so its body effect keeps it off at the
+trip at fast_hot, where a clamp in the pair's n-well cut stage1's gain} 600 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 340 0 0 {name=MCLAMP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 310 0 1 {name=l85 lab=stage1}
 C {lab_pin.sym} 680 340 0 0 {name=l86 lab=stage2}
 C {lab_pin.sym} 720 370 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 720 340 0 1 {name=l88 lab=tail}
+C {lab_pin.sym} 720 340 0 1 {name=l88 lab=vdd}
 
 T {starved inverter, pull-up limited to one
-50 nA unit (1u/0.5u), long NMOS lifts its trip off the rail.
+50 nA unit, long NMOS lifts its trip off the rail.
 A plain inverter then restores the polarity of out} 1000 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MSTARVE l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MSTARVE l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 -100 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 1120 -70 0 1 {name=l39 lab=starve}
