@@ -43,8 +43,9 @@ set devices {
     MCD2    nmos  1     4     1  1
     MCD1    nmos  0.5   40    1  1
     DLOAD   nmos  0.5   40    1  2
-    MCSL    pmos  4     4     1  1
-    MCSLC   pmos  4     2     1  1
+    MCSL    pmos  1     1     1  1
+    MCSLC   pmos  1     0.5   1  1
+    MCLAMP  pmos  0.3   2     1  1
     MCS     nmos  0.3   8     1  1
     MSTARVE pmos  4     2     1  1
     MINVP   pmos  1     0.5   1  1
@@ -102,6 +103,7 @@ set connections {
     MCSL    load_mid   vbp        vdd
     MCSLC   stage2     vbpc       load_mid
     MCS     stage2     stage1     vss
+    MCLAMP  vss        stage2     stage1
     MSTARVE starve     vbp        vdd
     MINVP   stage3     stage2     starve
     MINVN   stage3     stage2     vss
@@ -118,7 +120,7 @@ set connections {
 # tracks meet between them next to the capacitor.
 set rows {
     long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MCAL.1 MCLA.1}
-    pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MSTARVE.1 MINVP.1 MOUTP.1
+    pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1
                                     MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  104.6  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
     nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
@@ -132,7 +134,7 @@ set rows {
 set channels {
     long.sd  {vss ical}
     long.g   {vss load_drain mirror replica cal cal_gate ical vbnc}
-    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
+    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 vss stage1 starve stage3 cmp
               pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
     pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
