@@ -134,8 +134,8 @@ set rows {
 set channels {
     long.sd  {vss ical}
     long.g   {vss load_drain mirror replica cal cal_gate ical vbnc}
-    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 vss stage1 starve stage3 cmp
-              pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd}
+    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
+              pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd vss}
     pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
     pair.sd  {tail stage1 mirror}
@@ -143,6 +143,14 @@ set channels {
     nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid cal_sh vclamp pd_mid pd
               pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
     nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b vss rst}
+}
+
+# Terminals that skip their own channel: device, net and the channel whose
+# track they reach. The clamp stands under the pair, so its stage1 end runs
+# straight up across its row to the pair's stage1 track rather than back to
+# stage1's spine under the PMOS row.
+set reroutes {
+    MCLAMP  stage1  pair.sd
 }
 
 # Spines on Metal4 join a net's tracks across channels and carry the ports,
@@ -368,7 +376,12 @@ foreach {row turn kind tie x0 gap units} $rows {
             }
             set reach [expr {$sy > $yrow ? 0.45 : -0.45}]
             rect metal1 [expr {$sx - 0.1}] [expr {min($sy, $sy + $reach)}] [expr {$sx + 0.1}] [expr {max($sy, $sy + $reach)}]
-            lappend stubs [expr {$sy > $yrow ? "$row.g" : "$row.sd"}] [expr {$k % 2 ? $source : $drain}] $sx $sy
+            set terminal [expr {$k % 2 ? $source : $drain}]
+            set channel [expr {$sy > $yrow ? "$row.g" : "$row.sd"}]
+            foreach {device_name net_name target} $reroutes {
+                if {$device_name eq $name && $net_name eq $terminal} { set channel $target }
+            }
+            lappend stubs $channel $terminal $sx $sy
         }
 
         # gate contact above the device, or east of an upright one
