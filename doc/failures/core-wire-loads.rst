@@ -70,3 +70,34 @@ Switch nets
    vclamp while both are on the node) and its coupling to vclamp in A
    only, so the order of these spines sets A - B by up to 10 fF (see the
    calibration node capacitance note).
+
+Stage1 clamp
+   The comparator's stage1 clamp (MCLAMP, a 0.3u/2u PMOS with its n-well
+   at vdd) can only stand in the PMOS row, at x = 107 um under the input
+   pair. Its first drawing gave stage1 a track of its own in the channel
+   under the PMOS row, which ran 43 um west to stage1's spine and drew the
+   spine 20 um further down beside mirror's. stage1 rose from 22.5 fF to
+   32.1 fF, with its coupling to mirror from 4.9 fF to 7.5 fF.
+
+   The clamp's stage1 end now runs straight up on Metal2, across its own
+   row, to the pair's stage1 track 17 um above it (the ``reroutes`` table in
+   ``layout/tonslope_core.tcl``), and its vss end joins a vss track at the
+   far edge of that channel. MCSL and MCSLC shrank to 1u/1u and 1u/0.5u in
+   the same change. Each net's total in ``build/extracted/tonslope_core.spice``
+   after ``signoff extract signoff/core.toml``:
+
+   ==========  =============  ===========  =========
+   Net         Before clamp   First cut    As built
+   ==========  =============  ===========  =========
+   int         18.7 fF        18.7 fF      18.7 fF
+   stage1      22.5 fF        32.1 fF      24.3 fF
+   stage2      33.1 fF        34.3 fF      33.4 fF
+   mirror      42.4 fF        44.5 fF      42.5 fF
+   tail        29.9 fF        29.8 fF      29.8 fF
+   ==========  =============  ===========  =========
+
+   stage1's largest couplings are to vss (7.0 fF), tail (5.6 fF) and mirror
+   (4.9 fF), and to stage2 0.46 fF. The core measures 158.3 um by 127.9 um
+   (20243 um²). ``signoff run signoff/core.toml`` gives hold_leakage of
+   0.065 pA at tt, 0.032 pA at slow_cold and 0.145 pA at fast_hot, all at
+   70 C, against 0.5 pA.
