@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand and reported only faults they could show. Each finding
 below was fixed in the plan before any circuit was drawn, and no limit was eased. A
-second reading of the plan added cases S1 and S2.
+second reading of the plan added cases S1 and S2. The review of release 1 added
+cases V1 to V9, and its reading of the amended plan added A1 to A5. Case C1 was
+found in release 2's own runs.
 
 The *Covered by* column names the run or test that shows the fix. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
@@ -22,10 +24,11 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The bench's 1 pF on ICAL sits on the node while calibrating, so conversion A
        integrates on 3 pF and the search ends at trim 0 with +19 % gain.
      - blocks gain_error_cal and every code row of a self-trimmed part
-     - An NMOS common-gate device on vbnc holds the ICAL pin at one voltage and only
-       its drain is steered (``tonslope_steering``). The ICAL shunt is 1 TΩ.
-     - Built in release 1. The model's block run with cal_int on and the search on
-       transistors come with release 3.
+     - An NMOS common-gate device holds the ICAL pin at one voltage and only its
+       drain is steered (``tonslope_steering``). Its gate is regulated since release
+       2 (case C1). The ICAL shunt is 1 TΩ.
+     - The model's block runs integrate ICAL and print the node's capacitance with
+       and without it. The search on transistors comes with release 3.
    * - R2
      - vstart shared the vrst stack, so the ramp precharge pulled vrst 0.5 to 2.9 LSB
        low at the rst fall and the dark code missed ±2.
@@ -34,8 +37,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        separate ramp_pre and ramp_run, 24-step resets, both precharges ending two
        steps before their read.
      - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
-       channel bench at every corner. The first reset misses by 2 µV at
-       slow_cold and is listed in ``signoff/pending``.
+       channel bench at every corner. Both resets settle (worst −18.0 µV at
+       slow_cold). ramp_start_match misses at every corner and is listed in
+       ``signoff/pending``.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -73,7 +77,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        1 pF, pd_int, cal_int) add 0.4 to 0.5 LSB against 0.2 budgeted.
      - margin of dark_code, code_50pA, gain_error_cal
      - Every such edge is budgeted at 0.1 LSB at most. Smallest switches are used,
-       and the steering's PMOS halves cancel part of the NMOS charge.
+       and a cap_cmim on the photodiode's middle node sizes the pd_int edge to
+       offset the difference of the two rst edges.
      - dark_code at tt in release 1. Node steps at every edge per corner come with
        the model's block runs.
    * - R8
@@ -90,15 +95,14 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The channel bench's CPU figure left out the trim pick.
      - CI time
      - 18 minutes a corner.
-     - The channel bench prints its CPU time (``cpu_s``), 1074 s at tt in the last CI run
-       and 870 s run alone, against 1080 s.
+     - The channel bench prints ``cpu_s`` at every corner (case V7).
    * - S1
      - The binding code rows could pass on the schematic core while layout coupling
        between the pd_int wire and int moves the 50 pA code by 3 LSB.
      - blocks code_50pA after layout
      - The core gets its own analog configuration once it is drawn, and the channel
        bench must then run on the freshly extracted core and fail if it is missing.
-     - Release 2 (core layout). Listed in ``signoff/pending``.
+     - Case V9.
    * - S2
      - A convert pulse shorter than one conversion started only a discarded
        conversion, so no result arrived and the host waited forever.
@@ -106,3 +110,113 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Each rise of convert is latched as a request until one non-discarded result
        is delivered, however short the pulse.
      - The sequencer's Icarus testbench runs a one-clock convert pulse.
+   * - V1
+     - Hold leakage at 70 °C was 1.55 pA at tt and 4.55 pA at fast_hot, mostly gate
+       tunnelling of the comparator's int-side input and of the steering gates'
+       PMOS halves with their gates at vdd.
+     - blocks hold_leakage
+     - The comparator's mirror diode moved to the int side, so the int-side input
+       stays saturated on a 5.6 nA tail (0.7u/3.5u pair). The photodiode and ICAL
+       reach int through T switches, so one off NMOS with both sides near the node
+       is the only steering device on int. The reset dummy was removed. Breakdown
+       by device in ``doc/failures/hold-leakage.rst``.
+     - hold_leakage at every corner on the extracted core, in ``tonslope.toml``
+       (0.032 to 0.145 pA) and alone in ``core.toml``.
+   * - V2
+     - The reset crossing spread with sigma 23 steps, and at slow_cold with 1.32 V
+       3 of 20 samples never crossed inside the 128-step reset read.
+     - blocks reset_crossing and every code of those parts
+     - Level sources and diodes drawn as separate, larger instances; the vstart
+       branch's series drop centred on the comparator's delay; the comparator's
+       recovery within the node reset.
+     - reset_crossing (20 samples at tt, locked, 58 to 105) and
+       reset_crossing_extremes (20 samples at slow_cold and fast_hot, 58 to 120).
+       The 3 sigma edge at slow_cold is listed in ``signoff/pending``.
+   * - V3
+     - The held node followed the ramp through the comparator, 2 to 4.6 uV a step,
+       a gain of -1.3 % to +0.4 % that moved with the corner.
+     - margin of every code row
+     - The int-side input no longer goes into triode in the hold, so its gate
+       current and its coupling fell by about ten times. The model carries what is
+       left from a block run of the core with the ramp running.
+     - displacement_nonproportional at every corner (−13.5 to −24.2 µV).
+   * - V4
+     - Untrimmed, slow_cold read 10 % high and fast_hot 13 % low, and the corners
+       alone filled the trim range between words 3 and 28.
+     - blocks the code rows at the corners and gain_error_cal
+     - The ramp's 50:1 mirror rebuilt from identical stacks, trim switches shrunk,
+       the untrimmed ramp centred between the corners on the drawn core, the bias's
+       iramp copy enlarged for matching.
+     - trim_word_range at every corner (words 14, 20 and 6). The spread over
+       mismatch is listed in ``signoff/pending``.
+   * - V5
+     - The node's dummy had its gate at vss and cancelled no reset charge.
+     - margin of dark_code and code_50pA
+     - The dummy was removed. A 6u x 6u cap_cmim on the photodiode's middle node
+       sizes the pd_int edge so that it offsets the difference of the two rst edges.
+     - dark_code at every corner; edge figures in ``doc/failures/reset-injection.rst``.
+   * - V6
+     - The node was 22 uV below vrst at the first rst fall at slow_cold.
+     - margin of dark_code
+     - The cause was the photocurrent across the reset switch, a gain term that the
+       trim removes and the model carries.
+     - first_reset_settle at every corner (worst −18.0 µV at slow_cold).
+   * - V7
+     - The channel bench took 1074 s of CPU at tt before the trim pick and the
+       extracted core were added.
+     - CI time
+     - Four parallel one-thread conversion runs, each with its own discarded
+       conversion, after the block runs.
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 285 to 304 s)
+       and ``cpu_total_s`` (783 to 797 s).
+   * - V8
+     - The channel bench wrote the same sources as the plain decks' fixture.
+     - a source changed in one place only
+     - Every bench includes ``benches/channel_fixture.sp``.
+     - Every bench and block run.
+   * - V9
+     - The benches could pass on the schematic core after it was drawn.
+     - blocks the code rows after layout
+     - The core is one leaf with its layout key, simulated from its fresh
+       extraction by every bench.
+     - Every bench in ``tonslope.toml``; ``core.toml`` holds DRC, LVS and
+       hold_leakage on the core alone.
+   * - A1
+     - Steering and dummy leakage were counted with no voltage across the off
+       channel and outside the real hold state.
+     - blocks hold_leakage
+     - As V1; hold_leakage holds the node at vrst and at vrst - 50 mV.
+     - hold_leakage at every corner.
+   * - A2
+     - Noise on A - B is about 1.2 LSB rms at fast_hot, so five pairs on a close
+       search step are not enough.
+     - blocks gain_error_cal
+     - Release 3 (search with repeats, budgeted from the noise at each corner).
+     - Release 3, listed in ``signoff/pending``.
+   * - A3
+     - The channel bench's CPU with block runs and the extracted core exceeded its
+       budget.
+     - CI time
+     - As V7.
+     - ``cpu_s`` at every corner.
+   * - A4
+     - fast_hot needed trim 3, on the guard, with nothing left for mismatch.
+     - blocks gain_error_cal at fast_hot
+     - As V4.
+     - trim_word_range at every corner.
+   * - A5
+     - A part whose static crossing falls before the reset read starts counts 0 in
+       that read and reads high by up to the comparator's delay.
+     - blocks the code rows of such parts
+     - The window binds the static crossing, with the delay measured at each corner.
+     - reset_crossing and reset_crossing_extremes.
+   * - C1
+     - Conversion A integrated on up to 98 fF more than B, because the calibration
+       path's wiring and the 1 pF ICAL pin seen through its common gate joined the
+       node in A only, so the search ended 3 % high.
+     - blocks gain_error_cal and the code rows of a self-trimmed part
+     - The calibration path joins the node in every integration, and the common
+       gate is regulated. The regulation is a feedback loop, which still needs a
+       locked stability row and a review of the architecture.
+     - The model's block runs print both capacitances. Listed in
+       ``signoff/pending``.
