@@ -8,7 +8,9 @@ second reading of the plan added cases S1 and S2. The review of release 1 added
 cases V1 to V9, and its reading of the amended plan added A1 to A5. Case C1 was
 found in release 2's own runs.
 
-The *Covered by* column names the run or test that shows the fix. Where it names a
+The *Covered by* column names the run or test that shows the fix. Its figures come
+from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
+on 2026-12-21, at commit "Record the crossing runs", on the extracted core. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -167,8 +169,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - CI time
      - Four parallel one-thread conversion runs, each with its own discarded
        conversion, after the block runs.
-     - The bench prints ``cpu_s`` (block runs plus its longest run, 285 to 304 s)
-       and ``cpu_total_s`` (783 to 797 s).
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 268 to 274 s)
+       and ``cpu_total_s`` (710 to 718 s).
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only

@@ -13,31 +13,52 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run signoff/tonslope.toml` that `.ci/run` made on a clean clone on 2026-12-20 (the whole of `.ci/run` took 20 minutes on 8 cores, at commit "Mend a text object in the bias schematic"). Every analog block is simulated from its schematic with the kit's junction areas and estimated wire loads, trim is loaded at 16 at every corner, and the sequencer runs the channel in ngspice through d_cosim. The tt column is typical (1.2 V, 27 °C), and the corners column gives the worst over slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 70 °C). Rows that are not yet met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Record the crossing runs" (the whole of `.ci/run` took 10.5 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | Worst of the corners | Status |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.096 | | | met, extracted |
+| conversion, the same at every corner | at most 1 | 0.096 | 0.085 | 0.566 | met, extracted |
+| code_50pA | ±2.32 LSB | +0.17 | +0.20 | −1.31 | met, extracted |
+| code_500pA | ±5.2 LSB | −0.03 | 0.00 | −0.51 | met, extracted |
+| code_950pA | ±8.08 LSB | +0.77 | −0.20 | −0.71 | met, extracted |
+| dark_code | ±2 LSB | −0.03 | +1.00 | −0.51 | met, extracted |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 58 to 105 | | | met, extracted |
+| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 58 to 120 | 61 to 100 | met, extracted |
+| analog_power | at most 1.2 µW | 1.046 µW | | | met, extracted |
+| hold_leakage, at 70 °C | at most 0.5 pA | 0.064 | 0.032 | 0.145 | met, extracted |
+| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.065 | 0.032 | 0.145 | met, extracted |
+| model_agreement, model less transistors at 500 pA | ±2 LSB | +1 | +1 | 0 | met, model against extracted |
+| trim_word_range, the model's pick | 3 to 28 | 14 | 20 | 6 | met, extracted |
+| displacement_nonproportional | ±39 µV | −13.5 | −21.5 | −24.2 | met, extracted |
+| first_reset_settle, node less vrst | ±20 µV | −3.7 | −18.0 | −2.0 | met, extracted |
+| second_reset_settle | ±20 µV | −0.5 | −1.3 | −0.2 | met, extracted |
+| ramp_start_match | ±20 µV | 161 | 61 | 136 | open, extracted |
+| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.20 | 0.16 | 0.49 | met, comparator schematic |
+| gain_error_cal, inl, the sequencer's bench, reset test and flow | | | | | release 3 |
+
+The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN`.
+
+The codes for 0, 50, 500, 950 and 0 pA were:
+
+| Corner | Netlist | Trim word | Untrimmed gain | Codes |
 |---|---|---|---|---|
-| conversion_typical, 50, 500 and 950 pA, error over tolerance | at most 1 | 0.356 | | met, schematic |
-| conversion, the same at every corner | at most 1 | 0.356 | 4.05 (fast_hot) | open, no trim pick per corner yet |
-| code_50pA | ±2.32 LSB | −0.83 | −3.31 (fast_hot) | open at the corners |
-| code_500pA | ±5.2 LSB | +0.97 | −17.5 (fast_hot) | open at the corners |
-| code_950pA | ±8.08 LSB | +1.77 | −32.7 (fast_hot) | open at the corners |
-| dark_code | ±2 LSB | −0.03 | −0.51 (fast_hot) | met, schematic |
-| analog_power | at most 1.2 µW | 1.03 µW | | met, schematic |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | 35 to 115 | | met, schematic |
-| hold_leakage, at 70 °C | at most 0.5 pA | 1.55 pA | 4.55 pA (fast_hot) | open |
-| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.39 | 0.48 (fast_hot) | met, schematic |
+| tt | schematic (`signoff sim ... channel --corner tt --schematic`) | 17 | +0.99 % | 0, 13, 128, 243, 0 |
+| tt | extracted | 14 | −1.85 % | 0, 13, 128, 244, 0 |
+| slow_cold | extracted | 20 | +3.86 % | 1, 13, 128, 243, 1 |
+| fast_hot | extracted | 6 | −9.64 % | 0, 12, 128, 243, 0 |
 
-The codes at tt were 0, 12, 129, 245 and 0 for 0, 50, 500, 950 and 0 pA. The CPU time of each bench at tt, one corner or sample, was measured with `signoff sim` on 2026-12-20, except the channel's, which is from the CI run:
+The CPU time of each bench at tt, taken from the same run's decks:
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel | 1074 s (870 s run alone) | 1080 s |
-| reset_crossing, one sample of 20 | 15.6 s | 30 s |
-| hold_leakage | 25.6 s | |
-| comparator_noise | 7.5 s | |
+| channel, critical path (block runs and the longest of four parallel conversion runs) | 268 s | 1080 s |
+| channel, all runs | 710 s | |
+| reset_crossing, one sample | 5.9 s | 30 s |
+| hold_leakage | 13.6 s | |
+| comparator_noise | 4.5 s | |
 
-The design review's own checks (switch gate levels, the first and last dark codes, reset and precharge settling) are rows of `signoff/tonslope.toml`, and all but the first reset's settling at slow_cold (−22.2 µV against ±20 µV) are met.
+`make crossings` ran each block's shortest bench at the crossings of the specification's ranges on 2026-12-21 (`doc/crossings.rst`). Every row held there except the comparator_noise stretch row at fast process, 70 °C and 1.08 V (0.509 LSB rms).
 
 ## Getting started
 
