@@ -30,7 +30,7 @@ set devices {
     MI3N    nmos  0.15  0.13  1  1
     MI4P    pmos  0.3   0.13  1  1
     MI4N    nmos  0.15  0.13  1  1
-    MTAIL   pmos  4     20    1  1
+    MTAIL   pmos  4     8     1  1
     MTAILC  pmos  4     2     1  1
     MRAMP   pmos  0.7   3.5   1  2
     MINT    pmos  0.7   3.5   1  2
@@ -38,11 +38,13 @@ set devices {
     MLOAD   nmos  0.5   40    1  2
     MLOADD  nmos  0.5   40    1  2
     MLOADC  nmos  1     4     1  1
-    MCB     pmos  4     40    1  1
+    MCB     pmos  4     16    1  1
     MCBC    pmos  4     2     1  1
     MCD2    nmos  1     4     1  1
     MCD1    nmos  0.5   40    1  1
     DLOAD   nmos  0.5   40    1  2
+    MBL     pmos  4     16    1  1
+    MBN     nmos  0.5   40    1  1
     MCSL    pmos  1     1     1  1
     MCSLC   pmos  1     0.5   1  1
     MCLAMP  pmos  0.3   2     1  1
@@ -100,11 +102,13 @@ set connections {
     MCD2    cascode    cascode    replica
     MCD1    replica    replica    vss
     DLOAD   vss        vss        vss
-    MCSL    load_mid   vbp        vdd
+    MBL     vbl        vbl        vdd
+    MBN     vbl        replica    vss
+    MCSL    load_mid   vbl        vdd
     MCSLC   stage2     vbpc       load_mid
     MCS     stage2     stage1     vss
     MCLAMP  vss        stage2     stage1
-    MSTARVE starve     vbp        vdd
+    MSTARVE starve     vbl        vdd
     MINVP   stage3     stage2     starve
     MINVN   stage3     stage2     vss
     MOUTP   cmp        stage3     vdd
@@ -119,8 +123,8 @@ set connections {
 # dummies. The pair row sits under the row of switches, so that int's two
 # tracks meet between them next to the capacitor.
 set rows {
-    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MCAL.1 MCLA.1}
-    pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1
+    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MBN.1 MCAL.1 MCLA.1}
+    pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MBL.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1
                                     MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  104.6  1.2  {DPAIR.1 MRAMP.1 MINT.1 MINT.2 MRAMP.2 DPAIR.2}
     nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
@@ -133,10 +137,10 @@ set rows {
 # runs between vss tracks and shares no channel with a control wire.
 set channels {
     long.sd  {vss ical}
-    long.g   {vss load_drain mirror replica cal cal_gate ical vbnc}
-    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode load_mid stage2 starve stage3 cmp
+    long.g   {vss load_drain mirror replica vbl cal cal_gate ical vbnc}
+    pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode vbl load_mid stage2 starve stage3 cmp
               pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd vss}
-    pmos.g   {vbp vbpc stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
+    pmos.g   {vbp vbpc vbl stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
               cal_int_b cal_dump_b}
     pair.sd  {tail stage1 mirror}
     pair.g   {tail ramp vss int}
@@ -159,7 +163,7 @@ set reroutes {
 # edge, and int and its vss shield beside the capacitor.
 set spines {
     vdd 14.0  ical 14.8  vbp 15.6  vbpc 16.4  vbnc 17.2  vrst 18.0  rst 18.8  ramp 19.6
-    stage1 64.0  mirror 64.8  load_drain 65.6  replica 66.4  cascode 67.2  tail 68.0
+    vbl 63.2  stage1 64.0  mirror 64.8  load_drain 65.6  replica 66.4  cascode 67.2  tail 68.0
     stage2 68.8  stage3 69.6  cmp 70.4
     pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
     pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8

@@ -15,10 +15,12 @@ C {iopin.sym} -200 -80 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=vbpc}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=out}
 
-T {5.6 nA tail, one PMOS unit drawn ten times longer, cascoded.
-A low tail keeps the pair in weak inversion
-with little inversion charge under the int gate} 0 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MTAIL l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14 nA tail, one PMOS unit drawn four times longer, cascoded.
+A low tail keeps the pair in weak inversion with little
+inversion charge under the int gate. It is 2.5 times the
+first cut's, because stage1's drawn wiring (24 fF) made
+the comparator flip late in the node reset} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MTAIL l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=tail_mid}
@@ -48,7 +50,7 @@ C {lab_pin.sym} 320 260 0 1 {name=l16 lab=tail}
 
 T {mirror load 0.5u/40u, long for matching against
 the pair, diode on the int side. The stage1 side is
-cascoded from its own replica stack at 2.8 nA, because
+cascoded from its own replica stack at 7 nA, because
 the diode's VGS is only 94 mV at fast_hot and a plain
 copy there gives stage1 22 dB of gain} 0 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOAD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -67,9 +69,9 @@ C {lab_pin.sym} 280 480 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 320 510 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 480 0 1 {name=l24 lab=vss}
 
-T {cascode gate: a 2.8 nA copy into the load
+T {cascode gate: a 7 nA copy into the load
 and cascode shapes stacked} 500 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 420 0 0 {name=MCB l=40u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 420 0 0 {name=MCB l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 580 420 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 620 450 0 1 {name=l71 lab=cascode_mid}
@@ -98,7 +100,7 @@ small, because its gate capacitance kicks vbp and
 vbpc, and so vstart and vrst, when stage2 swings} 600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MCSL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbp}
+C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=vbl}
 C {lab_pin.sym} 720 -70 0 1 {name=l27 lab=load_mid}
 C {lab_pin.sym} 720 -100 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 20 0 0 {name=MCSLC l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -128,7 +130,7 @@ T {starved inverter, pull-up limited to one
 A plain inverter then restores the polarity of out} 1000 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MSTARVE l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1080 -100 0 0 {name=l38 lab=vbp}
+C {lab_pin.sym} 1080 -100 0 0 {name=l38 lab=vbl}
 C {lab_pin.sym} 1120 -70 0 1 {name=l39 lab=starve}
 C {lab_pin.sym} 1120 -100 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 20 0 0 {name=MINVP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -152,6 +154,21 @@ C {lab_pin.sym} 1280 140 0 0 {name=l62 lab=stage3}
 C {lab_pin.sym} 1320 170 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1320 140 0 1 {name=l64 lab=vss}
 
+T {local bias for stage2's load and the starving source: a copy of
+the replica's 7 nA into its own PMOS diode. stage2 and the starved
+inverter swing under these gates, and on vbp the kick reached vstart
+and vrst while the ramp was precharged in the node reset} 1000 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 460 0 0 {name=MBL l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 430 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1080 460 0 0 {name=l90 lab=vbl}
+C {lab_pin.sym} 1120 490 0 1 {name=l91 lab=vbl}
+C {lab_pin.sym} 1120 460 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 580 0 0 {name=MBN l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 550 0 1 {name=l93 lab=vbl}
+C {lab_pin.sym} 1080 580 0 0 {name=l94 lab=replica}
+C {lab_pin.sym} 1120 610 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1120 580 0 1 {name=l96 lab=vss}
+
 T {estimated wire loads} 1500 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 1 {name=l49 lab=tail}
@@ -159,7 +176,7 @@ C {lab_pin.sym} 1500 -70 0 1 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 -100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l51 lab=mirror}
 C {lab_pin.sym} 1600 -70 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -100 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1700 -100 0 0 {name=CW3 model=cparasitic C=24f spiceprefix=X}
 C {lab_pin.sym} 1700 -130 0 1 {name=l53 lab=stage1}
 C {lab_pin.sym} 1700 -70 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
