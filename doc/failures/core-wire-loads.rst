@@ -101,3 +101,10 @@ Stage1 clamp
    (20243 um²). ``signoff run signoff/core.toml`` gives hold_leakage of
    0.065 pA at tt, 0.032 pA at slow_cold and 0.145 pA at fast_hot, all at
    70 C, against 0.5 pA.
+
+Local bias
+   The comparator's local bias (``comparator-node-reset-flip.rst``) adds
+   MBL to the PMOS row beside MCBC and MBN to the upright row beside MCD1,
+   with vbl on its own spine at x = 63.2 um. From the netlist of
+   ``signoff run signoff/core.toml``, stage1 carries 24.4 fF, stage2
+   29.7 fF and vbl 21.9 fF. The core measures 20623 um².

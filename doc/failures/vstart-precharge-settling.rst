@@ -107,3 +107,9 @@ the row by only 0.2 uV. The branch adds 150 nA, and the bias's start-up
 from the supply ramp to vrst within 0.1 mV grows from 54 us to 66 us at
 slow_cold (61 us at tt), inside the 64 clocks that follow the release at
 12 us.
+
+On the drawn core this design still missed the row (161, 61 and 136 uV
+at tt, slow_cold and fast_hot), because stage1's wiring slowed the flip.
+The comparator's larger tail and the local bias for its stage2 load and
+starving source bring it to 0.01, 0.73 and -1.63 uV
+(``comparator-node-reset-flip.rst``).
