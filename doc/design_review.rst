@@ -10,7 +10,7 @@ found in release 2's own runs.
 
 The *Covered by* column names the run or test that shows the fix. Its figures come
 from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
-on 2026-12-21, at commit "Record the crossing runs", on the extracted core. Where it names a
+on 2026-12-21, at commit "Merge branch 'r2d-comparator'", on the extracted core. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -39,9 +39,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        separate ramp_pre and ramp_run, 24-step resets, both precharges ending two
        steps before their read.
      - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
-       channel bench at every corner. Both resets settle (worst −18.0 µV at
-       slow_cold). ramp_start_match misses at every corner and is listed in
-       ``signoff/pending``.
+       channel bench at every corner. Both resets settle (worst −17.3 µV at
+       slow_cold) and the two reads start within 1.6 µV.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -118,22 +117,23 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        PMOS halves with their gates at vdd.
      - blocks hold_leakage
      - The comparator's mirror diode moved to the int side, so the int-side input
-       stays saturated on a 5.6 nA tail (0.7u/3.5u pair). The photodiode and ICAL
+       stays saturated on its tail (0.7u/3.5u pair, 14 nA). The photodiode and ICAL
        reach int through T switches, so one off NMOS with both sides near the node
        is the only steering device on int. The reset dummy was removed. Breakdown
        by device in ``doc/failures/hold-leakage.rst``.
      - hold_leakage at every corner on the extracted core, in ``tonslope.toml``
-       (0.032 to 0.145 pA) and alone in ``core.toml``.
+       (0.074 to 0.340 pA) and alone in ``core.toml``.
    * - V2
      - The reset crossing spread with sigma 23 steps, and at slow_cold with 1.32 V
        3 of 20 samples never crossed inside the 128-step reset read.
      - blocks reset_crossing and every code of those parts
-     - Level sources and diodes drawn as separate, larger instances; the vstart
-       branch's series drop centred on the comparator's delay; the comparator's
-       recovery within the node reset.
-     - reset_crossing (20 samples at tt, locked, 58 to 105) and
-       reset_crossing_extremes (20 samples at slow_cold and fast_hot, 58 to 120).
-       The 3 sigma edge at slow_cold is listed in ``signoff/pending``.
+     - Level sources and diodes drawn as separate, larger instances. The vstart
+       branch's series drop is centred on the comparator's delay. The comparator
+       recovers within the node reset through a clamp on stage1, a 14 nA tail and
+       its own bias copy for stage2.
+     - reset_crossing (20 samples at tt, locked, 42 to 88) and
+       reset_crossing_extremes (20 samples at slow_cold and fast_hot, 37 to 97).
+       S + d + 3 sigma is at most 119.5, at slow_cold.
    * - V3
      - The held node followed the ramp through the comparator, 2 to 4.6 uV a step,
        a gain of -1.3 % to +0.4 % that moved with the corner.
@@ -141,7 +141,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The int-side input no longer goes into triode in the hold, so its gate
        current and its coupling fell by about ten times. The model carries what is
        left from a block run of the core with the ramp running.
-     - displacement_nonproportional at every corner (−13.5 to −24.2 µV).
+     - displacement_nonproportional at every corner (−15.5 to −26.6 µV).
    * - V4
      - Untrimmed, slow_cold read 10 % high and fast_hot 13 % low, and the corners
        alone filled the trim range between words 3 and 28.
@@ -149,7 +149,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The ramp's 50:1 mirror rebuilt from identical stacks, trim switches shrunk,
        the untrimmed ramp centred between the corners on the drawn core, the bias's
        iramp copy enlarged for matching.
-     - trim_word_range at every corner (words 14, 20 and 6). The spread over
+     - trim_word_range at every corner (words 14, 21 and 6). The spread over
        mismatch is listed in ``signoff/pending``.
    * - V5
      - The node's dummy had its gate at vss and cancelled no reset charge.
@@ -162,15 +162,15 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - margin of dark_code
      - The cause was the photocurrent across the reset switch, a gain term that the
        trim removes and the model carries.
-     - first_reset_settle at every corner (worst −18.0 µV at slow_cold).
+     - first_reset_settle at every corner (worst −17.3 µV at slow_cold).
    * - V7
      - The channel bench took 1074 s of CPU at tt before the trim pick and the
        extracted core were added.
      - CI time
      - Four parallel one-thread conversion runs, each with its own discarded
        conversion, after the block runs.
-     - The bench prints ``cpu_s`` (block runs plus its longest run, 268 to 274 s)
-       and ``cpu_total_s`` (710 to 718 s).
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 309 to 317 s)
+       and ``cpu_total_s`` (826 to 841 s).
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only

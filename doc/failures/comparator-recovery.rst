@@ -27,9 +27,11 @@ Cause
    schematic.
 
 Fix
-   A 1u/0.5u PMOS (MCLAMP) is placed from stage1 to vss with its gate on
-   stage2 and its bulk in the pair's n-well. It is off while stage2 is
-   high, so the delay and the noise are unchanged. Once stage2 has fallen,
+   A PMOS (MCLAMP) is placed from stage1 to vss with its gate on stage2.
+   It was first kept at 1u/0.5u with its bulk in the pair's n-well, and
+   is 0.3u/2u with its bulk at vdd as built, since the larger clamp
+   raised the noise at fast_hot (``vstart-precharge-settling.rst``). It
+   is off while stage2 is high, so the delay and the noise are unchanged. Once stage2 has fallen,
    it holds stage1 a little above the trip (0.38 V at slow_cold, 0.30 V at
    tt and 0.20 V at fast_hot), so the comparator recovers in a few
    microseconds. vstart - vrst is lowered to 9.1 mV so that the count is
@@ -144,5 +146,5 @@ Each attempt is the recovery deck at slow_cold, tt and fast_hot.
    * - the same with its bulk in the pair's n-well
      - recovers in 5.4, 10.3 and 15.0 us at slow_cold, 0.36 mV offset at
        fast_hot, but flips 16 us into the node reset on the drawn core
-   * - 1u/0.5u, bulk in the pair's n-well (kept)
+   * - 1u/0.5u, bulk in the pair's n-well (kept at first)
      - figures above

@@ -245,3 +245,10 @@ model picked 21 on the schematic, which shortens S by about 2.4 steps and
 sigma by 0.7, and still leaves S + d + 3 sigma near 132. At fast_hot a
 word near 3 to 8 lengthens S by 8 to 13 %, about 4 steps. The remaining
 miss is d at slow_cold, which the drawn stage1 load sets.
+
+The comparator's tail then rose from 5.6 to 14 nA, with a local bias for
+its stage2 load and starving source (``comparator-node-reset-flip.rst``).
+On the extracted core d fell to 22.1, 25.4 and 18.6 steps at tt,
+slow_cold and fast_hot, the 20 samples counted 42 to 88, 48 to 97 and
+37 to 78, and S + d + 3 sigma came to 106.9, 119.5 and 93.9, inside 127
+at every corner.

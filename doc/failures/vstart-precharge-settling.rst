@@ -43,11 +43,14 @@ Cause
    on the ramp when the precharge opens two steps before the read.
 
 Fix
-   The stage2 load is now 1u/1u under a 1u/0.5u cascode and the starving
-   source 1u/0.5u, the same W/L with a sixteenth of the gate. The vstart
-   branch runs at 450 nA, nine sources and nine diodes with 10 kOhm, so
-   the ramp is back above the node sooner and vstart recovers faster. The
-   clamp of ``comparator-recovery.rst`` is 1u/0.5u.
+   The stage2 load was shrunk to 1u/1u under a 1u/0.5u cascode and the
+   starving source to 1u/0.5u, the same W/L with a sixteenth of the gate,
+   with a 1u/0.5u clamp. The vstart branch runs at 450 nA, nine sources
+   and nine diodes with 10 kOhm, so the ramp is back above the node
+   sooner and vstart recovers faster. As built, the stage2 load (1u/1u)
+   and the starving source (4u/2u again) take their gate from the
+   comparator's own bias copy instead of vbp, and the clamp is 0.3u/2u
+   with its bulk at vdd (``comparator-node-reset-flip.rst``).
 
 Figures
 -------
@@ -96,7 +99,7 @@ extracted netlist by hand. At tt:
      - 15.0
      - -51
      - 69
-   * - 450 nA, shrunk, 1u/0.5u clamp (kept)
+   * - 450 nA, shrunk, 1u/0.5u clamp (kept until the drawn core)
      - 13.2
      - -3.6
      - 19.8
