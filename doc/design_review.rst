@@ -174,8 +174,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only
-     - Every bench includes ``benches/channel_fixture.sp``.
-     - Every bench and block run.
+     - Every bench includes ``benches/bench_sources.sp``, the channel's benches and
+       block runs through ``benches/channel_fixture.sp``.
+     - Every bench and block run, and the core's own hold_leakage deck.
    * - V9
      - The benches could pass on the schematic core after it was drawn.
      - blocks the code rows after layout
