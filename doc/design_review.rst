@@ -10,7 +10,7 @@ found in release 2's own runs.
 
 The *Covered by* column names the run or test that shows the fix. Its figures come
 from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
-on 2026-12-21, at commit "Merge branch 'r2d-comparator'", on the extracted core. Where it names a
+on 2026-12-21, at commit "Keep the bench sources in one file", on the extracted core. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -40,7 +40,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        steps before their read.
      - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
        channel bench at every corner. Both resets settle (worst −17.3 µV at
-       slow_cold) and the two reads start within 1.6 µV.
+       slow_cold) and the two reads start within 1.5 µV.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -131,9 +131,10 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        branch's series drop is centred on the comparator's delay. The comparator
        recovers within the node reset through a clamp on stage1, a 14 nA tail and
        its own bias copy for stage2.
-     - reset_crossing (20 samples at tt, locked, 42 to 88) and
-       reset_crossing_extremes (20 samples at slow_cold and fast_hot, 37 to 97).
-       S + d + 3 sigma is at most 119.5, at slow_cold.
+     - reset_crossing (20 samples at tt, locked, 52 to 109) and
+       reset_crossing_extremes (20 samples at slow_cold and fast_hot, 46 to 121).
+       The 3 sigma edges of the window are missed at tt and slow_cold and are
+       listed in ``signoff/pending``.
    * - V3
      - The held node followed the ramp through the comparator, 2 to 4.6 uV a step,
        a gain of -1.3 % to +0.4 % that moved with the corner.
@@ -169,8 +170,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - CI time
      - Four parallel one-thread conversion runs, each with its own discarded
        conversion, after the block runs.
-     - The bench prints ``cpu_s`` (block runs plus its longest run, 309 to 317 s)
-       and ``cpu_total_s`` (826 to 841 s).
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 343 to 345 s)
+       and ``cpu_total_s`` (915 to 923 s).
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only

@@ -252,3 +252,11 @@ On the extracted core d fell to 22.1, 25.4 and 18.6 steps at tt,
 slow_cold and fast_hot, the 20 samples counted 42 to 88, 48 to 97 and
 37 to 78, and S + d + 3 sigma came to 106.9, 119.5 and 93.9, inside 127
 at every corner.
+
+The final CI run draws its 20 samples differently, because the bench
+sources moved into one file and the kit's devices are numbered in another
+order. With that draw the counts ran 52 to 109, 57 to 121 and 46 to 96 at
+tt, slow_cold and fast_hot, with sigma 16.0, 17.9 and 14.1 steps, so
+S - 3 sigma was -1.4, -2.7 and 0.0 and S + d + 3 sigma 125.5, 140.3 and
+110.2. Every sample is inside the read, but the window's 3 sigma edges
+are missed at tt and slow_cold, and the item stays in ``signoff/pending``.

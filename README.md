@@ -13,7 +13,7 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Merge branch 'r2d-comparator'" (the whole of `.ci/run` took 10.5 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Keep the bench sources in one file" (the whole of `.ci/run` took 9.7 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -23,21 +23,21 @@ The figures come from the `signoff run` of each configuration that `.ci/run` mad
 | code_500pA | ±5.2 LSB | −0.03 | 0.00 | −0.51 | met, extracted |
 | code_950pA | ±8.08 LSB | +0.77 | −1.20 | +0.29 | met, extracted |
 | dark_code | ±2 LSB | −0.03 | +1.00 | −0.51 | met, extracted |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | 42 to 88 | | | met, extracted |
-| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 48 to 97 | 37 to 78 | met, extracted |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 52 to 109 | | | met, extracted |
+| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 57 to 121 | 46 to 96 | met, extracted |
 | analog_power | at most 1.2 µW | 1.070 µW | | | met, extracted |
 | hold_leakage, at 70 °C | at most 0.5 pA | 0.154 | 0.074 | 0.340 | met, extracted |
-| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.154 | 0.073 | 0.340 | met, extracted |
+| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.154 | 0.074 | 0.340 | met, extracted |
 | model_agreement, model less transistors at 500 pA | ±2 LSB | +1 | 0 | 0 | met, model against extracted |
 | trim_word_range, the model's pick | 3 to 28 | 14 | 21 | 6 | met, extracted |
 | displacement_nonproportional | ±39 µV | −15.5 | −22.3 | −26.6 | met, extracted |
 | first_reset_settle, node less vrst | ±20 µV | −3.5 | −17.3 | −1.8 | met, extracted |
 | second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | met, extracted |
-| ramp_start_match | ±20 µV | 0.0 | +0.7 | −1.6 | met, extracted |
+| ramp_start_match | ±20 µV | −0.1 | +0.8 | −1.5 | met, extracted |
 | comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.24 | 0.20 | 0.44 | met, comparator schematic |
 | gain_error_cal, inl, the sequencer's bench, reset test and flow | | | | | release 3 |
 
-The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. comparator_noise simulates the comparator's schematic with stage1's wire load set to its drawn 24 fF.
+The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. The reset crossing's samples are all inside the read, but their spread (sigma 14 to 18 steps) misses the 3 sigma edges of the window that the plan sets, which stays in `signoff/pending`. `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. comparator_noise simulates the comparator's schematic with stage1's wire load set to its drawn 24 fF.
 
 The codes for 0, 50, 500, 950 and 0 pA were:
 
@@ -48,17 +48,17 @@ The codes for 0, 50, 500, 950 and 0 pA were:
 | slow_cold | extracted | 21 | +4.19 % | 1, 14, 128, 242, 1 |
 | fast_hot | extracted | 6 | −9.38 % | 0, 12, 128, 244, 0 |
 
-The schematic line comes from `signoff sim signoff/tonslope.toml channel --corner tt --schematic` on the same commit, which simulates the core from its schematic without wire loads.
+The schematic line comes from `signoff sim signoff/tonslope.toml channel --corner tt --schematic`, which simulates the core from its schematic without wire loads, at the commit before, which differs only in where the bench sources are kept.
 
 The CPU time of each bench at tt, taken from the same run (the channel's as it printed it, the others by running the same run's decks again):
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel, critical path (block runs and the longest of four parallel conversion runs) | 317 s | 1080 s |
-| channel, all runs | 841 s | |
-| reset_crossing, one sample | 6.0 s | 30 s |
-| hold_leakage | 13.2 s | |
-| comparator_noise | 6.7 s | |
+| channel, critical path (block runs and the longest of four parallel conversion runs) | 343 s | 1080 s |
+| channel, all runs | 923 s | |
+| reset_crossing, one sample | 5.4 s | 30 s |
+| hold_leakage | 14.0 s | |
+| comparator_noise | 6.4 s | |
 
 `make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the same design (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 36 to 98, hold leakage was at most 0.335 pA and comparator noise at most 0.425 LSB rms.
 
