@@ -19,33 +19,33 @@ reset_crossing (bias levels, comparator offset and delay)
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_cold --samples 20``::
 
-   reset_crossing slow_cold mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-2.1994e-06..1.0803(sigma 0.529), crossing_step=48..97(sigma 14.3), vstart_level=0.40797..0.42588(sigma 0.00372), vrst_level=0.39835..0.41446(sigma 0.00344), vstart_minus_vrst_mv=7.6896..11.421(sigma 0.803), vrst_v=0.39835..0.41446(sigma 0.00344)
-   row reset_crossing, met on the schematic: 97 steps (at least 1, at most 127) at slow_cold sample 4; 20 values from 48 to 97
-   row reset_crossing_extremes, met on the schematic: 97 steps (at least 1, at most 127) at slow_cold sample 4; 20 values from 48 to 97
+   reset_crossing slow_cold mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-6.3009e-07..1.0803(sigma 0.505), crossing_step=57..121(sigma 17.9), vstart_level=0.40972..0.42279(sigma 0.00346), vrst_level=0.40027..0.41332(sigma 0.00351), vstart_minus_vrst_mv=7.7502..10.993(sigma 0.981), vrst_v=0.40027..0.41331(sigma 0.00351)
+   row reset_crossing, met on the schematic: 121 steps (at least 1, at most 127) at slow_cold sample 17; 20 values from 57 to 121
+   row reset_crossing_extremes, met on the schematic: 121 steps (at least 1, at most 127) at slow_cold sample 17; 20 values from 57 to 121
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_cold_high --samples 20``::
 
-   reset_crossing slow_cold_high mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=-2.511e-06..1.3202(sigma 0.645), crossing_step=49..97(sigma 14.3), vstart_level=0.4082..0.42612(sigma 0.00372), vrst_level=0.39855..0.41467(sigma 0.00344), vstart_minus_vrst_mv=7.7134..11.449(sigma 0.803), vrst_v=0.39855..0.41467(sigma 0.00344)
-   row reset_crossing, met on the schematic: 97 steps (at least 1, at most 127) at slow_cold_high sample 4; 20 values from 49 to 97
-   row reset_crossing_extremes, met on the schematic: 97 steps (at least 1, at most 127) at slow_cold_high sample 4; 20 values from 49 to 97
+   reset_crossing slow_cold_high mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=-5.0345e-07..1.3202(sigma 0.614), crossing_step=58..122(sigma 18), vstart_level=0.40995..0.42303(sigma 0.00346), vrst_level=0.40048..0.41353(sigma 0.00351), vstart_minus_vrst_mv=7.7744..11.019(sigma 0.982), vrst_v=0.40048..0.41353(sigma 0.00351)
+   row reset_crossing, met on the schematic: 122 steps (at least 1, at most 127) at slow_cold_high sample 17; 20 values from 58 to 122
+   row reset_crossing_extremes, met on the schematic: 122 steps (at least 1, at most 127) at slow_cold_high sample 17; 20 values from 58 to 122
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner fast_hot_low --samples 20``::
 
-   reset_crossing fast_hot_low mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 5.1e-11), sampled=1.5877e-07..1.08(sigma 0.538), crossing_step=36..78(sigma 11.1), vstart_level=0.32978..0.34611(sigma 0.0034), vrst_level=0.31967..0.33462(sigma 0.00319), vstart_minus_vrst_mv=8.1204..11.492(sigma 0.73), vrst_v=0.31967..0.33462(sigma 0.00319)
-   row reset_crossing, met on the schematic: 36 steps (at least 1, at most 127) at fast_hot_low sample 2; 20 values from 36 to 78
-   row reset_crossing_extremes, met on the schematic: 36 steps (at least 1, at most 127) at fast_hot_low sample 2; 20 values from 36 to 78
+   reset_crossing fast_hot_low mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 5.13e-11), sampled=1.449e-07..1.08(sigma 0.539), crossing_step=45..95(sigma 14.1), vstart_level=0.3308..0.34266(sigma 0.00312), vrst_level=0.32092..0.33306(sigma 0.00325), vstart_minus_vrst_mv=8.1285..11.224(sigma 0.938), vrst_v=0.32092..0.33306(sigma 0.00325)
+   row reset_crossing, met on the schematic: 95 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 45 to 95
+   row reset_crossing_extremes, met on the schematic: 95 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 45 to 95
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_fast_passives --samples 20``::
 
-   reset_crossing slow_fast_passives mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-3.6899e-07..1.0803(sigma 0.539), crossing_step=38..78(sigma 11.7), vstart_level=0.40714..0.42491(sigma 0.00369), vrst_level=0.39835..0.41446(sigma 0.00344), vstart_minus_vrst_mv=6.7791..10.453(sigma 0.79), vrst_v=0.39835..0.41446(sigma 0.00344)
-   row reset_crossing, met on the schematic: 38 steps (at least 1, at most 127) at slow_fast_passives sample 2; 20 values from 38 to 78
-   row reset_crossing_extremes, met on the schematic: 38 steps (at least 1, at most 127) at slow_fast_passives sample 2; 20 values from 38 to 78
+   reset_crossing slow_fast_passives mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-4.2385e-06..1.0803(sigma 0.538), crossing_step=45..98(sigma 14.8), vstart_level=0.40888..0.42185(sigma 0.00343), vrst_level=0.40027..0.41332(sigma 0.00351), vstart_minus_vrst_mv=6.8679..10.083(sigma 0.98), vrst_v=0.40027..0.41331(sigma 0.00351)
+   row reset_crossing, met on the schematic: 98 steps (at least 1, at most 127) at slow_fast_passives sample 17; 20 values from 45 to 98
+   row reset_crossing_extremes, met on the schematic: 98 steps (at least 1, at most 127) at slow_fast_passives sample 17; 20 values from 45 to 98
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner fast_slow_passives --samples 20``::
 
-   reset_crossing fast_slow_passives mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=1.8265e-06..1.32(sigma 0.647), crossing_step=48..98(sigma 13.5), vstart_level=0.33105..0.34755(sigma 0.00343), vrst_level=0.32007..0.33508(sigma 0.0032), vstart_minus_vrst_mv=9.0519..12.472(sigma 0.741), vrst_v=0.32007..0.33508(sigma 0.0032)
-   row reset_crossing, met on the schematic: 98 steps (at least 1, at most 127) at fast_slow_passives sample 4; 20 values from 48 to 98
-   row reset_crossing_extremes, met on the schematic: 98 steps (at least 1, at most 127) at fast_slow_passives sample 4; 20 values from 48 to 98
+   reset_crossing fast_slow_passives mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=2.0897e-06..1.32(sigma 0.623), crossing_step=59..119(sigma 17.1), vstart_level=0.33214..0.34413(sigma 0.00316), vrst_level=0.32138..0.33356(sigma 0.00327), vstart_minus_vrst_mv=9.0613..12.16(sigma 0.939), vrst_v=0.32138..0.33356(sigma 0.00327)
+   row reset_crossing, met on the schematic: 119 steps (at least 1, at most 127) at fast_slow_passives sample 16; 20 values from 59 to 119
+   row reset_crossing_extremes, met on the schematic: 119 steps (at least 1, at most 127) at fast_slow_passives sample 16; 20 values from 59 to 119
 
 hold_leakage (node, steering and comparator input)
 --------------------------------------------------
@@ -53,22 +53,22 @@ hold_leakage (node, steering and comparator input)
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_cold``::
 
    hold_leakage slow_cold temp=70: high_start=0.39514, high_stop=0.39514, cal_start=0.39032, cal_stop=0.352, low_start=0.3495, low_stop=0.34951, vrst_level=0.39529, node_cap_pf=1.2267, low_level_below_vrst_mv=45.793, leakage_at_vrst_pa=0.036119, leakage_below_vrst_pa=0.074282, leakage_pa=0.074282
-   row hold_leakage, met on the schematic: 0.0742823 pA (at most 0.5) at slow_cold temp=70
+   row hold_leakage, met on the schematic: 0.0742819 pA (at most 0.5) at slow_cold temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_cold_high``::
 
-   hold_leakage slow_cold_high temp=70: high_start=0.39535, high_stop=0.39536, cal_start=0.39055, cal_stop=0.35227, low_start=0.34975, low_stop=0.34976, vrst_level=0.39555, node_cap_pf=1.2291, low_level_below_vrst_mv=45.801, leakage_at_vrst_pa=0.036874, leakage_below_vrst_pa=0.07443, leakage_pa=0.07443
-   row hold_leakage, met on the schematic: 0.0744305 pA (at most 0.5) at slow_cold_high temp=70
+   hold_leakage slow_cold_high temp=70: high_start=0.39535, high_stop=0.39536, cal_start=0.39055, cal_stop=0.35227, low_start=0.34975, low_stop=0.34976, vrst_level=0.39555, node_cap_pf=1.2291, low_level_below_vrst_mv=45.801, leakage_at_vrst_pa=0.036191, leakage_below_vrst_pa=0.074431, leakage_pa=0.074431
+   row hold_leakage, met on the schematic: 0.0744309 pA (at most 0.5) at slow_cold_high temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner fast_hot_low``::
 
-   hold_leakage fast_hot_low temp=70: high_start=0.32724, high_stop=0.32726, cal_start=0.32197, cal_stop=0.27973, low_start=0.27696, low_stop=0.27702, vrst_level=0.32744, node_cap_pf=1.0192, low_level_below_vrst_mv=50.481, leakage_at_vrst_pa=0.11664, leakage_below_vrst_pa=0.33521, leakage_pa=0.33521
-   row hold_leakage, met on the schematic: 0.335207 pA (at most 0.5) at fast_hot_low temp=70
+   hold_leakage fast_hot_low temp=70: high_start=0.32724, high_stop=0.32726, cal_start=0.32197, cal_stop=0.27973, low_start=0.27696, low_stop=0.27702, vrst_level=0.32744, node_cap_pf=1.0192, low_level_below_vrst_mv=50.482, leakage_at_vrst_pa=0.11664, leakage_below_vrst_pa=0.33521, leakage_pa=0.33521
+   row hold_leakage, met on the schematic: 0.335209 pA (at most 0.5) at fast_hot_low temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_fast_passives``::
 
-   hold_leakage slow_fast_passives temp=70: high_start=0.39511, high_stop=0.39511, cal_start=0.38979, cal_stop=0.34748, low_start=0.34472, low_stop=0.34474, vrst_level=0.39529, node_cap_pf=1.0165, low_level_below_vrst_mv=50.565, leakage_at_vrst_pa=0.037272, leakage_below_vrst_pa=0.077368, leakage_pa=0.077368
-   row hold_leakage, met on the schematic: 0.0773675 pA (at most 0.5) at slow_fast_passives temp=70
+   hold_leakage slow_fast_passives temp=70: high_start=0.39511, high_stop=0.39511, cal_start=0.38979, cal_stop=0.34748, low_start=0.34472, low_stop=0.34474, vrst_level=0.39529, node_cap_pf=1.0165, low_level_below_vrst_mv=50.565, leakage_at_vrst_pa=0.036707, leakage_below_vrst_pa=0.077368, leakage_pa=0.077368
+   row hold_leakage, met on the schematic: 0.0773676 pA (at most 0.5) at slow_fast_passives temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner fast_slow_passives``::
 
