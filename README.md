@@ -60,7 +60,7 @@ The CPU time of each bench at tt, taken from the same run (the channel's as it p
 | hold_leakage | 14.0 s | |
 | comparator_noise | 6.4 s | |
 
-`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the same commit (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 45 to 122, hold leakage was at most 0.335 pA and comparator noise at most 0.425 LSB rms.
+`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, with the same circuits and benches (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 45 to 122, hold leakage was at most 0.335 pA and comparator noise at most 0.425 LSB rms.
 
 ## Getting started
 
