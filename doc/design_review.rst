@@ -176,8 +176,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only
      - Every bench includes ``benches/bench_sources.sp``, the channel's benches and
-       block runs through ``benches/channel_fixture.sp``.
-     - Every bench and block run, and the core's own hold_leakage deck.
+       block runs through ``benches/channel_fixture.sp``. The core's own leakage
+       deck runs the channel's leakage deck with the bias and ramp schematics.
+     - Every bench and block run.
    * - V9
      - The benches could pass on the schematic core after it was drawn.
      - blocks the code rows after layout
