@@ -27,8 +27,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        integrates on 3 pF and the search ends at trim 0 with +19 % gain.
      - blocks gain_error_cal and every code row of a self-trimmed part
      - An NMOS common-gate device holds the ICAL pin at one voltage and only its
-       drain is steered (``tonslope_steering``). Its gate is regulated since release
-       2 (case C1). The ICAL shunt is 1 TΩ.
+       drain is steered (``tonslope_steering``). Its gate comes from a diode of its
+       own size at ten times its current, so it stays saturated (case C1). The ICAL
+       shunt is 1 TΩ.
      - The model's block runs integrate ICAL and print the node's capacitance with
        and without it. The search on transistors comes with release 3.
    * - R2
@@ -221,7 +222,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        node in A only, so the search ended 3 % high.
      - blocks gain_error_cal and the code rows of a self-trimmed part
      - The calibration path joins the node in every integration, and the common
-       gate is regulated. The regulation is a feedback loop, which still needs a
-       locked stability row and a review of the architecture.
-     - The model's block runs print both capacitances. Listed in
-       ``signoff/pending``.
+       gate's fixed level leaves it 150 mV or more in saturation, so the pin
+       follows the node by 1/225 or less. An interim regulated gate, a feedback
+       loop, was taken out again.
+     - The model's block runs print both capacitances (A less B +0.2 fF at tt and
+       +1.4 fF at fast_hot on the extracted core). ``tests/cases/ical_pin.sp``
+       steps the node and prints the pin's move.

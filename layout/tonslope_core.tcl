@@ -6,7 +6,7 @@
 set devices {
     MRST    nmos  0.3   0.13  1  1
     MCAL    nmos  0.15  40    1  1
-    MCLA    nmos  0.15  10    1  1
+    MCLA    nmos  0.15  40    1  1
     MCLB    pmos  0.3   2     1  1
     MPDIN   nmos  0.15  0.13  1  1
     MPDIP   pmos  0.15  0.13  1  1
@@ -65,7 +65,7 @@ set connections {
     CMID    pd_mid     -          vss
     MRST    vrst       rst        int
     MCAL    cal        cal_gate   ical
-    MCLA    cal_gate   ical       vss
+    MCLA    cal_gate   cal_gate   vss
     MCLB    cal_gate   vbp        vdd
     MPDIN   pd         pd_int     pd_mid
     MPDIP   pd_mid     pd_int_b   pd

@@ -17,18 +17,18 @@ C {iopin.sym} -200 40 0 0 {name=p9 lab=pd_clamp}
 C {iopin.sym} -200 70 0 0 {name=p10 lab=cal_int}
 C {iopin.sym} -200 100 0 0 {name=p11 lab=cal_dump}
 
-T {regulated common gate on ICAL: MCLA holds the pin at its own VGS while cal
-follows the node, so the pin's 1 pF stays off the node in conversion A.
-MCLB gives MCLA about 5 nA, enough to keep the gate's pole above the pin's} 0 -330 0 0 0.2 0.2 {}
+T {common gate on ICAL. MCLA, a diode of MCAL's size fed about 5 nA by MCLB,
+fixes its gate, so the pin sits 70 to 125 mV up at every corner, MCAL keeps
+over 150 mV across it and the pin follows cal by 1/250. No loop} 0 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=MCAL l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -210 0 1 {name=l1 lab=cal}
 C {lab_pin.sym} 80 -180 0 0 {name=l2 lab=cal_gate}
 C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=ical}
 C {lab_pin.sym} 120 -180 0 1 {name=l4 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=MCLA l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=MCLA l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -80 0 1 {name=l103 lab=cal_gate}
-C {lab_pin.sym} 80 -50 0 0 {name=l104 lab=ical}
+C {lab_pin.sym} 80 -50 0 0 {name=l104 lab=cal_gate}
 C {lab_pin.sym} 120 -20 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 120 -50 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 80 0 0 {name=MCLB l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -6,19 +6,22 @@
 * four integrations of 100 us, each after the sequencer's reset (one step with the
 * photodiode at the clamp, then 23 with it on the node): dark current alone, with
 * 500 pA more, with ICAL on, and with ICAL and 500 pA
-vrst rst_in 0 pwl(0 0 10u {vddd} 100u {vddd} 100.005u 0 216u 0 216.005u {vddd} 240u {vddd} 240.005u 0
-+ 356u 0 356.005u {vddd} 380u {vddd} 380.005u 0 496u 0 496.005u {vddd} 520u {vddd} 520.005u 0)
-vpdint pd_int_in 0 pwl(0 0 77u 0 77.005u {vddd} 200u {vddd} 200.005u 0 217u 0 217.005u {vddd}
-+ 340u {vddd} 340.005u 0 357u 0 357.005u {vddd} 480u {vddd} 480.005u 0 497u 0 497.005u {vddd}
-+ 620u {vddd} 620.005u 0)
-vclamp pd_clamp_in 0 pwl(0 0 10u {vddd} 77u {vddd} 77.005u 0 200u 0 200.005u {vddd} 217u {vddd} 217.005u 0
-+ 340u 0 340.005u {vddd} 357u {vddd} 357.005u 0 480u 0 480.005u {vddd} 497u {vddd} 497.005u 0
-+ 620u 0 620.005u {vddd})
-vcalint cal_int_in 0 pwl(0 0 357u 0 357.005u {vddd} 480u {vddd} 480.005u 0 497u 0 497.005u {vddd}
-+ 620u {vddd} 620.005u 0)
-vdump cal_dump_in 0 pwl(0 0 10u {vddd} 357u {vddd} 357.005u 0 480u 0 480.005u {vddd} 497u {vddd}
-+ 497.005u 0 620u 0 620.005u {vddd})
-itest pd 0 pwl(0 0 205u 0 205.1u 500p 345u 500p 345.1u 0 485u 0 485.1u 500p)
+* The first reset lasts 600 us, because ICAL's pin charges its 1 pF through the
+* common gate's own 500 pA, with a time constant near 80 us, and must have settled
+* before ICAL joins the node.
+vrst rst_in 0 pwl(0 0 10u {vddd} 600u {vddd} 600.005u 0 716u 0 716.005u {vddd} 740u {vddd} 740.005u 0
++ 856u 0 856.005u {vddd} 880u {vddd} 880.005u 0 996u 0 996.005u {vddd} 1020u {vddd} 1020.005u 0)
+vpdint pd_int_in 0 pwl(0 0 577u 0 577.005u {vddd} 700u {vddd} 700.005u 0 717u 0 717.005u {vddd}
++ 840u {vddd} 840.005u 0 857u 0 857.005u {vddd} 980u {vddd} 980.005u 0 997u 0 997.005u {vddd}
++ 1120u {vddd} 1120.005u 0)
+vclamp pd_clamp_in 0 pwl(0 0 10u {vddd} 577u {vddd} 577.005u 0 700u 0 700.005u {vddd} 717u {vddd} 717.005u 0
++ 840u 0 840.005u {vddd} 857u {vddd} 857.005u 0 980u 0 980.005u {vddd} 997u {vddd} 997.005u 0
++ 1120u 0 1120.005u {vddd})
+vcalint cal_int_in 0 pwl(0 0 857u 0 857.005u {vddd} 980u {vddd} 980.005u 0 997u 0 997.005u {vddd}
++ 1120u {vddd} 1120.005u 0)
+vdump cal_dump_in 0 pwl(0 0 10u {vddd} 857u {vddd} 857.005u 0 980u 0 980.005u {vddd} 997u {vddd}
++ 997.005u 0 1120u 0 1120.005u {vddd})
+itest pd 0 pwl(0 0 705u 0 705.1u 500p 845u 500p 845.1u 0 985u 0 985.1u 500p)
 vpre ramp_pre_in 0 pwl(0 0 10u {vddd})
 vrun ramp_run_in 0 0
 vtrim4 trim4_in 0 pwl(0 0 10u {vddd})
@@ -31,17 +34,17 @@ vtrim3 trim3_in 0 0
 .control
 set num_threads=1
 save v(xchannel.xcore.int)
-tran 100n 625u
+tran 100n 1125u
 
 * node fall from just after each rst fall to just after pd_int falls
-meas tran dark_start find v(xchannel.xcore.int) at=100.5u
-meas tran dark_stop find v(xchannel.xcore.int) at=201u
-meas tran photo_start find v(xchannel.xcore.int) at=240.5u
-meas tran photo_stop find v(xchannel.xcore.int) at=341u
-meas tran cal_start find v(xchannel.xcore.int) at=380.5u
-meas tran cal_stop find v(xchannel.xcore.int) at=481u
-meas tran cal_photo_start find v(xchannel.xcore.int) at=520.5u
-meas tran cal_photo_stop find v(xchannel.xcore.int) at=621u
+meas tran dark_start find v(xchannel.xcore.int) at=600.5u
+meas tran dark_stop find v(xchannel.xcore.int) at=701u
+meas tran photo_start find v(xchannel.xcore.int) at=740.5u
+meas tran photo_stop find v(xchannel.xcore.int) at=841u
+meas tran cal_start find v(xchannel.xcore.int) at=880.5u
+meas tran cal_stop find v(xchannel.xcore.int) at=981u
+meas tran cal_photo_start find v(xchannel.xcore.int) at=1020.5u
+meas tran cal_photo_stop find v(xchannel.xcore.int) at=1121u
 let dark_drop = dark_start - dark_stop
 let photo_drop = photo_start - photo_stop
 let cal_drop = cal_start - cal_stop

@@ -35,11 +35,15 @@ Fix
      cal_int_b next to vclamp), so it lets go whenever either path is on.
      In the hold both controls are low, cal_mid sits at vclamp, and int
      still sees only MPDIS.
-   * The common gate is regulated. MCLA (0.15u/10u) senses the pin and
-     drives MCAL's gate, and MCLB (0.3u/2u, gate at vbp) loads it with
-     about 5 nA. The pin now sits at MCLA's own VGS and moves by under
-     20 uV while cal falls 45 to 49 mV in conversion A. The steering
-     cell takes vbp in place of vbnc, which the core no longer uses.
+   * The common gate is held well into saturation from a fixed level.
+     MCLA, a diode-connected NMOS of MCAL's own size (0.15u/40u), takes
+     about 5 nA from MCLB (0.3u/2u, gate at vbp) and sets MCAL's gate, so
+     MCAL runs at a tenth of MCLA's current density and the pin sits
+     about nUt ln 10 below the gate level, 72, 91 and 125 mV at
+     slow_cold, tt and fast_hot. MCAL then has 150 mV or more across it
+     and the pin follows cal by 1/225 to 1/250. The steering cell takes
+     vbp in place of vbnc, which the core no longer uses. For a while the
+     gate was regulated instead (see below).
    * The switch nets' spines stand beside the switches, with cal one
      track from pd and clear of cal_mid. The cal node then adds to A
      about what its coupling to cal_mid adds to B.
@@ -146,17 +150,77 @@ Attempts
       and +7.9 fF.
    5. As built, cal one track from cal_mid: -0.6, -0.7 and +1.2 fF.
 
-The regulated common gate is a feedback loop
-   MCLA senses ICAL's pin and drives MCAL's gate, so the ICAL path now
-   holds a feedback amplifier, which the architecture ruled out and the
-   specification's limits hold no stability row for. Its step response
-   was taken with ``tests/cases/ical_loop.sp`` (the bias and the
+The regulated common gate was a feedback loop
+   The first fix regulated the common gate: MCLA (0.15u/10u) sensed the
+   pin and drove MCAL's gate. That made the ICAL path a feedback
+   amplifier, which the architecture rules out and the specification's
+   limits hold no stability row for. Its step response (the bias and the
    steering from their schematics, ICAL with its bench 1 pF, the node
-   stepped 50 mV down and back with pd_int and cal_int high), at tt,
-   ss at 0 °C and 1.08 V, and ff at 70 °C and 1.32 V. The pin moved at
-   most 30, 242 and 13 uV and came back; the delivered current was back
-   within 5 pA (1 %) of 500 pA after 2.2, 58 and 0.6 us. At ss the loop
-   rings: the current crossed its final value 9 times, with a period of
-   about 20 us, before it settled. No compensation was added. The loop's
-   stability still needs its own locked row and a review of the
-   architecture, and stands in ``signoff/pending`` until then.
+   stepped 50 mV down and back with pd_int and cal_int high) rang at ss,
+   0 °C and 1.08 V: the current crossed its final value 9 times, with a
+   period of about 20 us, and came back within 1 % after 58 us.
+
+   MCLA is now the diode that fixes MCAL's gate, so the path holds no
+   loop. ``tests/cases/ical_pin.sp`` steps the node in the same way. The
+   pin moves 204, 197 and 222 uV for the 50 mV step at tt, slow_cold and
+   fast_hot, which the node would see as 4.1, 3.9 and 4.4 fF if the pin
+   followed at once (2.4, 14.6 and 16.7 uV with the regulated gate).
+
+   The pin's 1 pF now settles through MCAL's own transconductance at
+   500 pA, with a time constant of C nUt / ICAL, about 70 us. In the
+   node_integration block run the pin was still 0.3 mV from its final
+   level 380 us after power-up, when the first calibrating integration
+   began, and that drift read as 10.4 fF of extra capacitance in A at
+   fast_hot. The block run's first reset now lasts 600 us. In the part,
+   the 64 settle clocks and the discarded first conversion of 667 steps
+   after rst_n come to 0.73 ms, ten time constants, before the search's
+   first conversion A.
+
+   Over the 100 us of an integration the pin lags its static level, so
+   the node sees less than the static figure. On the extracted core
+   (``signoff sim /tmp/model.toml model --corner CORNER -j 2``, the
+   temporary model bench above):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Integration cap
+        - With ICAL
+        - A less B
+        - Trim word
+        - Gain at no background
+        - Worst over backgrounds
+      * - tt, regulated
+        - 2.1200 pF
+        - 2.1183 pF
+        - -1.7 fF
+        - 14
+        - +0.46 %
+        - -0.55 %
+      * - tt
+        - 2.1191 pF
+        - 2.1193 pF
+        - +0.2 fF
+        - 14
+        - +0.51 %
+        - -0.51 %
+      * - fast_hot, regulated
+        - 2.0159 pF
+        - 2.0160 pF
+        - +0.1 fF
+        - 6
+        - +0.46 %
+        - +0.46 %
+      * - fast_hot
+        - 2.0158 pF
+        - 2.0172 pF
+        - +1.4 fF
+        - 6
+        - +0.48 %
+        - +1.58 %
+
+   The worst over backgrounds at fast_hot is one trim step: at one of
+   the 22 backgrounds the noise-free search, which decides on whole
+   codes, ends at word 5. The search with repeats of release 3 decides
+   on sums of about 30 pairs.
