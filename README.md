@@ -34,7 +34,7 @@ The figures come from the `signoff run` of each configuration that `.ci/run` mad
 | first_reset_settle, node less vrst | ±20 µV | −3.5 | −17.3 | −1.8 | met, extracted |
 | second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | met, extracted |
 | ramp_start_match | ±20 µV | −0.1 | +0.8 | −1.5 | met, extracted |
-| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.24 | 0.20 | 0.44 | met, comparator schematic |
+| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.21 | 0.25 | 0.50 | met at tt and slow_cold, extracted; fast_hot at the limit and unsteady (`doc/failures/comparator-noise-extracted.rst`) |
 | gain_error_cal, inl, the sequencer's bench, reset test and flow | | | | | release 3 |
 
 The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. The reset crossing's samples are all inside the read, but their spread (sigma 14 to 18 steps) misses the 3 sigma edges of the window that the plan sets, which stays in `signoff/pending`. `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. comparator_noise simulates the comparator's schematic with stage1's wire load set to its drawn 24 fF.
