@@ -55,6 +55,19 @@ Cause
    fits a peak that comes and goes within a microvolt. This was not
    confirmed by removing the coupling capacitors.
 
+   A copy of the fast_hot run with the extracted coupling capacitors
+   taken out of its netlist one group at a time (the deck unchanged,
+   operating point at the trip) gave the following, against 2.04 LSB rms
+   for the same netlist whole. Without the eleven capacitors between
+   stage1, the mirror or the tail and stage2, stage3, cmp or the starved
+   inverter's supply: 0.41, with stage1's pole at 7.4 kHz instead of
+   10.8 kHz. Without stage2 to tail (2.87 fF) alone: 0.50. Without stage1
+   to stage2 (0.48 fF) alone: 1.52. Without the three from cmp alone:
+   3.54. The output side's coupling does set the figure, but no single
+   capacitor does, and the figure at the trip is a small-signal gain taken
+   where the later stages' gain, and so the loop through those
+   capacitors, is largest.
+
    At slow_cold the mirror node rises by 18 dB from 100 Hz to 4 kHz on
    the extracted core and stays within 3 dB on the core's schematic
    without wire loads (``--schematic``), and stage1's pole moves from
