@@ -260,3 +260,211 @@ tt, slow_cold and fast_hot, with sigma 16.0, 17.9 and 14.1 steps, so
 S - 3 sigma was -1.4, -2.7 and 0.0 and S + d + 3 sigma 125.5, 140.3 and
 110.2. Every sample is inside the read, but the window's 3 sigma edges
 are missed at tt and slow_cold, and the item stays in ``signoff/pending``.
+
+Comparator offset over mismatch
+-------------------------------
+
+The counts spread more than the bias explains. A short deck runs
+tonslope_bias and the comparator's schematic on the kit's
+``mos_*_mismatch``, ``res_*_mismatch`` and ``cap_*_mismatch`` libraries
+at each corner's supply and temperature, with int on vrst. It sweeps the
+ramp about int (50 uV, then 0.5 uV steps) and takes the trip as ramp less
+int where ``out`` crosses half the supply, over seeds 1 to 40
+(``.option seed=N``, as signoff sets it). A positive trip makes the
+crossing earlier. One group of devices at a time keeps its mismatch and
+the rest get ``mm_ok=0``, which the kit's subcircuits read as no
+mismatch. Sigma in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - tt
+     - slow_cold
+     - fast_hot
+   * - MINT
+     - 1.229
+     - 1.229
+     - 1.231
+   * - MRAMP
+     - 1.229
+     - 1.229
+     - 1.231
+   * - MLOAD and MLOADD
+     - 0.916
+     - 0.933
+     - 0.891
+   * - the comparator's other devices
+     - 0.030
+     - 0.025
+     - 0.106
+   * - tonslope_bias, on the trip
+     - 0.000
+     - 0.000
+     - 0.009
+   * - every device
+     - 2.376
+     - 2.375
+     - 2.369
+   * - tonslope_bias, on vstart - vrst
+     - 0.783
+     - 0.815
+     - 0.767
+
+Of the summed variance at tt (4.47 mV2) MINT and MRAMP carry 34 % each,
+the mirror load 19 %, vstart - vrst 14 % and the rest nothing, and the
+other corners split the same way. Expect the MINT and MRAMP rows to agree
+exactly. A device with ``mm_ok=0`` takes no draw, so each group's first
+device sees the same numbers. The run with every device on draws
+differently, and with 40 seeds a sigma is only good to about 11 %, which
+covers most of its distance from the summed 1.97 mV. The nominal trip is
+0.081, 0.039 and 0.342 mV.
+
+Only MINT's share is fixed, by its gate leakage and its coupling to the
+node. The ramp side and the load were each tried larger, with MINT as it
+is. Each attempt is the same deck with the changed group's mismatch on,
+plus a nominal run for the trip's mean. The delay is
+``tests/cases/comparator_delay.sp`` with each corner's models, supply,
+temperature and ramp slope at trim 16, in steps from the ramp passing int
+to ``out`` falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Group sigma, mV
+     - Nominal trip, mV
+     - Delay, steps
+     - Outcome
+   * - as built
+     - 1.23 ramp, 0.92 load
+     - 0.08, 0.04, 0.34
+     - 16.3, 20.1, 9.4
+     -
+   * - MRAMP 1.4u/7u
+     - 0.615, 0.614, 0.617
+     - -1.74, 0.21, -4.87
+     -
+     - rejected, the trip moves 21 steps at fast_hot
+   * - MRAMP as 1.4u/3.5u over 1.4u/3.5u in series
+     - 0.638, 0.639, 0.637
+     - -3.15, -1.26, -6.12
+     -
+     - rejected
+   * - MRAMP as four 0.7u/3.5u units, two in parallel by two in series
+     - 0.618, 0.617, 0.620
+     - 0.10, -0.03, 0.48
+     - 16.5, 20.9, 8.9
+     - kept
+   * - MLOAD and MLOADD 1u/80u
+     - 0.472, 0.473, 0.465
+     - 0.03, -0.12, 0.54
+     -
+     - not drawn, it doubles the long row's height
+   * - MLOAD and MLOADD each four 0.5u/40u units, two by two
+     - 0.421, 0.426, 0.408
+     - 0.10, 0.04, 0.57
+     - 20.1, 24.4, 12.5
+     - kept
+   * - both four-unit stacks
+     -
+     - 0.12, -0.03, 0.70
+     - 20.3, 25.3, 12.0
+     - built
+
+The ramp side must be made of MINT's own unit. At the same W/L a single
+wider and longer device conducts 5 % less than MINT at tt and 12 % less
+at fast_hot at equal gate voltage (6.87 against 7.23 nA at tt), from the
+kit's width and length terms of the threshold, so the trip moves by a
+different amount at each corner. Stacked units keep both MINT's
+threshold and its current density, and the trip stays within 0.36 mV of
+where it was.
+
+From the group sigmas, the two stacks take the comparator from 1.97 to
+1.44 mV (27 % less) and, with vstart - vrst, the crossing from 2.12 to
+1.64 mV at tt (23 % less, 10.7 to 8.3 steps), and the same at the other
+corners. With every device's mismatch on, the built schematic's trip
+spreads with sigma 1.706, 1.702 and 1.712 mV at tt, slow_cold and
+fast_hot, against 2.376, 2.375 and 2.369 mV (28 % less). The load stack adds 4 to 5 steps of delay, because the mirror
+node carries four times the gate. The ramp side adds 7.35 um2 of gate and
+the load 120 um2, with 20 um2 more in the wider load dummies, and no
+current. The comparator's supply current reads 41.7, 37.6 and 66.3 nA
+against 42.6, 38.5 and 67.2 nA. The larger units also make less flicker
+noise, and comparator_noise reads 0.179, 0.139 and 0.357 LSB rms at tt,
+slow_cold and fast_hot against 0.24, 0.20 and 0.44
+(``signoff sim signoff/tonslope.toml comparator_noise --corner CORNER``).
+
+Nothing on int moves. Near the trip, the same deck's AC run at 1 kHz
+gives 4.43 fF into int against 4.44, 4.10 fF from ramp to int as before,
+and the mirror level, which is MINT's drain, within 0.4 mV. The ramp's
+own load rises from 6.4 to 21.6 fF on its 5.1 pF, a 0.3 % slower ramp
+that the trim takes up. With int 50 mV below vrst and the ramp 62.5 mV
+above, MINT's gate current at fast_hot differs by 0.5 fA.
+
+The drawn core keeps MINT's two units in the middle of the pair row,
+with the eight ramp units spread about them and a dummy at each end. The
+row now starts at x = 68.8 um, which makes int's track 2.2 fF heavier,
+all of it to its vss shield. The long row holds the two load stacks
+interleaved between the dummies. ``signoff run signoff/core.toml``
+ends SIGNOFF PASS. hold_leakage on the core alone reads 0.156, 0.074 and
+0.356 pA at tt, slow_cold and fast_hot, against 0.154, 0.074 and 0.340
+pA from the same run on the previous commit. The node capacitance that
+the bench derives is unchanged (1.044 against 1.045 pF at fast_hot), and
+the 16 fA at fast_hot was not traced further.
+
+Reset crossing over the 20 samples of the row on the extracted core with
+both stacks, ``signoff sim signoff/tonslope.toml reset_crossing --corner
+CORNER -j 2``, at trim 16. S, d and the edges are taken as above, with
+the samples' standard deviation of the count as sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vstart - vrst, mV
+     - sigma, mV
+     - Counted
+     - Mean
+     - Sigma, steps
+     - S
+     - d
+     - S - 3 sigma
+     - S + d + 3 sigma
+   * - tt
+     - 7.85 to 10.98
+     - 0.95
+     - 57 to 103
+     - 79.0
+     - 11.0
+     - 46.7
+     - 32.3
+     - 13.7
+     - 112.0
+   * - slow_cold
+     - 7.75 to 10.99
+     - 0.98
+     - 65 to 116
+     - 89.0
+     - 12.3
+     - 51.1
+     - 37.8
+     - 14.3
+     - 125.7
+   * - fast_hot
+     - 8.17 to 11.27
+     - 0.94
+     - 46 to 85
+     - 65.3
+     - 9.6
+     - 42.4
+     - 22.9
+     - 13.7
+     - 93.9
+
+Both 3 sigma edges are met at every corner, the top one at slow_cold by
+1.3 steps. Sigma fell from 16.0, 17.9 and 14.1 steps, by about 31 %.
+Part of that is the draw itself. The new devices renumber the kit's
+instances, so the 20 seeds now give every device new numbers, and
+vstart - vrst happens to spread more in this draw (0.94 to 0.98 mV
+against 0.73 to 0.80 mV). From the group sigmas, the expected cut is
+23 %.
