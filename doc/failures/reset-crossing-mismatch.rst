@@ -313,12 +313,13 @@ mismatch. Sigma in mV:
 
 Of the summed variance at tt (4.47 mV2) MINT and MRAMP carry 34 % each,
 the mirror load 19 %, vstart - vrst 14 % and the rest nothing, and the
-other corners split the same way. Expect the MINT and MRAMP rows to agree
-exactly. A device with ``mm_ok=0`` takes no draw, so each group's first
+other corners split the same way. The MINT and MRAMP rows agree exactly
+because a device with ``mm_ok=0`` takes no draw, so each group's first
 device sees the same numbers. The run with every device on draws
-differently, and with 40 seeds a sigma is only good to about 11 %, which
-covers most of its distance from the summed 1.97 mV. The nominal trip is
-0.081, 0.039 and 0.342 mV.
+differently. With 40 seeds a sigma is good to about 11 %, so its 2.38 mV
+lies about two such errors above the summed 1.97 mV, and the shares are
+taken from the group runs. The nominal trip is 0.081, 0.039 and
+0.342 mV.
 
 Only MINT's share is fixed, by its gate leakage and its coupling to the
 node. The ramp side and the load were each tried larger, with MINT as it
