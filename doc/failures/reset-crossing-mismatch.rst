@@ -406,8 +406,8 @@ The drawn core keeps MINT's two units in the middle of the pair row,
 with the eight ramp units spread about them and a dummy at each end. The
 row now starts at x = 68.8 um, which makes int's track 2.2 fF heavier,
 all of it to its vss shield. The long row holds the two load stacks
-interleaved between the dummies. ``signoff run signoff/core.toml``
-ends SIGNOFF PASS. hold_leakage on the core alone reads 0.156, 0.074 and
+interleaved between the dummies, and the core grows from 20623 to
+21002 um2. ``signoff run signoff/core.toml`` ends SIGNOFF PASS. hold_leakage on the core alone reads 0.156, 0.074 and
 0.356 pA at tt, slow_cold and fast_hot, against 0.154, 0.074 and 0.340
 pA from the same run on the previous commit. The node capacitance that
 the bench derives is unchanged (1.044 against 1.045 pF at fast_hot), and
