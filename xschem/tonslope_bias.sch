@@ -118,11 +118,12 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 450 nA into nine diodes 5 % longer than vrst's, and 10 kOhm of rppd.
+T {vstart: 450 nA into nine diodes 5 % longer than vrst's, and 8.2 kOhm of rppd.
 The diodes' density step (about 4.7 mV) rises with temperature and the
-resistor's drop (about 4.4 mV) falls at the fast corner. The 9.1 mV (47 LSB)
+resistor's drop (about 3.7 mV) falls at the fast corner. The 8.3 mV (43 LSB)
 start step puts the reset read's count, crossing plus the drawn comparator's
-delay of about 33 steps, near the middle of its 128 steps. 4.5 times vrst's
+delay of 23 to 38 steps, where the window's 3 sigma edges have about equal room
+at slow_cold. 4.5 times vrst's
 current, so that the ramp is back above the node early in the node reset and
 vstart recovers from the comparator's edge before the precharge ends} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -160,7 +161,7 @@ C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
 C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
 C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=18.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
 C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -469,3 +469,53 @@ instances, so the 20 seeds now give every device new numbers, and
 vstart - vrst happens to spread more in this draw (0.94 to 0.98 mV
 against 0.73 to 0.80 mV). From the group sigmas, the expected cut is
 23 %.
+
+Centring again on the slower comparator
+---------------------------------------
+
+The load stacks add 4 to 5 steps of delay, so the top edge at slow_cold
+kept little room. RSTART went from 18.7 um to 15.3 um (10 to 8.2 kOhm),
+which lowers vstart - vrst by 0.80, 0.89 and 0.72 mV at tt, slow_cold and
+fast_hot (bias alone, nominal: 8.33, 8.19 and 8.73 mV). The same 20
+samples, ``signoff sim signoff/tonslope.toml reset_crossing --corner
+CORNER -j 4``, with sigma the samples' standard deviation and d as
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Counted
+     - Mean
+     - Sigma, steps
+     - S
+     - S - 3 sigma
+     - S + d + 3 sigma
+   * - tt
+     - 51 to 103
+     - 74.9
+     - 12.0
+     - 42.6
+     - 6.6
+     - 110.9
+   * - slow_cold
+     - 58 to 115
+     - 83.9
+     - 13.2
+     - 46.1
+     - 6.4
+     - 123.6
+   * - fast_hot
+     - 41 to 85
+     - 62.0
+     - 10.2
+     - 39.1
+     - 8.4
+     - 92.7
+
+With RSTART at 17.2 um the top edge at slow_cold came to 127.0 (mean
+86.9, sigma 13.4), so the step was lowered once more. Both edges now
+keep 3 to 8 steps of room at every corner. The bottom edge at tt and
+slow_cold and the top edge at slow_cold are the tightest, and no single
+centre gives more room to all three, because d is 38 steps at slow_cold
+and 23 at fast_hot.
