@@ -131,12 +131,12 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Level sources and diodes drawn as separate, larger instances. The vstart
        branch's series drop is centred on the comparator's delay. The comparator
        recovers within the node reset through a clamp on stage1, a 14 nA tail and
-       its own bias copy for stage2. Its ramp side and mirror load are stacks of
-       four units of their own size, which cut the comparator's offset sigma by
-       28 % while the int-side device stays as it was.
+       its own bias copy for stage2. Its ramp side is a stack of four units of the
+       int side's size, which cuts the comparator's offset sigma by 15 % while
+       the int-side device stays as it was.
      - reset_crossing (20 samples at tt, locked) and reset_crossing_extremes (20
-       samples at slow_cold and fast_hot). Over those samples S - 3 sigma is 6.4
-       or more and S + d + 3 sigma at most 123.6 (``reset-crossing-mismatch.rst``).
+       samples at slow_cold and fast_hot). Over those samples S - 3 sigma is 10.1
+       or more and S + d + 3 sigma at most 112.4 (``reset-crossing-mismatch.rst``).
    * - V3
      - The held node followed the ramp through the comparator, 2 to 4.6 uV a step,
        a gain of -1.3 % to +0.4 % that moved with the corner.

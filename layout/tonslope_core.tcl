@@ -38,20 +38,14 @@ set devices {
     MRAMPB2 pmos  0.7   3.5   1  2
     MINT    pmos  0.7   3.5   1  2
     DPAIR   pmos  0.7   3.5   1  2
-    MLOADA1 nmos  0.5   40    1  1
-    MLOADA2 nmos  0.5   40    1  1
-    MLOADB1 nmos  0.5   40    1  1
-    MLOADB2 nmos  0.5   40    1  1
-    MLOADDA1 nmos 0.5   40    1  1
-    MLOADDA2 nmos 0.5   40    1  1
-    MLOADDB1 nmos 0.5   40    1  1
-    MLOADDB2 nmos 0.5   40    1  1
+    MLOAD   nmos  0.5   40    1  2
+    MLOADD  nmos  0.5   40    1  2
     MLOADC  nmos  1     4     1  1
     MCB     pmos  4     16    1  1
     MCBC    pmos  4     2     1  1
     MCD2    nmos  1     4     1  1
     MCD1    nmos  0.5   40    1  1
-    DLOAD   nmos  1     40    1  2
+    DLOAD   nmos  0.5   40    1  2
     MBL     pmos  4     16    1  1
     MBN     nmos  0.5   40    1  1
     MCSL    pmos  1     1     1  1
@@ -68,9 +62,7 @@ set devices {
 }
 
 # Connections: name drain gate source, or for a capacitor top plate, -, bottom
-# plate. Bulks follow from the wells. The lower units of the load stacks are
-# listed with vss as drain, so that the stack's middle net reaches the channel
-# under the long row only.
+# plate. Bulks follow from the wells.
 set connections {
     CINT    int        -          vss
     CMID    pd_mid     -          vss
@@ -108,14 +100,8 @@ set connections {
     MRAMPB2 stage1     ramp       ramp_mid
     MINT    mirror     int        tail
     DPAIR   tail       tail       tail
-    MLOADA1 load_drain mirror     load_stack
-    MLOADA2 load_drain mirror     load_stack
-    MLOADB1 vss        mirror     load_stack
-    MLOADB2 vss        mirror     load_stack
-    MLOADDA1 mirror    mirror     mirror_stack
-    MLOADDA2 mirror    mirror     mirror_stack
-    MLOADDB1 vss       mirror     mirror_stack
-    MLOADDB2 vss       mirror     mirror_stack
+    MLOAD   load_drain mirror     vss
+    MLOADD  mirror     mirror     vss
     MLOADC  stage1     cascode    load_drain
     MCB     cascode_mid vbp       vdd
     MCBC    cascode    vbpc       cascode_mid
@@ -138,14 +124,13 @@ set connections {
 # Rows from the bottom: name, orientation (0, or 90 to stand the long devices
 # upright), tie (p for the substrate, n for an n-well), tie net, left edge and
 # gap (um), then the units from left to right as DEVICE.N. Every row has a tie
-# stripe along its foot, and an upright row one up each side. The mirror load's
-# two stacks and the input pair are common-centroid in one dimension between
-# dummies, with the ramp side's eight units spread about MINT's two. The pair
+# stripe along its foot, and an upright row one up each side. The mirror load
+# and the input pair are common-centroid in one dimension between dummies, with
+# the ramp side's eight units spread about MINT's two. The pair
 # row sits under the row of switches, so that int's two tracks meet between
 # them next to the capacitor.
 set rows {
-    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOADA1.1 MLOADDA1.1 MLOADB1.1 MLOADDB1.1 MLOADDB2.1 MLOADB2.1 MLOADDA2.1
-                                    MLOADA2.1 DLOAD.2 MCD1.1 MBN.1 MCAL.1 MCLA.1}
+    long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MBN.1 MCAL.1 MCLA.1}
     pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MBL.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1
                                     MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  68.8   1.2  {DPAIR.1 MRAMPA1.1 MRAMPB1.1 MRAMPA2.1 MRAMPB2.1 MINT.1 MINT.2 MRAMPB2.2
@@ -159,7 +144,7 @@ set rows {
 # foot of a row reach the channel below it, the others the one above. int
 # runs between vss tracks and shares no channel with a control wire.
 set channels {
-    long.sd  {vss ical load_stack mirror_stack}
+    long.sd  {vss ical}
     long.g   {vss load_drain mirror replica vbl cal cal_gate ical vbnc}
     pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode vbl load_mid stage2 starve stage3 cmp
               pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd vss}

@@ -68,58 +68,26 @@ C {lab_pin.sym} 280 260 0 0 {name=l14 lab=int}
 C {lab_pin.sym} 320 290 0 1 {name=l15 lab=mirror}
 C {lab_pin.sym} 320 260 0 1 {name=l16 lab=tail}
 
-T {mirror load of 0.5u/40u units, long for matching against the
-pair, diode on the int side. Each side is four units, two in
-parallel by two in series, so the diode's VGS and the mirror's
-level stay those of one unit at a quarter of the mismatch.
-The stage1 side is cascoded from its own replica stack at 7 nA,
-because the diode's VGS is only 94 mV at fast_hot and a plain
+T {mirror load 0.5u/40u, long for matching against
+the pair, diode on the int side. The stage1 side is
+cascoded from its own replica stack at 7 nA, because
+the diode's VGS is only 94 mV at fast_hot and a plain
 copy there gives stage1 22 dB of gain} 0 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 480 0 0 {name=MLOADA1 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 450 0 1 {name=l113 lab=load_drain}
-C {lab_pin.sym} -120 480 0 0 {name=l114 lab=mirror}
-C {lab_pin.sym} -80 510 0 1 {name=l115 lab=load_stack}
-C {lab_pin.sym} -80 480 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOADA2 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 1 {name=l117 lab=load_drain}
-C {lab_pin.sym} 80 480 0 0 {name=l118 lab=mirror}
-C {lab_pin.sym} 120 510 0 1 {name=l119 lab=load_stack}
-C {lab_pin.sym} 120 480 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 580 0 0 {name=MLOADB1 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 550 0 1 {name=l121 lab=load_stack}
-C {lab_pin.sym} -120 580 0 0 {name=l122 lab=mirror}
-C {lab_pin.sym} -80 610 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} -80 580 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MLOADB2 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 550 0 1 {name=l125 lab=load_stack}
-C {lab_pin.sym} 80 580 0 0 {name=l126 lab=mirror}
-C {lab_pin.sym} 120 610 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 120 580 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=MLOAD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l17 lab=load_drain}
+C {lab_pin.sym} 80 480 0 0 {name=l18 lab=mirror}
+C {lab_pin.sym} 120 510 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 120 480 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 380 0 0 {name=MLOADC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 350 0 1 {name=l65 lab=stage1}
 C {lab_pin.sym} 80 380 0 0 {name=l66 lab=cascode}
 C {lab_pin.sym} 120 410 0 1 {name=l67 lab=load_drain}
 C {lab_pin.sym} 120 380 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MLOADDA1 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l129 lab=mirror}
-C {lab_pin.sym} 280 480 0 0 {name=l130 lab=mirror}
-C {lab_pin.sym} 320 510 0 1 {name=l131 lab=mirror_stack}
-C {lab_pin.sym} 320 480 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 580 0 0 {name=MLOADDA2 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 550 0 1 {name=l133 lab=mirror}
-C {lab_pin.sym} 280 580 0 0 {name=l134 lab=mirror}
-C {lab_pin.sym} 320 610 0 1 {name=l135 lab=mirror_stack}
-C {lab_pin.sym} 320 580 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=MLOADDB1 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 650 0 1 {name=l137 lab=mirror_stack}
-C {lab_pin.sym} 280 680 0 0 {name=l138 lab=mirror}
-C {lab_pin.sym} 320 710 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 320 680 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MLOADDB2 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 750 0 1 {name=l141 lab=mirror_stack}
-C {lab_pin.sym} 280 780 0 0 {name=l142 lab=mirror}
-C {lab_pin.sym} 320 810 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 320 780 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=MLOADD l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 450 0 1 {name=l21 lab=mirror}
+C {lab_pin.sym} 280 480 0 0 {name=l22 lab=mirror}
+C {lab_pin.sym} 320 510 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 320 480 0 1 {name=l24 lab=vss}
 
 T {cascode gate: a 7 nA copy into the load
 and cascode shapes stacked} 500 360 0 0 0.2 0.2 {}

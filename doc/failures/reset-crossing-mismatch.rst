@@ -519,3 +519,77 @@ keep 3 to 8 steps of room at every corner. The bottom edge at tt and
 slow_cold and the top edge at slow_cold are the tightest, and no single
 centre gives more room to all three, because d is 38 steps at slow_cold
 and 23 at fast_hot.
+
+The load stacks taken out again
+-------------------------------
+
+With both stacks the channel at fast_hot missed ramp_start_match: the
+ramp started the reset read 89 uV below vstart and the signal read 23 uV
+below, a difference of 66.2 uV against 20 (``signoff sim
+signoff/crossings/crossings.toml channel --corner fast_hot``, the same
+with RSTART back at 18.7 um). The ramp itself held still once the
+precharge let go, while vstart was still rising back from a dip of
+1.3 mV. The comparator flipped only 4.2 us before the second rst fall,
+and the precharge ends on that fall, so vstart had not recovered from
+the edge when the ramp took its level.
+
+The load stacks slow the flip. At the end of the signal read the int
+side carries no current and the mirror node falls towards vss, and in
+the node reset MINT must charge it back to the diode's VGS. Four units
+put four times the gate on that node. A scratch deck (bias and
+comparator schematics, the ramp held 62.5 mV below vrst and then
+precharged to vstart for 24 us) shows the comparator's output rising
+11.8 us into the precharge with the first-cut devices, 12.0 us with the
+ramp stack alone, 18.0 us with a two-unit series load and 19.5 us with
+both four-unit stacks, at fast_hot.
+
+The mirror load is back to single 0.5u/40u devices, and the ramp side
+keeps its four units. Expected from the group sigmas, the comparator's
+offset sigma is 2.01 mV against 2.376 mV for the first cut (15 % less).
+The same 20 samples with RSTART at 15.3 um (``signoff sim
+signoff/tonslope.toml reset_crossing --corner CORNER -j 3``; S from the
+bias's nominal vstart - vrst of 8.33, 8.19 and 8.73 mV over the step at
+trim 16, d the mean count less S):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Counted
+     - Mean
+     - Sigma, steps
+     - S
+     - d
+     - S - 3 sigma
+     - S + d + 3 sigma
+   * - tt
+     - 49 to 92
+     - 70.5
+     - 10.6
+     - 42.1
+     - 28.3
+     - 10.4
+     - 102.1
+   * - slow_cold
+     - 53 to 101
+     - 77.8
+     - 11.5
+     - 45.7
+     - 32.1
+     - 11.1
+     - 112.4
+   * - fast_hot
+     - 44 to 85
+     - 62.7
+     - 9.5
+     - 38.6
+     - 24.0
+     - 10.1
+     - 91.1
+
+This draw spreads less than the 15 % that the group sigmas predict, as
+the draws before did in the other direction. With the predicted sigma
+(the comparator's 2.01 mV and vstart - vrst's 0.95 mV, 11.2, 12.4 and
+9.8 steps) the edges would be 8.5 or more at the bottom and 115 or less
+at the top. On the same run ramp_start_match read 1.99 uV at fast_hot
+and displacement_nonproportional -26.5 uV.
