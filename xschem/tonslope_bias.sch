@@ -122,8 +122,8 @@ T {vstart: 450 nA into nine diodes 5 % longer than vrst's, and 8.2 kOhm of rppd.
 The diodes' density step (about 4.7 mV) rises with temperature and the
 resistor's drop (about 3.7 mV) falls at the fast corner. The 8.3 mV (43 LSB)
 start step puts the reset read's count, crossing plus the drawn comparator's
-delay of 23 to 38 steps, where the window's 3 sigma edges have about equal room
-at slow_cold. 4.5 times vrst's
+delay of 24 to 32 steps, where the window's 3 sigma edges keep 10 steps or
+more at every corner. 4.5 times vrst's
 current, so that the ramp is back above the node early in the node reset and
 vstart recovers from the comparator's edge before the precharge ends} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

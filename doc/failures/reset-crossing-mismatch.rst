@@ -587,8 +587,8 @@ trim 16, d the mean count less S):
      - 10.1
      - 91.1
 
-This draw spreads less than the 15 % that the group sigmas predict, as
-the draws before did in the other direction. With the predicted sigma
+This draw spreads less than the group sigmas predict, and the earlier
+draws of the first cut spread more. With the predicted sigma
 (the comparator's 2.01 mV and vstart - vrst's 0.95 mV, 11.2, 12.4 and
 9.8 steps) the edges would be 8.5 or more at the bottom and 115 or less
 at the top. On the same run ramp_start_match read 1.99 uV at fast_hot
