@@ -77,23 +77,6 @@ set stage1_error = $&stage1_error
 let switch_drop = (v(vrst_core) - v(xcore.int)) * 1e6
 set switch_drop = $&switch_drop
 
-* pair's int side and the reset switch, named as Magic numbers them
-* The numbers can change with the layout, so each device's terminal voltages are
-* checked and a device that fails drops the figure it feeds. A number that is
-* no longer there stops the run.
-let tail_v = v(xcore.xcomparator_tail)
-let pair_error = abs(@n.xcore.x39.nsg13_lv_pmos[vgs] - (tail_v - v(xcore.int)))
-let pair_error = pair_error + abs(@n.xcore.x51.nsg13_lv_pmos[vds] - (tail_v - v(xcore.xcomparator_mirror)))
-let switch_error = abs(@n.xcore.x16.nsg13_lv_nmos[vgs] - (v(rst) - v(xcore.int)))
-let pair_id = abs(@n.xcore.x39.nsg13_lv_pmos[ids]) + abs(@n.xcore.x51.nsg13_lv_pmos[ids])
-let pair_gm = @n.xcore.x39.nsg13_lv_pmos[gm] + @n.xcore.x51.nsg13_lv_pmos[gm]
-let switch_ohm = 1/@n.xcore.x16.nsg13_lv_nmos[gds]
-set pair_error = $&pair_error
-set switch_error = $&switch_error
-set pair_id = $&pair_id
-set pair_gm = $&pair_gm
-set switch_ohm = $&switch_ohm
-
 * gain and pole of the first stage, and the switch's pole from int's phase at 1 MHz
 echo "comparator_noise: small-signal gain"
 ac dec 20 100 100Meg
@@ -116,31 +99,23 @@ set switch_pole = $&switch_pole
 * are much faster, so the integral up to 100 MHz covers pi/2 times the pole.
 * The lower edge of 100 Hz is below 1/(2 pi T) for the 0.2 to 0.6 ms between
 * the reset and signal crossings, where double sampling removes the noise.
-* The reset switch only stands in for the node here and is off in the reads,
-* so its own spectrum is integrated apart and taken out of the figure.
+* The reset switch only stands in for the node here and is off in the reads.
+* Its noise stays in the figure, because Magic numbers the extracted devices
+* anew with each layout change; its pole with the node lies far above the band.
 echo "comparator_noise: noise"
 noise v(xcore.xcomparator_stage1) vint dec 20 100 100Meg 1
 setplot previous
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 let density = inoise_spectrum[40]
 let total = integ(onoise_spectrum^2)
-let switch_total = integ(onoise_n.xcore.x16.nsg13_lv_nmos^2)
-let with_switch_uv = sqrt(total[length(total)-1])/gain*1e6
-let switch_uv = sqrt(switch_total[length(switch_total)-1])/gain*1e6
-let noise_uv = sqrt(with_switch_uv^2 - switch_uv^2)
-if $switch_error > 1m
-  echo "comparator_noise: x16 is not the reset switch, so the figure keeps all of int's noise"
-  let noise_uv = with_switch_uv
-end
+let noise_uv = sqrt(total[length(total)-1])/gain*1e6
 let noise_lsb = noise_uv/195.3
-let with_switch_lsb = with_switch_uv/195.3
 set density = $&density
 
 * report
 let trip_uv = $trip*1e6
 let pole_khz = $pole/1e3
 let switch_pole_mhz = $switch_pole/1e6
-let switch_kohm = $switch_ohm/1e3
 let density_nv = $density*1e9
 echo "trip_offset_uv = $&trip_uv"
 echo "output_at_trip_v = $output_v"
@@ -152,22 +127,7 @@ echo "mirror_v = $mirror_v"
 echo "stage1_gain_db = $gain_db"
 echo "pole_khz = $&pole_khz"
 echo "density_10khz_nv = $&density_nv"
-if $switch_error <= 1m
-  echo "switch_kohm = $&switch_kohm"
-  echo "switch_pole_mhz = $&switch_pole_mhz"
-  echo "switch_noise_uv = $&switch_uv"
-end
-if $pair_error <= 1m
-  let floor_psd = 2*2*1.602e-19*$pair_id/$pair_gm^2
-  let floor_uv = sqrt(floor_psd*pi/2*$pole)*1e6
-  let gm_us = $pair_gm*1e6
-  echo "pair_gm_us = $&gm_us"
-  echo "pair_floor_uv = $&floor_uv"
-else
-  echo "comparator_noise: x39 and x51 are not the int side of the pair, so no floor"
-end
-echo "input_noise_with_switch_uv = $&with_switch_uv"
-echo "input_noise_with_switch_lsb = $&with_switch_lsb"
+echo "switch_pole_mhz = $&switch_pole_mhz"
 echo "input_noise_uv = $&noise_uv"
 echo "input_noise_lsb = $&noise_lsb"
 .endc

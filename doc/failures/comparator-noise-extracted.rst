@@ -148,3 +148,15 @@ under 0.22. At fast_hot the figure is at least 0.34 and reaches 2.02, so
 the stretch row stays open there until the peak is explained or a noise
 analysis that follows the comparator through its trip replaces the
 estimate.
+
+Device numbers
+   The deck first took the pair's transconductance and the reset switch's
+   own noise from Magic's device numbers (x16, x39 and x51). The ramp
+   side's stack renumbered the extracted devices, and in the CI run on
+   that layout every corner stopped with "no such device or model name
+   n.xcore.x51.nsg13_lv_pmos", so the row was not measured. The deck now
+   refers to nets only, and the switch's noise stays in the figure (it
+   changed the figure by under 0.001 LSB where it was taken out). On the
+   layout with the ramp stack, ``signoff sim signoff/tonslope.toml
+   comparator_noise --corner CORNER`` gives 0.102, 0.144 and 1.687 LSB rms
+   at tt, slow_cold and fast_hot.
