@@ -579,7 +579,7 @@ trim 16, d the mean count less S):
      - 11.1
      - 112.4
    * - fast_hot
-     - 44 to 85
+     - 44 to 82
      - 62.7
      - 9.5
      - 38.6

@@ -13,31 +13,31 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Keep the bench sources in one file" (the whole of `.ci/run` took 9.7 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Say what the vstart step leaves on the window with the single load" (the whole of `.ci/run` took 8.6 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.096 | | | met, extracted |
-| conversion, the same at every corner | at most 1 | 0.096 | 0.516 | 0.566 | met, extracted |
-| code_50pA | ±2.32 LSB | +0.17 | +1.20 | −1.31 | met, extracted |
-| code_500pA | ±5.2 LSB | −0.03 | 0.00 | −0.51 | met, extracted |
-| code_950pA | ±8.08 LSB | +0.77 | −1.20 | +0.29 | met, extracted |
+| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.197 | | | met, extracted |
+| conversion, the same at every corner | at most 1 | 0.197 | 0.192 | 0.566 | met, extracted |
+| code_50pA | ±2.32 LSB | +0.17 | +0.20 | −1.31 | met, extracted |
+| code_500pA | ±5.2 LSB | −1.03 | +1.00 | −0.51 | met, extracted |
+| code_950pA | ±8.08 LSB | −1.23 | +0.80 | +0.29 | met, extracted |
 | dark_code | ±2 LSB | −0.03 | +1.00 | −0.51 | met, extracted |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | 52 to 109 | | | met, extracted |
-| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 57 to 121 | 46 to 96 | met, extracted |
-| analog_power | at most 1.2 µW | 1.070 µW | | | met, extracted |
-| hold_leakage, at 70 °C | at most 0.5 pA | 0.154 | 0.074 | 0.340 | met, extracted |
-| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.154 | 0.074 | 0.340 | met, extracted |
-| model_agreement, model less transistors at 500 pA | ±2 LSB | +1 | 0 | 0 | met, model against extracted |
-| trim_word_range, the model's pick | 3 to 28 | 14 | 21 | 6 | met, extracted |
-| displacement_nonproportional | ±39 µV | −15.5 | −22.3 | −26.6 | met, extracted |
-| first_reset_settle, node less vrst | ±20 µV | −3.5 | −17.3 | −1.8 | met, extracted |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 49 to 92 | | | met, extracted |
+| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 53 to 101 | 44 to 82 | met, extracted |
+| analog_power | at most 1.2 µW | 1.071 µW | | | met, extracted |
+| hold_leakage, at 70 °C | at most 0.5 pA | 0.152 | 0.073 | 0.337 | met, extracted |
+| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.152 | 0.073 | 0.337 | met, extracted |
+| model_agreement, model less transistors at 500 pA | ±2 LSB | 0 | 0 | 0 | met, model against extracted |
+| trim_word_range, the model's pick | 3 to 28 | 15 | 20 | 6 | met, extracted |
+| displacement_nonproportional | ±39 µV | −15.4 | −22.4 | −26.5 | met, extracted |
+| first_reset_settle, node less vrst | ±20 µV | −3.4 | −17.3 | −1.8 | met, extracted |
 | second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | met, extracted |
-| ramp_start_match | ±20 µV | −0.1 | +0.8 | −1.5 | met, extracted |
-| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.21 | 0.25 | 0.50 | met at tt and slow_cold, extracted; fast_hot at the limit and unsteady (`doc/failures/comparator-noise-extracted.rst`) |
+| ramp_start_match | ±20 µV | +2.4 | +2.6 | +2.0 | met, extracted |
+| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.10 | 0.14 | 1.69 | met at tt and slow_cold, extracted; not a stable figure at fast_hot |
 | gain_error_cal, inl, the sequencer's bench, reset test and flow | | | | | release 3 |
 
-The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. The reset crossing's samples are all inside the read, but their spread (sigma 14 to 18 steps) misses the 3 sigma edges of the window that the plan sets, which stays in `signoff/pending`. `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. comparator_noise simulates the comparator's schematic with stage1's wire load set to its drawn 24 fF.
+The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. Over the 20 samples of the reset crossing, the static crossing less 3 sigma is 10 steps or more and the counted crossing plus 3 sigma at most 112, inside the window that the plan sets (`doc/failures/reset-crossing-mismatch.rst`). `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. In that CI run the comparator noise deck still took the pair and the reset switch by Magic's device numbers, which the ramp side's stack had changed, so the stretch row was not measured. Its figures above come from `signoff sim signoff/tonslope.toml comparator_noise --corner CORNER` on the next commit, whose deck refers to nets only. At fast_hot the .noise estimate at the trip point moves between 0.34 and 2.04 LSB rms within 20 µV of it, because the extracted coupling from the comparator's output side back to its first stage sets a gain peak there (`doc/failures/comparator-noise-extracted.rst`). It stays in `signoff/pending`.
 
 The codes for 0, 50, 500, 950 and 0 pA were:
 
@@ -54,11 +54,11 @@ The CPU time of each bench at tt, taken from the same run (the channel's as it p
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel, critical path (block runs and the longest of four parallel conversion runs) | 343 s | 1080 s |
-| channel, all runs | 923 s | |
-| reset_crossing, one sample | 5.4 s | 30 s |
-| hold_leakage | 14.0 s | |
-| comparator_noise | 6.4 s | |
+| channel, critical path (block runs and the longest of four parallel conversion runs) | 340 s | 1080 s |
+| channel, all runs | 897 s | |
+| reset_crossing, one sample | 6.0 s | 30 s |
+| hold_leakage | 14.9 s | |
+| comparator_noise, on the next commit's deck | 14.0 s | |
 
 `make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, with the same circuits and benches (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 45 to 122, hold leakage was at most 0.335 pA and comparator noise at most 0.425 LSB rms.
 
