@@ -19,86 +19,86 @@ reset_crossing (bias levels, comparator offset and delay)
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_cold --samples 20``::
 
-   reset_crossing slow_cold mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-6.3009e-07..1.0803(sigma 0.505), crossing_step=57..121(sigma 17.9), vstart_level=0.40972..0.42279(sigma 0.00346), vrst_level=0.40027..0.41332(sigma 0.00351), vstart_minus_vrst_mv=7.7502..10.993(sigma 0.981), vrst_v=0.40027..0.41331(sigma 0.00351)
-   row reset_crossing, met on the schematic: 121 steps (at least 1, at most 127) at slow_cold sample 17; 20 values from 57 to 121
-   row reset_crossing_extremes, met on the schematic: 121 steps (at least 1, at most 127) at slow_cold sample 17; 20 values from 57 to 121
+   reset_crossing slow_cold mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-2.466e-06..1.0803(sigma 0.527), crossing_step=53..101(sigma 11.5), vstart_level=0.40886..0.42183(sigma 0.00343), vrst_level=0.40026..0.41332(sigma 0.00351), vstart_minus_vrst_mv=6.8682..10.092(sigma 0.979), vrst_v=0.40026..0.41332(sigma 0.00351)
+   row reset_crossing, met on the schematic: 101 steps (at least 1, at most 127) at slow_cold sample 3; 20 values from 53 to 101
+   row reset_crossing_extremes, met on the schematic: 101 steps (at least 1, at most 127) at slow_cold sample 3; 20 values from 53 to 101
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_cold_high --samples 20``::
 
-   reset_crossing slow_cold_high mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=-5.0345e-07..1.3202(sigma 0.614), crossing_step=58..122(sigma 18), vstart_level=0.40995..0.42303(sigma 0.00346), vrst_level=0.40048..0.41353(sigma 0.00351), vstart_minus_vrst_mv=7.7744..11.019(sigma 0.982), vrst_v=0.40048..0.41353(sigma 0.00351)
-   row reset_crossing, met on the schematic: 122 steps (at least 1, at most 127) at slow_cold_high sample 17; 20 values from 58 to 122
-   row reset_crossing_extremes, met on the schematic: 122 steps (at least 1, at most 127) at slow_cold_high sample 17; 20 values from 58 to 122
+   reset_crossing slow_cold_high mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=-2.4173e-06..1.3202(sigma 0.642), crossing_step=54..102(sigma 11.5), vstart_level=0.40908..0.42206(sigma 0.00344), vrst_level=0.40045..0.41353(sigma 0.00352), vstart_minus_vrst_mv=6.891..10.117(sigma 0.98), vrst_v=0.40045..0.41353(sigma 0.00352)
+   row reset_crossing, met on the schematic: 102 steps (at least 1, at most 127) at slow_cold_high sample 3; 20 values from 54 to 102
+   row reset_crossing_extremes, met on the schematic: 102 steps (at least 1, at most 127) at slow_cold_high sample 3; 20 values from 54 to 102
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner fast_hot_low --samples 20``::
 
-   reset_crossing fast_hot_low mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 5.13e-11), sampled=1.449e-07..1.08(sigma 0.539), crossing_step=45..95(sigma 14.1), vstart_level=0.3308..0.34266(sigma 0.00312), vrst_level=0.32092..0.33306(sigma 0.00325), vstart_minus_vrst_mv=8.1285..11.224(sigma 0.938), vrst_v=0.32092..0.33306(sigma 0.00325)
-   row reset_crossing, met on the schematic: 95 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 45 to 95
-   row reset_crossing_extremes, met on the schematic: 95 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 45 to 95
+   reset_crossing fast_hot_low mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 5.13e-11), sampled=1.0746e-06..1.0799(sigma 0.539), crossing_step=43..81(sigma 9.48), vstart_level=0.33012..0.34191(sigma 0.00311), vrst_level=0.32092..0.33306(sigma 0.00325), vstart_minus_vrst_mv=7.3997..10.505(sigma 0.938), vrst_v=0.32092..0.33306(sigma 0.00325)
+   row reset_crossing, met on the schematic: 43 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 43 to 81
+   row reset_crossing_extremes, met on the schematic: 43 steps (at least 1, at most 127) at fast_hot_low sample 16; 20 values from 43 to 81
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner slow_fast_passives --samples 20``::
 
-   reset_crossing slow_fast_passives mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-4.2385e-06..1.0803(sigma 0.538), crossing_step=45..98(sigma 14.8), vstart_level=0.40888..0.42185(sigma 0.00343), vrst_level=0.40027..0.41332(sigma 0.00351), vstart_minus_vrst_mv=6.8679..10.083(sigma 0.98), vrst_v=0.40027..0.41331(sigma 0.00351)
-   row reset_crossing, met on the schematic: 98 steps (at least 1, at most 127) at slow_fast_passives sample 17; 20 values from 45 to 98
-   row reset_crossing_extremes, met on the schematic: 98 steps (at least 1, at most 127) at slow_fast_passives sample 17; 20 values from 45 to 98
+   reset_crossing slow_fast_passives mismatch: supply=1.08, t_run=0.0001..0.0001(sigma 4.7e-11), sampled=-2.6702e-06..1.0803(sigma 0.54), crossing_step=43..82(sigma 9.49), vstart_level=0.40817..0.42106(sigma 0.00341), vrst_level=0.40026..0.41332(sigma 0.00351), vstart_minus_vrst_mv=6.1465..9.3467(sigma 0.979), vrst_v=0.40026..0.41332(sigma 0.00351)
+   row reset_crossing, met on the schematic: 43 steps (at least 1, at most 127) at slow_fast_passives sample 16; 20 values from 43 to 82
+   row reset_crossing_extremes, met on the schematic: 43 steps (at least 1, at most 127) at slow_fast_passives sample 16; 20 values from 43 to 82
 
 ``signoff sim signoff/crossings/crossings.toml reset_crossing --corner fast_slow_passives --samples 20``::
 
-   reset_crossing fast_slow_passives mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=2.0897e-06..1.32(sigma 0.623), crossing_step=59..119(sigma 17.1), vstart_level=0.33214..0.34413(sigma 0.00316), vrst_level=0.32138..0.33356(sigma 0.00327), vstart_minus_vrst_mv=9.0613..12.16(sigma 0.939), vrst_v=0.32138..0.33356(sigma 0.00327)
-   row reset_crossing, met on the schematic: 119 steps (at least 1, at most 127) at fast_slow_passives sample 16; 20 values from 59 to 119
-   row reset_crossing_extremes, met on the schematic: 119 steps (at least 1, at most 127) at fast_slow_passives sample 16; 20 values from 59 to 119
+   reset_crossing fast_slow_passives mismatch: supply=1.32, t_run=0.0001..0.0001(sigma 4.1e-11), sampled=1.8321e-06..1.3199(sigma 0.644), crossing_step=54..101(sigma 11.6), vstart_level=0.33131..0.34322(sigma 0.00314), vrst_level=0.32138..0.33356(sigma 0.00327), vstart_minus_vrst_mv=8.1668..11.277(sigma 0.94), vrst_v=0.32138..0.33356(sigma 0.00327)
+   row reset_crossing, met on the schematic: 101 steps (at least 1, at most 127) at fast_slow_passives sample 3; 20 values from 54 to 101
+   row reset_crossing_extremes, met on the schematic: 101 steps (at least 1, at most 127) at fast_slow_passives sample 3; 20 values from 54 to 101
 
 hold_leakage (node, steering and comparator input)
 --------------------------------------------------
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_cold``::
 
-   hold_leakage slow_cold temp=70: high_start=0.39514, high_stop=0.39514, cal_start=0.39032, cal_stop=0.352, low_start=0.3495, low_stop=0.34951, vrst_level=0.39529, node_cap_pf=1.2267, low_level_below_vrst_mv=45.793, leakage_at_vrst_pa=0.036119, leakage_below_vrst_pa=0.074282, leakage_pa=0.074282
-   row hold_leakage, met on the schematic: 0.0742819 pA (at most 0.5) at slow_cold temp=70
+   hold_leakage slow_cold temp=70: high_start=0.39514, high_stop=0.39515, cal_start=0.39021, cal_stop=0.35166, low_start=0.34917, low_stop=0.34918, vrst_level=0.39529, node_cap_pf=1.2135, low_level_below_vrst_mv=46.116, leakage_at_vrst_pa=0.054608, leakage_below_vrst_pa=0.073485, leakage_pa=0.073485
+   row hold_leakage, met on the schematic: 0.073485 pA (at most 0.5) at slow_cold temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_cold_high``::
 
-   hold_leakage slow_cold_high temp=70: high_start=0.39535, high_stop=0.39536, cal_start=0.39055, cal_stop=0.35227, low_start=0.34975, low_stop=0.34976, vrst_level=0.39555, node_cap_pf=1.2291, low_level_below_vrst_mv=45.801, leakage_at_vrst_pa=0.036191, leakage_below_vrst_pa=0.074431, leakage_pa=0.074431
-   row hold_leakage, met on the schematic: 0.0744309 pA (at most 0.5) at slow_cold_high temp=70
+   hold_leakage slow_cold_high temp=70: high_start=0.39535, high_stop=0.39536, cal_start=0.39045, cal_stop=0.35194, low_start=0.34942, low_stop=0.34944, vrst_level=0.39555, node_cap_pf=1.2159, low_level_below_vrst_mv=46.122, leakage_at_vrst_pa=0.054716, leakage_below_vrst_pa=0.07363, leakage_pa=0.07363
+   row hold_leakage, met on the schematic: 0.0736301 pA (at most 0.5) at slow_cold_high temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner fast_hot_low``::
 
-   hold_leakage fast_hot_low temp=70: high_start=0.32724, high_stop=0.32726, cal_start=0.32197, cal_stop=0.27973, low_start=0.27696, low_stop=0.27702, vrst_level=0.32744, node_cap_pf=1.0192, low_level_below_vrst_mv=50.482, leakage_at_vrst_pa=0.11664, leakage_below_vrst_pa=0.33521, leakage_pa=0.33521
-   row hold_leakage, met on the schematic: 0.335209 pA (at most 0.5) at fast_hot_low temp=70
+   hold_leakage fast_hot_low temp=70: high_start=0.32724, high_stop=0.32726, cal_start=0.32187, cal_stop=0.27951, low_start=0.27676, low_stop=0.27682, vrst_level=0.32744, node_cap_pf=1.0138, low_level_below_vrst_mv=50.684, leakage_at_vrst_pa=0.12052, leakage_below_vrst_pa=0.33229, leakage_pa=0.33229
+   row hold_leakage, met on the schematic: 0.332289 pA (at most 0.5) at fast_hot_low temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner slow_fast_passives``::
 
-   hold_leakage slow_fast_passives temp=70: high_start=0.39511, high_stop=0.39511, cal_start=0.38979, cal_stop=0.34748, low_start=0.34472, low_stop=0.34474, vrst_level=0.39529, node_cap_pf=1.0165, low_level_below_vrst_mv=50.565, leakage_at_vrst_pa=0.036707, leakage_below_vrst_pa=0.077368, leakage_pa=0.077368
-   row hold_leakage, met on the schematic: 0.0773676 pA (at most 0.5) at slow_fast_passives temp=70
+   hold_leakage slow_fast_passives temp=70: high_start=0.39511, high_stop=0.39512, cal_start=0.38968, cal_stop=0.34713, low_start=0.34438, low_stop=0.3444, vrst_level=0.39529, node_cap_pf=1.005, low_level_below_vrst_mv=50.905, leakage_at_vrst_pa=0.055277, leakage_below_vrst_pa=0.076495, leakage_pa=0.076495
+   row hold_leakage, met on the schematic: 0.076495 pA (at most 0.5) at slow_fast_passives temp=70
 
 ``signoff sim signoff/crossings/crossings.toml hold_leakage --corner fast_slow_passives``::
 
-   hold_leakage fast_slow_passives temp=70: high_start=0.32769, high_stop=0.32771, cal_start=0.323, cal_stop=0.2852, low_start=0.28268, low_stop=0.28273, vrst_level=0.3279, node_cap_pf=1.2564, low_level_below_vrst_mv=45.219, leakage_at_vrst_pa=0.12076, leakage_below_vrst_pa=0.31411, leakage_pa=0.31411
-   row hold_leakage, met on the schematic: 0.314107 pA (at most 0.5) at fast_slow_passives temp=70
+   hold_leakage fast_slow_passives temp=70: high_start=0.32769, high_stop=0.32771, cal_start=0.32291, cal_stop=0.28499, low_start=0.28249, low_stop=0.28253, vrst_level=0.3279, node_cap_pf=1.2497, low_level_below_vrst_mv=45.415, leakage_at_vrst_pa=0.12358, leakage_below_vrst_pa=0.31173, leakage_pa=0.31173
+   row hold_leakage, met on the schematic: 0.31173 pA (at most 0.5) at fast_slow_passives temp=70
 
 comparator_noise (comparator)
 -----------------------------
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_cold``::
 
-   comparator_noise slow_cold: coarse=-3.75e-05, fine=-3.8855e-05, gain_low=53.154, pole=1197.7, trip_offset_uv=-38.855, stage1_v=0.29785, mirror_v=0.2555, stage1_gain_db=53.154, pole_khz=1.1977, pair_gm_us=0.22094, density_10khz_nv=525.41, pair_floor_uv=13.238, input_noise_uv=39.463, input_noise_lsb=0.20207
-   row comparator_noise, met on the schematic: 0.202066 LSB rms (at most 0.5) at slow_cold
+   comparator_noise slow_cold: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=57.318, pole=657.72, switch_ratio_1meg=4.0507, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=0.082133, op_less_sweep_stage1_mv=-0.0023154, switch_drop_uv=-0.0022332, stage1_v=0.29762, mirror_v=0.25829, stage1_gain_db=57.318, pole_khz=0.65772, density_10khz_nv=505.07, switch_pole_mhz=4.0507, input_noise_uv=28.111, input_noise_lsb=0.14394
+   row comparator_noise, met on the schematic: 0.143938 LSB rms (at most 0.5) at slow_cold
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_cold_high``::
 
-   comparator_noise slow_cold_high: coarse=-3.75e-05, fine=-3.5296e-05, gain_low=53.431, pole=1161.6, trip_offset_uv=-35.296, stage1_v=0.29959, mirror_v=0.25559, stage1_gain_db=53.431, pole_khz=1.1616, pair_gm_us=0.22133, density_10khz_nv=525.02, pair_floor_uv=13.027, input_noise_uv=39.109, input_noise_lsb=0.20025
-   row comparator_noise, met on the schematic: 0.200252 LSB rms (at most 0.5) at slow_cold_high
+   comparator_noise slow_cold_high: offset_at_trip=-3.4499e-05, source=-3.45e-05, stage1_sweep=0.29978, vrst_sweep=0.407, gain_low=57.875, pole=4888.4, switch_ratio_1meg=21.362, trip_offset_uv=-34.499, output_at_trip_v=9.7238e-08, op_less_sweep_vrst_uv=0.326, op_less_sweep_stage1_mv=-0.00099514, switch_drop_uv=-0.00090702, stage1_v=0.29978, mirror_v=0.25838, stage1_gain_db=57.875, pole_khz=4.8884, density_10khz_nv=504.19, switch_pole_mhz=21.362, input_noise_uv=108.06, input_noise_lsb=0.55331
+   row comparator_noise, missed on the schematic: 0.553311 LSB rms (at most 0.5) at slow_cold_high
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner fast_hot_low``::
 
-   comparator_noise fast_hot_low: coarse=-0.00036749, fine=-0.00036679, gain_low=35.254, pole=7939.7, trip_offset_uv=-366.79, stage1_v=0.15887, mirror_v=0.13597, stage1_gain_db=35.254, pole_khz=7.9397, pair_gm_us=0.17785, density_10khz_nv=646.46, pair_floor_uv=42.276, input_noise_uv=82.547, input_noise_lsb=0.42267
-   row comparator_noise, met on the schematic: 0.422666 LSB rms (at most 0.5) at fast_hot_low
+   comparator_noise fast_hot_low: offset_at_trip=0.00044341, source=0.00044341, stage1_sweep=0.15886, vrst_sweep=0.32742, gain_low=35.906, pole=10439, switch_ratio_1meg=24.429, trip_offset_uv=443.42, output_at_trip_v=0.13463, op_less_sweep_vrst_uv=0.40636, op_less_sweep_stage1_mv=-9.6013e-05, switch_drop_uv=-0.0047377, stage1_v=0.15886, mirror_v=0.11167, stage1_gain_db=35.906, pole_khz=10.439, density_10khz_nv=629.11, switch_pole_mhz=24.429, input_noise_uv=281.88, input_noise_lsb=1.4433
+   row comparator_noise, missed on the schematic: 1.44331 LSB rms (at most 0.5) at fast_hot_low
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_fast_passives``::
 
-   comparator_noise slow_fast_passives: coarse=-3.75e-05, fine=-3.8625e-05, gain_low=53.181, pole=1340.3, trip_offset_uv=-38.625, stage1_v=0.29796, mirror_v=0.2555, stage1_gain_db=53.181, pole_khz=1.3403, pair_gm_us=0.22094, density_10khz_nv=525.45, pair_floor_uv=14.003, input_noise_uv=40.699, input_noise_lsb=0.20839
-   row comparator_noise, met on the schematic: 0.208393 LSB rms (at most 0.5) at slow_fast_passives
+   comparator_noise slow_fast_passives: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=57.318, pole=658.07, switch_ratio_1meg=4.9243, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=0.06848, op_less_sweep_stage1_mv=-0.0020431, switch_drop_uv=-0.0022215, stage1_v=0.29762, mirror_v=0.25829, stage1_gain_db=57.318, pole_khz=0.65807, density_10khz_nv=505.05, switch_pole_mhz=4.9243, input_noise_uv=28.116, input_noise_lsb=0.14396
+   row comparator_noise, met on the schematic: 0.143964 LSB rms (at most 0.5) at slow_fast_passives
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner fast_slow_passives``::
 
-   comparator_noise fast_slow_passives: coarse=-0.00034245, fine=-0.00034131, gain_low=36.189, pole=7105.4, trip_offset_uv=-341.31, stage1_v=0.1607, mirror_v=0.13615, stage1_gain_db=36.189, pole_khz=7.1054, pair_gm_us=0.17842, density_10khz_nv=645.49, pair_floor_uv=39.935, input_noise_uv=82.919, input_noise_lsb=0.42457
-   row comparator_noise, met on the schematic: 0.424572 LSB rms (at most 0.5) at fast_slow_passives
+   comparator_noise fast_slow_passives: offset_at_trip=0.0004615, source=0.00046149, stage1_sweep=0.16067, vrst_sweep=0.32788, gain_low=36.934, pole=12112, switch_ratio_1meg=38.11, trip_offset_uv=461.5, output_at_trip_v=1.2739, op_less_sweep_vrst_uv=33.564, op_less_sweep_stage1_mv=-0.056655, switch_drop_uv=-0.0077322, stage1_v=0.16061, mirror_v=0.11185, stage1_gain_db=36.934, pole_khz=12.112, density_10khz_nv=627.88, switch_pole_mhz=38.11, input_noise_uv=328.09, input_noise_lsb=1.68
+   row comparator_noise, missed on the schematic: 1.67995 LSB rms (at most 0.5) at fast_slow_passives

@@ -43,12 +43,12 @@ The codes for 0, 50, 500, 950 and 0 pA were:
 
 | Corner | Netlist | Trim word | Untrimmed gain | Codes |
 |---|---|---|---|---|
-| tt | schematic | 17 | +1.01 % | 0, 13, 128, 243, 0 |
-| tt | extracted | 14 | −1.55 % | 0, 13, 128, 244, 0 |
-| slow_cold | extracted | 21 | +4.19 % | 1, 14, 128, 242, 1 |
-| fast_hot | extracted | 6 | −9.38 % | 0, 12, 128, 244, 0 |
+| tt | schematic | 17 | +1.40 % | 0, 13, 128, 244, 0 |
+| tt | extracted | 15 | −1.23 % | 0, 13, 127, 242, 0 |
+| slow_cold | extracted | 20 | +4.22 % | 1, 13, 129, 244, 1 |
+| fast_hot | extracted | 6 | −9.05 % | 0, 12, 128, 244, 0 |
 
-The schematic line comes from `signoff sim signoff/tonslope.toml channel --corner tt --schematic`, which simulates the core from its schematic without wire loads, at the commit before, which differs only in where the bench sources are kept.
+The schematic line comes from `signoff sim signoff/tonslope.toml channel --corner tt --schematic`, which simulates the core from its schematic without wire loads, on the commit that records the CI run's figures.
 
 The CPU time of each bench at tt, taken from the same run (the channel's as it printed it, the others by running the same run's decks again):
 
@@ -60,7 +60,7 @@ The CPU time of each bench at tt, taken from the same run (the channel's as it p
 | hold_leakage | 14.9 s | |
 | comparator_noise, on the next commit's deck | 14.0 s | |
 
-`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, with the same circuits and benches (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 45 to 122, hold leakage was at most 0.335 pA and comparator noise at most 0.425 LSB rms.
+`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the commit that records the CI run's figures (`doc/crossings.rst`). The reset crossing's 20 samples fell inside 43 to 102 and hold leakage was at most 0.332 pA. The comparator noise estimate read 0.14 LSB rms at the two slow-process crossings at 1.08 V, and 0.55, 1.44 and 1.68 at slow process with 1.32 V and at the two fast-process crossings, where it is the same unsteady figure as at fast_hot and stands in `signoff/pending`.
 
 ## Getting started
 
