@@ -1,47 +1,41 @@
 tonslope comparator input noise, drawn core
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vdd={vdd}
 * KLU is not reliable in .noise, so keep the Sparse solver
 .options sparse
 
-* supplies and reference
-vsupply vdd 0 {vdd}
-vlogic vddd 0 {vddd}
-iref vdd iref 50n
-rref iref 0 1g
-cref iref 0 1p
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+* the bench sources, whose start-up ramps are replaced by settled levels below
+.include $ROOT/benches/bench_sources.sp
+.csparam vddd={vddd}
 
-* photodiode and calibration current
-bpd pd 0 i = 2p * pow(2, (temper - 70) / 10)
-cpd pd 0 1p
-ical ical 0 500p
-rcal ical 0 1t
-ccal ical 0 1p
-
-* controls in the reset: node on vrst, photodiode and ICAL on vclamp
+* controls in the reset: node on vrst, photodiode and ICAL on vclamp, ramp parked
 vrst rst_in 0 {vddd}
 vclamp pd_clamp_in 0 {vddd}
 vdump cal_dump_in 0 {vddd}
 vpdint pd_int_in 0 0
 vcalint cal_int_in 0 0
-xbrst rst rst_in vddd 0 sg13g2_buf_1
-xbpdint pd_int pd_int_in vddd 0 sg13g2_buf_1
-xbclamp pd_clamp pd_clamp_in vddd 0 sg13g2_buf_1
-xbcalint cal_int cal_int_in vddd 0 sg13g2_buf_1
-xbdump cal_dump cal_dump_in vddd 0 sg13g2_buf_1
+vpre ramp_pre_in 0 0
+vrun ramp_run_in 0 0
+vtrim0 trim0_in 0 0
+vtrim1 trim1_in 0 0
+vtrim2 trim2_in 0 0
+vtrim3 trim3_in 0 0
+vtrim4 trim4_in 0 0
 
 * offset and noise source in series with the core's vrst, which the reset switch
 * passes to int, while ramp sits on the bias's vrst
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
 vint vrst_core vrst 0 ac 1
 vramp ramp vrst 0
-xcore vdd 0 pd ical vbp vbpc vbnc vrst_core vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp_out
+xcore vdd 0 pd ical vbp vbpc vbnc vrst_core vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp
 + tonslope_core
-xbcmp cmp cmp_out vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+alter vsupply dc=$&vdd
+alter vlogic dc=$&vddd
+alter iref dc=50n
+alter ical dc=500p
 * The operating point at the trip falls back to a transient op, whose default
 * 10 us leaves the nA bias unsettled, so it runs for 2 ms.
 optran 1 1 1 1u 2m 0
@@ -55,21 +49,26 @@ echo "comparator_noise: searching the trip point"
 dc vint -5m 5m 1u
 let offset = v(xcore.int) - v(ramp)
 let drive = v(vrst_core) - v(vrst)
-meas dc offset_at_trip find offset when v(cmp_out)=half
-meas dc source find drive when v(cmp_out)=half
-meas dc stage1_sweep find v(xcore.xcomparator_stage1) when v(cmp_out)=half
-meas dc vrst_sweep find v(vrst) when v(cmp_out)=half
+meas dc offset_at_trip find offset when v(cmp)=half
+meas dc source find drive when v(cmp)=half
+meas dc stage1_sweep find v(xcore.xcomparator_stage1) when v(cmp)=half
+meas dc vrst_sweep find v(vrst) when v(cmp)=half
 set trip = $&offset_at_trip
 set source = $&source
 set stage1_sweep = $&stage1_sweep
 set vrst_sweep = $&vrst_sweep
 
-* operating point at the trip
-alter vint dc = $source
+* operating point 100 uV before the trip, with the ramp above the node
+* At the trip itself the later stages' gain closes a loop through the
+* extracted coupling back to stage1, and the small-signal figure there is not
+* a stable number at fast_hot, so the estimate is taken where stage1 is still
+* linear and the output side has settled at its rail.
+let approach = $source - 100u
+alter vint dc = $&approach
 op
 set stage1_v = $&v(xcore.xcomparator_stage1)
 set mirror_v = $&v(xcore.xcomparator_mirror)
-set output_v = $&v(cmp_out)
+set output_v = $&v(cmp)
 let vrst_error = (v(vrst) - $vrst_sweep) * 1e6
 let stage1_error = (v(xcore.xcomparator_stage1) - $stage1_sweep) * 1e3
 set vrst_error = $&vrst_error

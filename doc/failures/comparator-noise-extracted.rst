@@ -160,3 +160,17 @@ Device numbers
    layout with the ramp stack, ``signoff sim signoff/tonslope.toml
    comparator_noise --corner CORNER`` gives 0.102, 0.144 and 1.687 LSB rms
    at tt, slow_cold and fast_hot.
+
+Estimate taken before the trip
+   With the deck on the bench sources (settled levels set in its control
+   block) the figure at the trip read 30824 LSB rms at fast_hot, the same
+   ill-conditioned number. The deck now takes the operating point 100 uV
+   before the trip, with the ramp above the node as in a read before its
+   crossing. There stage1 is still linear (31 mV, 42 mV and 7 mV below its
+   trip level at tt, slow_cold and fast_hot) and the output side sits at
+   its rail, so the loop through the extracted coupling is open. The
+   figure then holds within 0.21 to 0.25 LSB rms at tt and 0.31 to
+   0.35 at fast_hot for 50, 100 and 200 uV before the trip. With 100 uV,
+   ``signoff sim signoff/tonslope.toml comparator_noise --corner CORNER``
+   gives 0.231, 0.218 and 0.314 LSB rms at tt, slow_cold and fast_hot,
+   with stage1's gain at 47.5, 48.7 and 35.4 dB.

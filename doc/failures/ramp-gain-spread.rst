@@ -88,7 +88,16 @@ Attempts
       (word)                             10         16         3
    6. 101 units, drawn core              +0.05 %    +6.04 %    -7.16 %
       (word)                             13         20         5
+   7. 103 units, fixed ICAL gate and     -         +6.28 %    -7.30 %
+      the ramp side's stack (word)                  22         8
    ====================================  =========  =========  =========
+
+   Attempt 7 tried to centre the words that the ramp's own 3 sigma
+   (1.8 %) gives. With 101 units the same circuit picks 20 and 6 at
+   slow_cold and fast_hot, and 14 to 26 and 1 to 11 at 3 sigma either
+   way. With 103 units the picks are 22 and 8, and 16 to 29 and 3 to 13.
+   The two corners' 3 sigma words span 26 words against the 25 of 3 to 28,
+   so no diode size holds both, and the diode stays at 101 units.
 
    Attempts 5 and 6 simulate the drawn core from its extraction, with the
    model of ``model-agreement.rst``, from ``signoff sim /tmp/model.toml
