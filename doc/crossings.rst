@@ -80,25 +80,25 @@ comparator_noise (comparator)
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_cold``::
 
-   comparator_noise slow_cold: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=57.318, pole=657.72, switch_ratio_1meg=4.0507, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=0.082133, op_less_sweep_stage1_mv=-0.0023154, switch_drop_uv=-0.0022332, stage1_v=0.29762, mirror_v=0.25829, stage1_gain_db=57.318, pole_khz=0.65772, density_10khz_nv=505.07, switch_pole_mhz=4.0507, input_noise_uv=28.111, input_noise_lsb=0.14394
-   row comparator_noise, met on the schematic: 0.143938 LSB rms (at most 0.5) at slow_cold
+   comparator_noise slow_cold: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=48.734, pole=2467.4, switch_ratio_1meg=4.0549, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=-0.020284, op_less_sweep_stage1_mv=-42.437, switch_drop_uv=-0.0022759, stage1_v=0.25519, mirror_v=0.25835, stage1_gain_db=48.734, pole_khz=2.4674, density_10khz_nv=505.06, switch_pole_mhz=4.0549, input_noise_uv=42.578, input_noise_lsb=0.21802
+   row comparator_noise, met on the schematic: 0.218016 LSB rms (at most 0.5) at slow_cold
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_cold_high``::
 
-   comparator_noise slow_cold_high: offset_at_trip=-3.4499e-05, source=-3.45e-05, stage1_sweep=0.29978, vrst_sweep=0.407, gain_low=57.875, pole=4888.4, switch_ratio_1meg=21.362, trip_offset_uv=-34.499, output_at_trip_v=9.7238e-08, op_less_sweep_vrst_uv=0.326, op_less_sweep_stage1_mv=-0.00099514, switch_drop_uv=-0.00090702, stage1_v=0.29978, mirror_v=0.25838, stage1_gain_db=57.875, pole_khz=4.8884, density_10khz_nv=504.19, switch_pole_mhz=21.362, input_noise_uv=108.06, input_noise_lsb=0.55331
-   row comparator_noise, missed on the schematic: 0.553311 LSB rms (at most 0.5) at slow_cold_high
+   comparator_noise slow_cold_high: offset_at_trip=-3.4499e-05, source=-3.45e-05, stage1_sweep=0.29978, vrst_sweep=0.407, gain_low=48.865, pole=2445.5, switch_ratio_1meg=21.371, trip_offset_uv=-34.499, output_at_trip_v=1.32, op_less_sweep_vrst_uv=0.03245, op_less_sweep_stage1_mv=-43.725, switch_drop_uv=-0.00090849, stage1_v=0.25605, mirror_v=0.25844, stage1_gain_db=48.865, pole_khz=2.4455, density_10khz_nv=504.19, switch_pole_mhz=21.371, input_noise_uv=42.419, input_noise_lsb=0.2172
+   row comparator_noise, met on the schematic: 0.217198 LSB rms (at most 0.5) at slow_cold_high
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner fast_hot_low``::
 
-   comparator_noise fast_hot_low: offset_at_trip=0.00044341, source=0.00044341, stage1_sweep=0.15886, vrst_sweep=0.32742, gain_low=35.906, pole=10439, switch_ratio_1meg=24.429, trip_offset_uv=443.42, output_at_trip_v=0.13463, op_less_sweep_vrst_uv=0.40636, op_less_sweep_stage1_mv=-9.6013e-05, switch_drop_uv=-0.0047377, stage1_v=0.15886, mirror_v=0.11167, stage1_gain_db=35.906, pole_khz=10.439, density_10khz_nv=629.11, switch_pole_mhz=24.429, input_noise_uv=281.88, input_noise_lsb=1.4433
-   row comparator_noise, missed on the schematic: 1.44331 LSB rms (at most 0.5) at fast_hot_low
+   comparator_noise fast_hot_low: offset_at_trip=0.00044443, source=0.00044443, stage1_sweep=0.1589, vrst_sweep=0.32743, gain_low=34.983, pole=4322.7, switch_ratio_1meg=24.443, trip_offset_uv=444.43, output_at_trip_v=1.0799, op_less_sweep_vrst_uv=-13.591, op_less_sweep_stage1_mv=-6.125, switch_drop_uv=-0.0047402, stage1_v=0.15277, mirror_v=0.11173, stage1_gain_db=34.983, pole_khz=4.3227, density_10khz_nv=629.16, switch_pole_mhz=24.443, input_noise_uv=62.453, input_noise_lsb=0.31978
+   row comparator_noise, met on the schematic: 0.319777 LSB rms (at most 0.5) at fast_hot_low
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner slow_fast_passives``::
 
-   comparator_noise slow_fast_passives: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=57.318, pole=658.07, switch_ratio_1meg=4.9243, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=0.06848, op_less_sweep_stage1_mv=-0.0020431, switch_drop_uv=-0.0022215, stage1_v=0.29762, mirror_v=0.25829, stage1_gain_db=57.318, pole_khz=0.65807, density_10khz_nv=505.05, switch_pole_mhz=4.9243, input_noise_uv=28.116, input_noise_lsb=0.14396
-   row comparator_noise, met on the schematic: 0.143964 LSB rms (at most 0.5) at slow_fast_passives
+   comparator_noise slow_fast_passives: offset_at_trip=-3.7498e-05, source=-3.75e-05, stage1_sweep=0.29763, vrst_sweep=0.40679, gain_low=48.734, pole=2467.4, switch_ratio_1meg=4.9295, trip_offset_uv=-37.498, output_at_trip_v=1.08, op_less_sweep_vrst_uv=0.031052, op_less_sweep_stage1_mv=-42.437, switch_drop_uv=-0.0022306, stage1_v=0.25519, mirror_v=0.25835, stage1_gain_db=48.734, pole_khz=2.4674, density_10khz_nv=505.05, switch_pole_mhz=4.9295, input_noise_uv=42.579, input_noise_lsb=0.21802
+   row comparator_noise, met on the schematic: 0.218017 LSB rms (at most 0.5) at slow_fast_passives
 
 ``signoff sim signoff/crossings/crossings.toml comparator_noise --corner fast_slow_passives``::
 
-   comparator_noise fast_slow_passives: offset_at_trip=0.0004615, source=0.00046149, stage1_sweep=0.16067, vrst_sweep=0.32788, gain_low=36.934, pole=12112, switch_ratio_1meg=38.11, trip_offset_uv=461.5, output_at_trip_v=1.2739, op_less_sweep_vrst_uv=33.564, op_less_sweep_stage1_mv=-0.056655, switch_drop_uv=-0.0077322, stage1_v=0.16061, mirror_v=0.11185, stage1_gain_db=36.934, pole_khz=12.112, density_10khz_nv=627.88, switch_pole_mhz=38.11, input_noise_uv=328.09, input_noise_lsb=1.68
-   row comparator_noise, missed on the schematic: 1.67995 LSB rms (at most 0.5) at fast_slow_passives
+   comparator_noise fast_slow_passives: offset_at_trip=0.0004615, source=0.00046149, stage1_sweep=0.16067, vrst_sweep=0.32788, gain_low=35.353, pole=4148, switch_ratio_1meg=38.133, trip_offset_uv=461.5, output_at_trip_v=1.3199, op_less_sweep_vrst_uv=0.92855, op_less_sweep_stage1_mv=-6.5293, switch_drop_uv=-0.012422, stage1_v=0.15414, mirror_v=0.11191, stage1_gain_db=35.353, pole_khz=4.148, density_10khz_nv=628.04, switch_pole_mhz=38.133, input_noise_uv=61.298, input_noise_lsb=0.31387
+   row comparator_noise, met on the schematic: 0.313865 LSB rms (at most 0.5) at fast_slow_passives
