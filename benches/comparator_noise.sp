@@ -42,7 +42,7 @@ optran 1 1 1 1u 2m 0
 let half = vdd/2
 echo "comparator_noise: estimate from .noise"
 
-* find the trip point of cmp_out in one sweep from well below it
+* find the trip point of cmp in one sweep from well below it
 * A sweep that starts near the trip fails to converge there, and its fallback
 * leaves the bias unsettled, so the whole range is swept in 1 uV steps.
 echo "comparator_noise: searching the trip point"
@@ -51,12 +51,8 @@ let offset = v(xcore.int) - v(ramp)
 let drive = v(vrst_core) - v(vrst)
 meas dc offset_at_trip find offset when v(cmp)=half
 meas dc source find drive when v(cmp)=half
-meas dc stage1_sweep find v(xcore.xcomparator_stage1) when v(cmp)=half
-meas dc vrst_sweep find v(vrst) when v(cmp)=half
 set trip = $&offset_at_trip
 set source = $&source
-set stage1_sweep = $&stage1_sweep
-set vrst_sweep = $&vrst_sweep
 
 * operating point 100 uV before the trip, with the ramp above the node
 * At the trip itself the later stages' gain closes a loop through the
@@ -64,7 +60,12 @@ set vrst_sweep = $&vrst_sweep
 * a stable number at fast_hot, so the estimate is taken where stage1 is still
 * linear and the output side has settled at its rail.
 let approach = $source - 100u
-alter vint dc = $&approach
+set approach = $&approach
+meas dc stage1_sweep find v(xcore.xcomparator_stage1) at=$approach
+meas dc vrst_sweep find v(vrst) at=$approach
+set stage1_sweep = $&stage1_sweep
+set vrst_sweep = $&vrst_sweep
+alter vint dc = $approach
 op
 set stage1_v = $&v(xcore.xcomparator_stage1)
 set mirror_v = $&v(xcore.xcomparator_mirror)
@@ -93,7 +94,7 @@ set switch_pole = $&switch_pole
 
 * noise at the first-stage output, referred through the low-frequency gain
 * ngspice has no periodic noise analysis and its devices are silent in transient,
-* so the figure is a small-signal estimate at the trip point.
+* so the figure is a small-signal estimate near the trip point.
 * The band is the first stage's own pole, because stage two and the inverter
 * are much faster, so the integral up to 100 MHz covers pi/2 times the pole.
 * The lower edge of 100 Hz is below 1/(2 pi T) for the 0.2 to 0.6 ms between
@@ -117,7 +118,7 @@ let pole_khz = $pole/1e3
 let switch_pole_mhz = $switch_pole/1e6
 let density_nv = $density*1e9
 echo "trip_offset_uv = $&trip_uv"
-echo "output_at_trip_v = $output_v"
+echo "output_at_estimate_v = $output_v"
 echo "op_less_sweep_vrst_uv = $vrst_error"
 echo "op_less_sweep_stage1_mv = $stage1_error"
 echo "switch_drop_uv = $switch_drop"
