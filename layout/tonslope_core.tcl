@@ -126,9 +126,9 @@ set connections {
 # gap (um), then the units from left to right as DEVICE.N. Every row has a tie
 # stripe along its foot, and an upright row one up each side. The mirror load
 # and the input pair are common-centroid in one dimension between dummies, with
-# the ramp side's eight units spread about MINT's two. The pair
-# row sits under the row of switches, so that int's two tracks meet between
-# them next to the capacitor.
+# the ramp side's eight units spread about MINT's two. The pair row sits under
+# the row of switches, so that int's two tracks meet between them next to the
+# capacitor.
 set rows {
     long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MBN.1 MCAL.1 MCLA.1}
     pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MBL.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1

@@ -7,7 +7,7 @@
 * photodiode at the clamp, then 23 with it on the node): dark current alone, with
 * 500 pA more, with ICAL on, and with ICAL and 500 pA
 * The first reset lasts 600 us, because ICAL's pin charges its 1 pF through the
-* common gate's own 500 pA, with a time constant near 80 us, and must have settled
+* common gate's own 500 pA, with a time constant of 70 to 85 us, and must have settled
 * before ICAL joins the node.
 vrst rst_in 0 pwl(0 0 10u {vddd} 600u {vddd} 600.005u 0 716u 0 716.005u {vddd} 740u {vddd} 740.005u 0
 + 856u 0 856.005u {vddd} 880u {vddd} 880.005u 0 996u 0 996.005u {vddd} 1020u {vddd} 1020.005u 0)
