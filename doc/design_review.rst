@@ -10,7 +10,8 @@ found in release 2's own runs.
 
 The *Covered by* column names the run or test that shows the fix. Its figures come
 from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
-on 2026-12-21, at commit "Keep the bench sources in one file", on the extracted core. Where it names a
+on 2026-12-21, at commit "Say what the vstart step leaves on the window with the single load", on the
+extracted core, unless a row names its own run. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -41,7 +42,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        steps before their read.
      - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
        channel bench at every corner. Both resets settle (worst −17.3 µV at
-       slow_cold) and the two reads start within 1.5 µV.
+       slow_cold) and the two reads start within 2.6 µV.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -65,7 +66,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        non-inverting buffer (``sg13g2_buf_1``). Each switch cell makes its own
        complement.
      - Rows reset_gate_on, precharge_gate_on, pd_int_gate_on, reset_gate_off,
-       run_gate_off and pd_clamp_gate_off at every corner. 500 pA reads 129 at tt.
+       run_gate_off and pd_clamp_gate_off at every corner. 500 pA reads 127 at tt.
    * - R6
      - With a short rst_n the bias has not settled at the first rst fall, and the
        first dark code reads 255.
@@ -123,7 +124,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        is the only steering device on int. The reset dummy was removed. Breakdown
        by device in ``doc/failures/hold-leakage.rst``.
      - hold_leakage at every corner on the extracted core, in ``tonslope.toml``
-       (0.074 to 0.340 pA) and alone in ``core.toml``.
+       (0.073 to 0.337 pA) and alone in ``core.toml``.
    * - V2
      - The reset crossing spread with sigma 23 steps, and at slow_cold with 1.32 V
        3 of 20 samples never crossed inside the 128-step reset read.
@@ -144,7 +145,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The int-side input no longer goes into triode in the hold, so its gate
        current and its coupling fell by about ten times. The model carries what is
        left from a block run of the core with the ramp running.
-     - displacement_nonproportional at every corner (−15.5 to −26.6 µV).
+     - displacement_nonproportional at every corner (−15.4 to −26.5 µV).
    * - V4
      - Untrimmed, slow_cold read 10 % high and fast_hot 13 % low, and the corners
        alone filled the trim range between words 3 and 28.
@@ -152,7 +153,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The ramp's 50:1 mirror rebuilt from identical stacks, trim switches shrunk,
        the untrimmed ramp centred between the corners on the drawn core, the bias's
        iramp copy enlarged for matching.
-     - trim_word_range at every corner (words 14, 21 and 6). The spread over
+     - trim_word_range at every corner (words 15, 20 and 6). The spread over
        mismatch is listed in ``signoff/pending``.
    * - V5
      - The node's dummy had its gate at vss and cancelled no reset charge.
@@ -172,8 +173,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - CI time
      - Four parallel one-thread conversion runs, each with its own discarded
        conversion, after the block runs.
-     - The bench prints ``cpu_s`` (block runs plus its longest run, 343 to 345 s)
-       and ``cpu_total_s`` (915 to 923 s).
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 338 to 340 s)
+       and ``cpu_total_s`` (897 to 906 s).
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only
