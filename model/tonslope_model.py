@@ -13,6 +13,8 @@ INTEGRATION_TIME = 100e-6
 SIGNAL_READ_STEPS = 384
 RESET_READ_STEPS = 128
 CAL_TARGET = 128
+CLOSE_MARGIN = 3
+CLOSE_PAIRS = 32
 TRIM_BITS = 5
 UNTRIMMED_WORD = 16
 
@@ -90,12 +92,17 @@ def read_distances(parameters, photocurrent, calibrating=False):
     return signal, reset
 
 
-def raw_code(parameters, photocurrent, word, calibrating=False):
-    """Count of the signal read less that of the reset read, signed and not limited."""
+def read_counts(parameters, photocurrent, word, calibrating=False):
+    """Samples with cmp high in the signal read and in the reset read."""
     step = ramp_step(parameters, word)
     signal_distance, reset_distance = read_distances(parameters, photocurrent, calibrating)
-    signal = read_count(signal_distance, step, SIGNAL_READ_STEPS)
-    reset = read_count(reset_distance, step, RESET_READ_STEPS)
+    return (read_count(signal_distance, step, SIGNAL_READ_STEPS),
+            read_count(reset_distance, step, RESET_READ_STEPS))
+
+
+def raw_code(parameters, photocurrent, word, calibrating=False):
+    """Count of the signal read less that of the reset read, signed and not limited."""
+    signal, reset = read_counts(parameters, photocurrent, word, calibrating)
     return signal - reset
 
 
@@ -110,15 +117,31 @@ def calibration_difference(parameters, word, background=0.0):
     return with_cal - without
 
 
-def pick_trim(parameters, background_pa=0.0):
-    """Noise-free power-up search, five bits from the top."""
-    background = background_pa * 1e-12
+def search_trim(pair_difference):
+    """Power-up search, five bits from the top, as the sequencer runs it.
+
+    pair_difference(word) runs one new pair of conversions at that word and
+    gives A - B. A difference within CLOSE_MARGIN of the target is followed
+    by more pairs, and the bit is decided on the sum of CLOSE_PAIRS pairs.
+    """
     word = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = word | (1 << bit)
-        if calibration_difference(parameters, trial, background) >= CAL_TARGET:
+        difference = pair_difference(trial)
+        if abs(difference - CAL_TARGET) <= CLOSE_MARGIN:
+            total = difference + sum(pair_difference(trial) for _ in range(CLOSE_PAIRS - 1))
+            keep = total >= CAL_TARGET * CLOSE_PAIRS
+        else:
+            keep = difference >= CAL_TARGET
+        if keep:
             word = trial
     return word
+
+
+def pick_trim(parameters, background_pa=0.0):
+    """Noise-free power-up search."""
+    background = background_pa * 1e-12
+    return search_trim(lambda word: calibration_difference(parameters, word, background))
 
 
 def gain_pct(parameters, word):

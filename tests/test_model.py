@@ -351,3 +351,37 @@ def test_deck_runs_at_the_asked_word(tmp_path, monkeypatch):
     assert figures["trim_word"] == 7
     with pytest.raises(block_runs.BlockRunError, match="no trim word"):
         block_runs.run_deck("node_integration", tmp_path, trim=7)
+
+
+def test_search_repeats_close_steps():
+    print("checking the search's repeats on close steps")
+
+    def scripted(differences):
+        queue = list(differences)
+        words = []
+
+        def pair(word):
+            words.append(word)
+            return queue.pop(0)
+        return pair, words, queue
+
+    # far steps decide on one pair: keep 16, drop 24, keep 20, drop 22, keep 21
+    pair, words, queue = scripted([140, 100, 135, 120, 200])
+    assert model.search_trim(pair) == 21
+    assert words == [16, 24, 20, 22, 21] and not queue
+
+    # a close first pair (126) is decided on 32 pairs, which sum above 4096 here
+    close = [126] + [129] * 31
+    pair, words, queue = scripted(close + [100, 100, 100, 100])
+    assert model.search_trim(pair) == 16
+    assert words == [16] * 32 + [24, 20, 18, 17] and not queue
+
+    # and below it here, so the bit is dropped
+    pair, words, queue = scripted([131] + [127] * 31 + [100] * 4)
+    assert model.search_trim(pair) == 0
+
+    # 125 and 131 are close, 124 and 132 are not
+    for difference, pairs in ((124, 1), (125, 32), (131, 32), (132, 1)):
+        pair, words, queue = scripted([difference] * pairs + [0] * 4)
+        model.search_trim(pair)
+        assert words.count(16) == pairs and not queue
