@@ -2,6 +2,7 @@
 
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
