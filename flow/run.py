@@ -171,7 +171,7 @@ def main():
         print(f"flow: {stage}", flush=True)
         run(make + [stage], log)
     flow_cpu = child_cpu_seconds() - cpu_start
-    print(f"flow: stages took {flow_cpu:.0f} s of CPU, {time.monotonic() - wall_start:.0f} s of wall time",
+    print(f"flow: stages took {flow_cpu:.1f} s of CPU, {time.monotonic() - wall_start:.0f} s of wall time",
           flush=True)
 
     # time the final database at both corners
