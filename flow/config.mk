@@ -39,5 +39,5 @@ export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)fill.tcl
 
-# Leave out the decap cells, whose Metal1 the router does not see after filling.
+# Leave out the decap cells, whose supply Metal1 reaches into the middle of the row.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -196,7 +196,7 @@ def main():
     markers = count_markers(read_report(reports / "5_route_drc.rpt"))
     total_cpu = child_cpu_seconds() - cpu_start
 
-    # figures
+    # print the figures
     for corner in CORNERS:
         print(f"flow: {corner} corner, setup slack {figures[f'setup_slack_{corner}_ns']:.4f} ns,"
               f" hold slack {figures[f'hold_slack_{corner}_ns']:.4f} ns")

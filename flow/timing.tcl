@@ -40,14 +40,14 @@ foreach corner {slow fast} {
   report_checks -corner $corner -path_delay min -group_path_count 1
 }
 
-# worst slack of each corner, in ns
+# print the worst slack of each corner, in ns
 foreach corner {slow fast} {
   set scene [sta::find_scene $corner]
   puts "flow: $corner setup_slack_ns [sta::format_time [sta::worst_slack_scene $scene max] 4]"
   puts "flow: $corner hold_slack_ns [sta::format_time [sta::worst_slack_scene $scene min] 4]"
 }
 
-# antenna check of the routed wires
+# check the routed wires for antennas
 set antenna_nets [check_antennas]
 puts "flow: antenna_violations $antenna_nets"
 

@@ -8,7 +8,7 @@ create_clock -name clk -period $clock_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# drive and load at the ports
+# set the drive and load at the ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [delete_from_list [all_inputs] [get_ports clk]]
 set_load 0.01 [all_outputs]
 

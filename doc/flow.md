@@ -56,7 +56,7 @@ The settings that differ from the platform's defaults are listed below.
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | the kit's Liberty limits fanout to 8, clock nets included |
 | `MAKE_TRACKS` | 0.48 µm across and 0.42 µm up, Metal1 to Metal5 | the platform's tracks miss the site grid (0.48 by 3.78 µm) |
 | `FASTROUTE_TCL` | layer adjustment 0.3 | reserves tracks for the detailed router, which then converges in a few iterations |
-| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells, whose Metal1 the router would not see |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells, whose supply Metal1 reaches into the middle of the row |
 | `PRE_DETAIL_ROUTE_TCL` | `flow/fill.tcl` | fillers are placed before detailed routing, so its DRC markers cover them |
 
 The stock clock-tree step repairs timing itself. The flow does not source the SDC again after the tree is built (`SKIP_CTS_REPAIR_TIMING` with a `POST_CTS_TCL`), because the port budgets count from the clock's source and not from the mean arrival at the registers.
