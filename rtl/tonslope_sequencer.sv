@@ -33,11 +33,25 @@ module tonslope_sequencer (
     localparam logic [9:0] POWER_UP_CLOCKS = 10'd64;
     localparam logic [4:0] TRIM_DEFAULT    = 5'b10000;
 
+    // search targets: A - B against 128, and the sum of 32 close pairs against 128 x 32
+    localparam logic signed [10:0] CAL_TARGET   = 11'sd128;
+    localparam logic signed [10:0] CLOSE_LOW    = 11'sd125;
+    localparam logic signed [10:0] CLOSE_HIGH   = 11'sd131;
+    localparam logic        [4:0]  CLOSE_LAST   = 5'd31;
+    localparam logic signed [15:0] CLOSE_TARGET = 16'sd4096;
+
     typedef enum logic [1:0] {
         WAIT    = 2'd0,
         IDLE    = 2'd1,
         CONVERT = 2'd2
     } mode_t;
+
+    typedef enum logic [1:0] {
+        SEARCH_OFF   = 2'd0,
+        SEARCH_START = 2'd1,
+        SEARCH_A     = 2'd2,
+        SEARCH_B     = 2'd3
+    } search_t;
 
     mode_t             mode, mode_next;
     logic        [9:0] step, step_next;
@@ -48,9 +62,29 @@ module tonslope_sequencer (
     logic              discard, discard_next;
     logic              trim_loaded;
 
+    logic        [1:0] convert_sync, trim_load_sync;
+    logic              convert_synced, trim_load_synced;
+    logic              trim_load_last;
+
+    search_t            search, search_next;
+    logic         [4:0] word, word_next;
+    logic         [4:0] bit_mask, bit_mask_next;
+    logic         [4:0] trim_next;
+    logic signed  [9:0] count_a, count_a_next;
+    logic signed [15:0] close_sum, close_sum_next;
+    logic         [4:0] close_pairs, close_pairs_next;
+    logic signed [10:0] difference;
+    logic signed [15:0] difference_wide;
+    logic signed [15:0] close_total;
+    logic               last_bit;
+    logic               close;
+    logic               decide, keep;
+    logic               search_done;
+
     logic convert_rise;
-    logic first_clock;
+    logic settle_end;
     logic trim_loading;
+    logic trim_reload;
     logic conversion_end;
     logic deliver;
     logic signal_reading;
@@ -61,14 +95,25 @@ module tonslope_sequencer (
     logic rst_next, pd_int_next, pd_clamp_next, cal_int_next, cal_dump_next;
     logic ramp_pre_next, ramp_run_next;
 
-    // Tie calibrating low until the trim search drives it.
-    assign calibrating = 1'b0;
+    // Pass the host inputs through two flops each, so that the host may
+    // drive them from any clock. trim_in is taken only while trim_load has
+    // been high for two clocks, so it must be steady by then.
+    assign convert_synced   = convert_sync[1];
+    assign trim_load_synced = trim_load_sync[1];
 
-    assign convert_rise   = convert && !convert_last;
-    assign first_clock    = (mode == WAIT) && (step == 10'd0);
-    assign trim_loading   = first_clock && trim_load;
+    assign calibrating = (search == SEARCH_A);
+
+    assign convert_rise   = convert_synced && !convert_last;
+    assign settle_end     = (mode == WAIT) && (step == POWER_UP_CLOCKS);
+    assign trim_loading   = settle_end && trim_load_synced;
     assign conversion_end = (mode == CONVERT) && (step == RESULT_STEP - 10'd1);
-    assign deliver        = conversion_end && !discard;
+    assign deliver        = conversion_end && !discard && (search == SEARCH_OFF);
+
+    // A later rise of trim_load, once calibrated is high, takes trim_in at
+    // once and discards the conversion in progress (or the next one when
+    // idle). While calibrated is low it is ignored, so it cannot cut into
+    // the search.
+    assign trim_reload = trim_load_synced && !trim_load_last && calibrated;
 
     assign signal_reading = (mode == CONVERT) && (step >= SIGNAL_READ_START)
                             && (step < NODE_RESET_START);
@@ -86,8 +131,86 @@ module tonslope_sequencer (
         discard_next = discard;
         if (conversion_end)
             discard_next = 1'b0;
-        if (convert_rise || trim_loading)
+        if (convert_rise || trim_loading || trim_reload)
             discard_next = 1'b1;
+    end
+
+    // judge the search's pairs
+    assign difference      = {count_a[9], count_a} - {count_next[9], count_next};
+    assign difference_wide = {{5{difference[10]}}, difference};
+    assign close_total     = close_sum + difference_wide;
+    assign last_bit        = bit_mask[0];
+    assign close           = (difference >= CLOSE_LOW) && (difference <= CLOSE_HIGH);
+
+    always_comb begin
+        search_next      = search;
+        word_next        = word;
+        bit_mask_next    = bit_mask;
+        trim_next        = trim;
+        count_a_next     = count_a;
+        close_sum_next   = close_sum;
+        close_pairs_next = close_pairs;
+        decide           = 1'b0;
+        keep             = 1'b0;
+        search_done      = 1'b0;
+
+        if (trim_loading)
+            trim_next = trim_in;
+        else if (settle_end)
+            search_next = SEARCH_START;
+
+        if (trim_reload)
+            trim_next = trim_in;
+
+        if (conversion_end) begin
+            case (search)
+                SEARCH_START: begin
+                    search_next   = SEARCH_A;
+                    word_next     = 5'd0;
+                    bit_mask_next = 5'b10000;
+                    trim_next     = 5'b10000;
+                end
+                SEARCH_A: begin
+                    search_next  = SEARCH_B;
+                    count_a_next = count_next;
+                end
+                SEARCH_B: begin
+                    search_next = SEARCH_A;
+                    if (close_pairs != 5'd0) begin
+                        if (close_pairs == CLOSE_LAST) begin
+                            decide = 1'b1;
+                            keep   = close_total >= CLOSE_TARGET;
+                        end else begin
+                            close_sum_next   = close_total;
+                            close_pairs_next = close_pairs + 5'd1;
+                        end
+                    end else if (close) begin
+                        close_sum_next   = difference_wide;
+                        close_pairs_next = 5'd1;
+                    end else begin
+                        decide = 1'b1;
+                        keep   = difference >= CAL_TARGET;
+                    end
+                end
+                default: ;
+            endcase
+        end
+
+        // Move to the next bit, or end the search with the final word.
+        if (decide) begin
+            close_sum_next   = 16'sd0;
+            close_pairs_next = 5'd0;
+            if (keep)
+                word_next = word | bit_mask;
+            bit_mask_next = bit_mask >> 1;
+            if (last_bit) begin
+                search_next = SEARCH_OFF;
+                trim_next   = word_next;
+                search_done = 1'b1;
+            end else begin
+                trim_next = word_next | bit_mask_next;
+            end
+        end
     end
 
     // advance the sequence
@@ -109,7 +232,7 @@ module tonslope_sequencer (
             CONVERT: begin
                 if (step == RESULT_STEP) begin
                     step_next = 10'd0;
-                    if (!request_next && !convert)
+                    if (!request_next && !convert_synced && (search == SEARCH_OFF))
                         mode_next = IDLE;
                 end
             end
@@ -209,11 +332,43 @@ module tonslope_sequencer (
             step         <= step_next;
             count        <= count_next;
             counting     <= counting_next;
-            convert_last <= convert;
+            convert_last <= convert_synced;
             request      <= request_next;
             discard      <= discard_next;
             if (trim_loading)
                 trim_loaded <= 1'b1;
+        end
+    end
+
+    // host input synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            convert_sync   <= 2'b00;
+            trim_load_sync <= 2'b00;
+            trim_load_last <= 1'b0;
+        end else begin
+            convert_sync   <= {convert_sync[0], convert};
+            trim_load_sync <= {trim_load_sync[0], trim_load};
+            trim_load_last <= trim_load_synced;
+        end
+    end
+
+    // search state
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            search      <= SEARCH_OFF;
+            word        <= 5'd0;
+            bit_mask    <= 5'b10000;
+            count_a     <= 10'sd0;
+            close_sum   <= 16'sd0;
+            close_pairs <= 5'd0;
+        end else begin
+            search      <= search_next;
+            word        <= word_next;
+            bit_mask    <= bit_mask_next;
+            count_a     <= count_a_next;
+            close_sum   <= close_sum_next;
+            close_pairs <= close_pairs_next;
         end
     end
 
@@ -246,12 +401,11 @@ module tonslope_sequencer (
             valid      <= 1'b0;
             calibrated <= 1'b0;
         end else begin
-            if (trim_loading)
-                trim <= trim_in;
+            trim <= trim_next;
             if (deliver)
                 code <= code_next;
             valid <= deliver;
-            if (conversion_end && trim_loaded)
+            if ((conversion_end && trim_loaded) || search_done)
                 calibrated <= 1'b1;
         end
     end

@@ -9,8 +9,9 @@ vclock clock_source 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
 vreset rst_n 0 PWL(0 0 2u 0 2.005u {vddd})
 vconvert convert 0 {vddd}
-vtrim_load trim_load 0 0
-vtrim trim_in 0 0
+vtrim_load trim_load 0 {vddd}
+vtrim_high trim_high 0 {vddd}
+vtrim_low trim_low 0 0
 
 * comparator, high for 40 and 10 samples in the first delivered conversion
 * (code 30) and for 5 and 20 in the second (code 0)
@@ -21,7 +22,8 @@ vcmp cmp 0 PWL(
 + 1600u 0 1600.005u {vddd} 1959u {vddd} 1959.005u 0)
 
 * input bridge, listed from digital_in[9] down to digital_in[0]
-abridge_in [cmp trim_in trim_in trim_in trim_in trim_in trim_load convert rst_n clk]
+* trim_in is 21, loaded at the end of the settle clocks
+abridge_in [cmp trim_high trim_low trim_high trim_low trim_high trim_load convert rst_n clk]
 + [d_cmp d_trim_in4 d_trim_in3 d_trim_in2 d_trim_in1 d_trim_in0 d_trim_load d_convert d_rst_n d_clk]
 + bridge_in
 .model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2}
