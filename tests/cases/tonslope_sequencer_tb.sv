@@ -4,12 +4,16 @@
 
 module tonslope_sequencer_tb;
 
+    localparam int WORDS = 32;
+    localparam int MOST_CONVERSIONS = 4096;
+    localparam int MOST_EVENTS = 64;
+
     logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
+    logic       rst_n = 1'b0;
     logic       convert = 1'b0;
     logic       trim_load = 1'b0;
     logic [4:0] trim_in = 5'd0;
-    logic       cmp;
+    logic       cmp = 1'b0;
 
     logic       rst, pd_int, pd_clamp, cal_int, cal_dump, ramp_pre, ramp_run;
     logic [4:0] trim;
@@ -20,261 +24,224 @@ module tonslope_sequencer_tb;
 
     always #500 clk = !clk;
 
-    // comparator plan per conversion, in samples taken while cmp is high
-    int signal_plan[$] = '{400, 40, 5, 300, 0, 384, 200, 17, 128, 90};
-    int reset_plan[$]  = '{130, 10, 20, 0, 0, 128, 128, 2, 130, 90};
+    // plan of one case
+    int case_id, clocks, convert_start, trim_load_start, trim_in_start;
+    int override_count, offset_count, event_count;
+    int table_signal[WORDS][2];
+    int table_reset[WORDS][2];
+    int override_signal[MOST_CONVERSIONS];
+    int override_reset[MOST_CONVERSIONS];
+    bit overridden[MOST_CONVERSIONS];
+    int offset_signal[MOST_CONVERSIONS];
+    int offset_reset[MOST_CONVERSIONS];
+    int event_edge[MOST_EVENTS];
+    int event_offset[MOST_EVENTS];
+    int event_signal[MOST_EVENTS];
+    int event_value[MOST_EVENTS];
 
-    int errors = 0;
-    int edge_index;
-    int conversion;
-    int start_edge;
-    int sample;
-    int limit;
-    logic reading_reset;
-    logic [6:0] controls, controls_last;
-    string trace;
-    string expected_trace;
-    string start_edges;
-    string valid_edges;
-    string calibrated_edges;
-    logic calibrated_last;
+    // player state
+    int  edge_count;
+    int  conversion;
+    bit  conversion_calibrating;
+    bit  reading_reset;
+    bit  reading;
+    int  taken;
+    int  high_samples;
+    logic [21:0] state, state_last;
+    logic [6:0]  controls;
+    logic        pd_int_last;
 
     assign controls = {rst, pd_int, pd_clamp, cal_int, cal_dump, ramp_pre, ramp_run};
+    assign state    = {controls, trim, valid, calibrated, code};
 
-    function automatic int plan_code(int index);
-        int signal_count, reset_count, count;
-        signal_count = signal_plan[index % signal_plan.size()];
-        reset_count  = reset_plan[index % reset_plan.size()];
-        if (signal_count > 384)
-            signal_count = 384;
-        if (reset_count > 128)
-            reset_count = 128;
-        count = signal_count - reset_count;
-        if (count < 0)
+    function automatic int limited(int value, int most);
+        if (value < 0)
             return 0;
-        if (count > 255)
-            return 255;
-        return count;
+        if (value > most)
+            return most;
+        return value;
     endfunction
 
-    // Toggle cmp again after the counter has stopped, to show that it stays stopped.
-    function automatic logic comparator(int taken, int high_samples);
+    // Pick the read's count from the plan: an override for this conversion,
+    // or the table at the word and calibration seen, plus its offset.
+    function automatic int planned_count(bit reset_read, int word);
+        int count;
+        if (conversion >= 0 && conversion < MOST_CONVERSIONS && overridden[conversion])
+            return reset_read ? override_reset[conversion] : override_signal[conversion];
+        if (word < 0 || word >= WORDS)
+            return 0;
+        if (reset_read)
+            count = table_reset[word][conversion_calibrating];
+        else
+            count = table_signal[word][conversion_calibrating];
+        if (conversion >= 0 && conversion < MOST_CONVERSIONS)
+            count += reset_read ? offset_reset[conversion] : offset_signal[conversion];
+        return limited(count, reset_read ? 128 : 384);
+    endfunction
+
+    // Chatter after the crossing, so that a counter that does not stop is seen.
+    function automatic logic comparator();
+        if (!reading)
+            return logic'(edge_count % 2);
         if (taken < high_samples)
             return 1'b1;
         return (taken > high_samples + 2) && (taken % 2 == 1);
     endfunction
 
-    task automatic fail(input string message);
-        errors++;
-        $display("FAIL at %0t ns, edge %0d: %s", $time, edge_index, message);
+    task automatic log_state();
+        $display("s %0d %b %0d %b %b %0d", edge_count, controls, trim, valid, calibrated, code);
+        state_last = state;
     endtask
 
-    task automatic note(input string name);
-        trace = {trace, $sformatf(" %s@%0d", name, edge_index - start_edge)};
-    endtask
+    // Sample the outputs after each clock edge and play the comparator.
+    task automatic after_edge();
+        if (state !== state_last)
+            log_state();
 
-    task automatic check_trace();
-        if (trace == "")
-            return;
-        if (trace != expected_trace) begin
-            fail($sformatf("conversion %0d trace", conversion));
-            $display("  got     %s", trace);
-            $display("  expected%s", expected_trace);
+        if (reading)
+            taken++;
+        if (pd_int === 1'b1 && pd_int_last === 1'b0) begin
+            conversion++;
+            conversion_calibrating = (cal_int === 1'b1);
+            reading_reset = 1'b0;
         end
-        trace = "";
+        if (ramp_run === 1'b1 && !reading) begin
+            reading = 1'b1;
+            taken = 0;
+            high_samples = planned_count(reading_reset, trim);
+            $display("p %0d %0d %0d %0d %0d %0d", edge_count, conversion, reading_reset,
+                     conversion_calibrating, trim, high_samples);
+        end else if (ramp_run !== 1'b1 && reading) begin
+            reading = 1'b0;
+            reading_reset = 1'b1;
+        end
+        pd_int_last = pd_int;
+        cmp = comparator();
     endtask
 
-    // Build the control trace of one conversion, relative to the pd_int rise.
-    initial begin
-        expected_trace = {
-            " rst_fall@23",
-            " pd_int_fall@123 cal_dump_fall@123",
-            " pd_clamp_rise@124 cal_dump_rise@124",
-            " ramp_pre_fall@125",
-            " ramp_run_rise@127",
-            " rst_rise@511 ramp_pre_rise@511 ramp_run_fall@511",
-            " rst_fall@535 ramp_pre_fall@535",
-            " ramp_run_rise@537",
-            " ramp_pre_rise@665 ramp_run_fall@665"
-        };
-    end
-
-    // monitor and comparator model
-    always @(posedge clk) begin
-        #1;
-        if (rst_n) begin
-            edge_index++;
-
-            if (pd_int && pd_clamp)
-                fail("pd_int and pd_clamp both high");
-            if (cal_int && cal_dump)
-                fail("cal_int and cal_dump both high");
-            if (cal_int)
-                fail("cal_int high without calibration");
-
-            // conversion start
-            if (pd_int && !controls_last[5]) begin
-                check_trace();
-                if (conversion >= 0 && edge_index - start_edge < 667)
-                    fail("conversion shorter than 667 steps");
-                conversion++;
-                start_edge = edge_index;
-                start_edges = {start_edges, $sformatf(" %0d", edge_index)};
-                reading_reset = 1'b0;
+    // Read into plain variables first, because Icarus cannot scan into array elements.
+    task automatic read_plan(int plan);
+        int word, calibrating, index, items, first, second, third, fourth;
+        items = $fscanf(plan, " %d %d %d %d %d %d %d %d", case_id, clocks, convert_start,
+                        trim_load_start, trim_in_start, override_count, offset_count,
+                        event_count);
+        if (items != 8)
+            $fatal(1, "plan: bad case header");
+        for (word = 0; word < WORDS; word++)
+            for (calibrating = 0; calibrating < 2; calibrating++)
+            begin
+                if ($fscanf(plan, " %d %d", first, second) != 2)
+                    $fatal(1, "plan: bad table in case %0d", case_id);
+                table_signal[word][calibrating] = first;
+                table_reset[word][calibrating] = second;
             end
-
-            // control edges
-            if (conversion >= 0) begin
-                if (!rst && controls_last[6]) note("rst_fall");
-                if (rst && !controls_last[6] && edge_index - start_edge < 666) note("rst_rise");
-                if (!pd_int && controls_last[5]) note("pd_int_fall");
-                if (pd_clamp && !controls_last[4]) note("pd_clamp_rise");
-                if (!cal_dump && controls_last[2]) note("cal_dump_fall");
-                if (cal_dump && !controls_last[2]) note("cal_dump_rise");
-                if (!ramp_pre && controls_last[1]) note("ramp_pre_fall");
-                if (ramp_pre && !controls_last[1]) note("ramp_pre_rise");
-                if (ramp_run && !controls_last[0]) note("ramp_run_rise");
-                if (!ramp_run && controls_last[0]) note("ramp_run_fall");
-            end
-
-            // comparator samples
-            if (controls_last[0])
-                sample++;
-            if (ramp_run && !controls_last[0]) begin
-                sample = 0;
-                limit = reading_reset ? reset_plan[conversion % reset_plan.size()]
-                                      : signal_plan[conversion % signal_plan.size()];
-                reading_reset = 1'b1;
-            end
-
-            // results
-            if (valid) begin
-                valid_edges = {valid_edges, $sformatf(" %0d", edge_index)};
-                if (edge_index - start_edge != 665)
-                    fail("valid outside the result step");
-                if (code != plan_code(conversion))
-                    fail($sformatf("code %0d, expected %0d", code, plan_code(conversion)));
-            end
-            if (calibrated && !calibrated_last)
-                calibrated_edges = {calibrated_edges, $sformatf(" %0d", edge_index)};
-            calibrated_last = calibrated;
+        for (index = 0; index < MOST_CONVERSIONS; index++) begin
+            overridden[index] = 1'b0;
+            offset_signal[index] = 0;
+            offset_reset[index] = 0;
         end
-        controls_last = controls;
-        cmp = comparator(sample, limit);
-    end
+        for (int item = 0; item < override_count; item++) begin
+            if ($fscanf(plan, " %d", index) != 1 || index < 0 || index >= MOST_CONVERSIONS)
+                $fatal(1, "plan: bad override in case %0d", case_id);
+            if ($fscanf(plan, " %d %d", first, second) != 2)
+                $fatal(1, "plan: bad override in case %0d", case_id);
+            overridden[index] = 1'b1;
+            override_signal[index] = first;
+            override_reset[index] = second;
+        end
+        for (int item = 0; item < offset_count; item++) begin
+            if ($fscanf(plan, " %d", index) != 1 || index < 0 || index >= MOST_CONVERSIONS)
+                $fatal(1, "plan: bad offset in case %0d", case_id);
+            if ($fscanf(plan, " %d %d", first, second) != 2)
+                $fatal(1, "plan: bad offset in case %0d", case_id);
+            offset_signal[index] = first;
+            offset_reset[index] = second;
+        end
+        if (event_count > MOST_EVENTS)
+            $fatal(1, "plan: too many events in case %0d", case_id);
+        for (int item = 0; item < event_count; item++) begin
+            if ($fscanf(plan, " %d %d %d %d", first, second, third, fourth) != 4
+                || second < 2 || second > 998)
+                $fatal(1, "plan: bad event in case %0d", case_id);
+            event_edge[item] = first;
+            event_offset[item] = second;
+            event_signal[item] = third;
+            event_value[item] = fourth;
+        end
+    endtask
 
-    task automatic restart(input logic convert_level, input logic load, input logic [4:0] word);
-        #137;
+    task automatic apply(int signal, int value);
+        case (signal)
+            0: convert = value[0];
+            1: trim_load = value[0];
+            2: trim_in = value[4:0];
+            3: rst_n = value[0];
+            default: $fatal(1, "plan: unknown signal %0d", signal);
+        endcase
+    endtask
+
+    // Hold rst_n low for three clocks, release it between edges, then run
+    // the planned clocks with the host's events between edges.
+    task automatic run_case();
+        int next_event, elapsed;
+        @(negedge clk);
         rst_n = 1'b0;
-        #1;
-        if (controls !== 7'b1010110 || trim !== 5'd16 || code !== 8'd0 || valid !== 1'b0
-            || calibrated !== 1'b0)
-            fail("outputs not at reset values while rst_n is low");
-        convert = convert_level;
-        trim_load = load;
-        trim_in = word;
+        convert = convert_start[0];
+        trim_load = trim_load_start[0];
+        trim_in = trim_in_start[4:0];
         repeat (3) @(posedge clk);
-        #250;
-        if (conversion >= 0 && edge_index - start_edge >= 666)
-            check_trace();
-        trace = "";
-        edge_index = 0;
-        conversion = -1;
-        start_edge = 0;
-        sample = 0;
-        limit = 0;
-        calibrated_last = 1'b0;
-        start_edges = "";
-        valid_edges = "";
-        calibrated_edges = "";
-        controls_last = controls;
+        #400;
         rst_n = 1'b1;
-    endtask
 
-    task automatic expect_list(input string name, input string got, input string wanted);
-        if (got != wanted) begin
-            fail($sformatf("%s edges", name));
-            $display("  got     %s", got);
-            $display("  expected%s", wanted);
+        $display("c %0d", case_id);
+        edge_count = 0;
+        conversion = -1;
+        conversion_calibrating = 1'b0;
+        reading = 1'b0;
+        reading_reset = 1'b0;
+        taken = 0;
+        high_samples = 0;
+        pd_int_last = pd_int;
+        log_state();
+        cmp = comparator();
+
+        next_event = 0;
+        for (edge_count = 1; edge_count <= clocks; edge_count++) begin
+            @(posedge clk);
+            #1;
+            after_edge();
+            elapsed = 1;
+            while (next_event < event_count && event_edge[next_event] == edge_count) begin
+                #(event_offset[next_event] - elapsed);
+                elapsed = event_offset[next_event];
+                apply(event_signal[next_event], event_value[next_event]);
+                next_event++;
+            end
         end
-    endtask
-
-    task automatic wait_edges(input int count);
-        repeat (count) @(posedge clk);
-        #2;
+        edge_count = clocks;
+        $display("e %0d %0d", case_id, clocks);
     endtask
 
     initial begin
-        conversion = -1;
-        cmp = 1'b0;
-
-        $display("convert held high from reset");
-        restart(1'b1, 1'b0, 5'd0);
-        wait_edges(64 + 4 * 667 + 300);
-        if (trim !== 5'd16 || calibrated !== 1'b0)
-            fail("trim word or calibrated changed without trim_load");
-        convert = 1'b0;
-        wait_edges(2000);
-        expect_list("start", start_edges, " 66 733 1400 2067 2734");
-        expect_list("valid", valid_edges, " 1398 2065 2732 3399");
-        if (controls !== 7'b1010110)
-            fail("not idle after convert fell");
-
-        $display("trim_load at reset release, then one-clock convert pulse");
-        restart(1'b0, 1'b1, 5'd7);
-        wait_edges(1);
-        if (trim !== 5'd7)
-            fail("trim_in not loaded");
-        wait_edges(1000);
-        expect_list("start", start_edges, " 66");
-        expect_list("valid", valid_edges, "");
-        expect_list("calibrated", calibrated_edges, " 731");
-        @(negedge clk);
-        convert = 1'b1;
-        @(negedge clk);
-        convert = 1'b0;
-        wait_edges(2000);
-        expect_list("start", start_edges, " 66 1003 1670");
-        expect_list("valid", valid_edges, " 2335");
-        if (trim !== 5'd7 || calibrated !== 1'b1)
-            fail("trim word or calibrated lost");
-
-        $display("convert pulse during the power-up conversion");
-        restart(1'b0, 1'b0, 5'd9);
-        wait_edges(300);
-        convert = 1'b1;
-        wait_edges(1);
-        convert = 1'b0;
-        wait_edges(2000);
-        expect_list("start", start_edges, " 66 733");
-        expect_list("valid", valid_edges, " 1398");
-        if (trim !== 5'd16 || calibrated !== 1'b0)
-            fail("trim word or calibrated changed without trim_load");
-
-        $display("convert low and high again during a conversion");
-        restart(1'b1, 1'b0, 5'd0);
-        wait_edges(64 + 667 + 667 + 100);
-        convert = 1'b0;
-        wait_edges(3);
-        convert = 1'b1;
-        wait_edges(2 * 667 + 100);
-        expect_list("start", start_edges, " 66 733 1400 2067 2734");
-        expect_list("valid", valid_edges, " 1398 2732");
-
-        $display("reset in the middle of a read");
-        restart(1'b1, 1'b0, 5'd0);
-        wait_edges(64 + 300);
-        #200;
-        rst_n = 1'b0;
-        #1;
-        if (controls !== 7'b1010110 || valid !== 1'b0)
-            fail("asynchronous reset did not clear the controls");
-        trace = "";
-
-        if (errors == 0)
-            $display("PASS: tonslope_sequencer_tb");
-        else
-            $display("FAIL: tonslope_sequencer_tb, %0d errors", errors);
+        string plan_name;
+        int plan;
+        if (!$value$plusargs("plan=%s", plan_name))
+            $fatal(1, "give +plan=FILE");
+        plan = $fopen(plan_name, "r");
+        if (plan == 0)
+            $fatal(1, "cannot open %s", plan_name);
+        while (!$feof(plan)) begin
+            int peek;
+            peek = $fgetc(plan);
+            if (peek < 0)
+                break;
+            if (peek == " " || peek == "\n")
+                continue;
+            void'($ungetc(peek, plan));
+            read_plan(plan);
+            run_case();
+        end
+        $display("done");
         $finish;
     end
 
