@@ -7,7 +7,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout picture channel signoff crossings test clean
+.PHONY: all setup netlists cosim layout picture channel signoff crossings test clean sequencer sequencer-reset
 
 all: netlists cosim layout
 
@@ -66,6 +66,13 @@ setup:
 # channel at typical, codes on the terminal
 channel: setup all
 	signoff sim signoff/tonslope.toml channel --corner tt
+
+# sequencer bench around the model, and its reset test, in Icarus
+sequencer:
+	python3 benches/sequencer.py
+
+sequencer-reset:
+	python3 benches/sequencer_reset.py
 
 # whole sign-off run
 signoff: all

@@ -294,11 +294,16 @@ def reload_case(parameters):
 
 
 def served_case(parameters):
-    """Search with convert raised and dropped during it: one conversion after calibrated."""
-    part = model.scaled_ramp(parameters, 0.97)
+    """Search at the end of the trim range, where no step is close, with convert raised and dropped during it."""
     background = 250e-12
-    case = Case("convert pulse during the search", 0, table=model_table(part, background))
-    word, pairs = planned_search(case)
+    for factor in (1.25, 1.3, 0.8):
+        part = model.scaled_ramp(parameters, factor)
+        case = Case(f"convert pulse during the search, ramp x{factor}", 0, table=model_table(part, background))
+        word, pairs = planned_search(case)
+        if pairs == model.TRIM_BITS:
+            break
+    else:
+        raise BenchError("no ramp scale gives a search without close steps")
     case.events = [(2000, 500, CONVERT, 1), (2003, 500, CONVERT, 0)]
     case.clocks = search_clocks(pairs, kept=1) + 300
     last = FIRST_START + STEPS * (1 + 2 * pairs)
@@ -317,9 +322,10 @@ def plan_cases():
     return cases
 
 
-def plan_text(cases):
+def plan_text(cases, indices):
     lines = []
-    for index, case in enumerate(cases):
+    for index in indices:
+        case = cases[index]
         lines.append(f"{index} {case.clocks} {case.convert} {case.trim_load} {case.trim_in} "
                      f"{len(case.overrides)} {len(case.offsets)} {len(case.events)}")
         for word in range(WORDS):
@@ -460,13 +466,13 @@ def check_case(case, run):
     if (first.controls, first.trim, first.valid, first.calibrated, first.code) != (IDLE, UNTRIMMED_WORD, 0, 0, 0):
         fail(f"reset values {first}")
 
-    # overlaps at every clock
-    for edge, state in zip(run.edges, run.states):
-        levels = dict(zip(CONTROLS, state.controls))
-        if levels["pd_int"] == "1" and levels["pd_clamp"] == "1":
-            fail(f"pd_int and pd_clamp both high at edge {edge}")
-        if levels["cal_int"] == "1" and levels["cal_dump"] == "1":
-            fail(f"cal_int and cal_dump both high at edge {edge}")
+    # overlaps at every clock, one failure a pair of switches
+    for first_name, second_name in (("pd_int", "pd_clamp"), ("cal_int", "cal_dump")):
+        first_bit, second_bit = CONTROLS.index(first_name), CONTROLS.index(second_name)
+        both = [edge for edge, state in zip(run.edges, run.states)
+                if state.controls[first_bit] == "1" and state.controls[second_bit] == "1"]
+        if both:
+            fail(f"{first_name} and {second_name} both high, first at edge {both[0]}, {len(both)} times in all")
 
     # conversions start one step before pd_int rises
     pd_int = CONTROLS.index("pd_int")
@@ -479,7 +485,8 @@ def check_case(case, run):
         conversions.append(Conversion(start, calibrating, state_at(run, start).trim))
     complete = [conversion for conversion in conversions if conversion.start + STEPS <= run.clocks]
 
-    # every step of each complete conversion against the phase table
+    # every step of each complete conversion against the phase table, one failure a case
+    off_table = []
     for index, conversion in enumerate(complete):
         wanted = EXPECTED[conversion.calibrating]
         found = [(conversion.start, state_at(run, conversion.start).controls)]
@@ -495,8 +502,10 @@ def check_case(case, run):
                     break
         if mismatch:
             step, got = mismatch
-            fail(f"conversion {index} from edge {conversion.start}: controls {got} at step {step}, "
-                 f"expected {wanted[step]} ({','.join(CONTROLS)})")
+            off_table.append(f"conversion {index} from edge {conversion.start}: controls {got} at step {step}, "
+                             f"expected {wanted[step]} ({','.join(CONTROLS)})")
+    if off_table:
+        fail(f"{len(off_table)} of {len(complete)} conversions off the phase table, the first {off_table[0]}")
 
     # idle controls outside conversions, and no conversion inside another
     windows = [(conversion.start, conversion.start + STEPS) for conversion in conversions]
@@ -661,22 +670,44 @@ def check(cases, text):
     return failures
 
 
-def simulate(cases, workdir):
+def simulate(cases, workdir, jobs=2):
+    """Run the cases in Icarus as parallel runs of about equal length; their output joined."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    plan = workdir / "plan.txt"
-    plan.write_text(plan_text(cases))
     image = workdir / "tonslope_sequencer_tb.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(TESTBENCH)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stderr}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+plan={plan}"], capture_output=True, text=True)
-    (workdir / "sequencer.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"vvp failed with status {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
-    return result.stdout
+
+    # share the cases out, longest first, each to the run with the fewest clocks so far
+    shares = [[] for _ in range(jobs)]
+    for index in sorted(range(len(cases)), key=lambda index: -cases[index].clocks):
+        min(shares, key=lambda share: sum(cases[other].clocks for other in share)).append(index)
+
+    started = []
+    for job, share in enumerate(shares):
+        if not share:
+            continue
+        plan = workdir / f"plan{job}.txt"
+        plan.write_text(plan_text(cases, sorted(share)))
+        log = open(workdir / f"sequencer{job}.log", "w+")
+        process = subprocess.Popen(["vvp", "-n", str(image), f"+plan={plan}"], stdout=log,
+                                   stderr=subprocess.STDOUT, text=True)
+        started.append((process, log))
+    texts = []
+    for process, log in started:
+        status = process.wait()
+        log.seek(0)
+        text = log.read()
+        log.close()
+        if status != 0 or "FATAL" in text:
+            raise BenchError(f"vvp failed with status {status} ({log.name}):\n{text[-2000:]}")
+        if not text.rstrip().splitlines() or "done" not in text.splitlines():
+            raise BenchError(f"vvp ended early ({log.name})")
+        texts.append("\n".join(line for line in text.splitlines() if line != "done"))
+    return "\n".join(texts) + "\ndone\n"
 
 
 def main():
@@ -688,7 +719,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="sequencer_"))
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        print(f"sequencer: simulating in Icarus, log in {workdir / 'sequencer.log'}", flush=True)
+        print(f"sequencer: simulating in Icarus, logs in {workdir}", flush=True)
         text = simulate(cases, workdir)
         print("sequencer: checking", flush=True)
         failures = check(cases, text)

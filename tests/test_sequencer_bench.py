@@ -98,7 +98,7 @@ def test_overlap_is_caught(short_run):
     planted = replace_line(text, lambda line: line.startswith("s ") and line.split()[2][1] == "1", overlap)
     failures = sequencer.check(cases, planted)
     print("\n".join(failures[:3]))
-    assert any("pd_int and pd_clamp both high" in failure for failure in failures)
+    assert any("pd_int and pd_clamp both high, first at edge 66, 1 times in all" in failure for failure in failures)
 
     print("planting cal_int with cal_dump")
 
@@ -108,7 +108,7 @@ def test_overlap_is_caught(short_run):
         return " ".join(fields)
     planted = replace_line(text, lambda line: line.startswith("s ") and line.split()[2][1] == "1", short)
     failures = sequencer.check(cases, planted)
-    assert any("cal_int and cal_dump both high" in failure for failure in failures)
+    assert any("cal_int and cal_dump both high, first at edge" in failure for failure in failures)
 
 
 def test_late_edge_is_caught(short_run):
@@ -130,7 +130,8 @@ def test_wrong_word_is_caught(short_run):
     print("planting a final trim word of 17 in the close pair's search")
     lines = text.splitlines()
     start = lines.index("c 3")
-    for index in range(len(lines) - 1, start, -1):
+    end = next(index for index, line in enumerate(lines) if line.startswith("e 3 "))
+    for index in range(end - 1, start, -1):
         fields = lines[index].split()
         if fields[0] == "s" and fields[3] == "16":
             fields[3] = "17"
@@ -182,7 +183,7 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 
 def test_bad_plan_fails(tmp_path, monkeypatch):
     print("feeding the testbench a plan with a broken table")
-    monkeypatch.setattr(sequencer, "plan_text", lambda cases: "0 100 0 0 0 0 0 0\n1 2 3\n")
+    monkeypatch.setattr(sequencer, "plan_text", lambda cases, indices: "0 100 0 0 0 0 0 0\n1 2 3\n")
     with pytest.raises(sequencer.BenchError, match="vvp failed"):
         sequencer.simulate([sequencer.pulse_case(sequencer.model_parameters())], tmp_path)
 

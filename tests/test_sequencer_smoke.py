@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "tonslope_sequencer_cosim.so"
 DECK = ROOT / "tests" / "cases" / "sequencer_smoke.sp"
+SEARCH_DECK = ROOT / "tests" / "cases" / "sequencer_search_smoke.sp"
 
 # expected figures and tolerances
 EXPECTED = {
@@ -24,6 +25,19 @@ EXPECTED = {
     "trim_word": (21.0, 0.01),
     "cal_int_high": (0.0, 0.01),
     "calibrated_high": (1.0, 0.01),
+}
+
+# the search's trial words, 64 settle clocks and 11 conversions to calibrated
+SEARCH_EXPECTED = {
+    "trim_pair0": (16.0, 0.01),
+    "trim_pair1": (24.0, 0.01),
+    "trim_pair2": (20.0, 0.01),
+    "trim_pair3": (22.0, 0.01),
+    "trim_pair4": (21.0, 0.01),
+    "calibrated_us": (7402.5, 0.02),
+    "search_trim_word": (21.0, 0.01),
+    "search_valid_clocks": (0.0, 0.01),
+    "cal_int_clocks": (620.0, 0.5),
 }
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -47,18 +61,18 @@ def library():
     return LIBRARY
 
 
-def test_smoke_deck(library):
-    result = run(["ngspice", "-b", str(DECK.relative_to(ROOT))], timeout=600)
+def check_deck(deck, expected):
+    result = run(["ngspice", "-b", str(deck.relative_to(ROOT))], timeout=600)
     assert result.returncode == 0, f"ngspice failed:\n{result.stderr[-4000:]}"
 
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
-        if match and match.group(1) in EXPECTED:
+        if match and match.group(1) in expected:
             figures[match.group(1)] = match.group(2)
 
     failures = []
-    for name, (wanted, tolerance) in EXPECTED.items():
+    for name, (wanted, tolerance) in expected.items():
         text = figures.get(name)
         if text is None:
             failures.append(f"{name} missing")
@@ -77,3 +91,10 @@ def test_smoke_deck(library):
         print(result.stdout[-4000:])
     assert not failures, "; ".join(failures)
 
+
+def test_smoke_deck(library):
+    check_deck(DECK, EXPECTED)
+
+
+def test_search_deck(library):
+    check_deck(SEARCH_DECK, SEARCH_EXPECTED)
