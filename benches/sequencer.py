@@ -96,7 +96,7 @@ EXPECTED = {calibrating: [expected_controls(step, calibrating) for step in range
             for calibrating in (False, True)}
 
 
-# ---------------------------------------------------------------- the plan
+# cases, planned from the model
 
 def model_parameters(**changes):
     """An ideal channel at 27 C: 1 nA into 5.12 pF at trim 16, 2 pF node, 12.6 mV start offset."""
@@ -341,7 +341,7 @@ def plan_text(cases, indices):
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------- the run
+# output of the testbench, and its checks
 
 @dataclasses.dataclass
 class State:
