@@ -196,6 +196,10 @@ def search_cases(parameters):
             _, pairs = planned_search(case)
             case.clocks = search_clocks(pairs)
             cases.append(case)
+    words = [case.expect["word"] for case in cases]
+    if sorted(set(words)) != list(range(WORDS)) or any(below != above + 1 for below, above in
+                                                       zip(words[::2], words[1::2])):
+        raise BenchError(f"the searches do not straddle every trim step: {words}")
     return cases
 
 
@@ -662,11 +666,16 @@ def check_search(case, run, conversions, calibrated_edge, trim_changes, fail):
         fail(f"trim left 16 at edge {early[0]}, before the search's first pair")
 
 
-def check(cases, text):
+def check(cases, text, report=False):
     runs = parse_output(text, len(cases))
     failures = []
     for index, case in enumerate(cases):
-        failures += check_case(case, runs[index])
+        found = check_case(case, runs[index])
+        failures += found
+        if report:
+            run = runs[index]
+            print(f"sequencer: {case.name}: {len(run.plays) // 2} conversions, "
+                  f"trim {state_at(run, run.clocks).trim}, {len(found)} failures", flush=True)
     return failures
 
 
@@ -722,7 +731,7 @@ def main():
         print(f"sequencer: simulating in Icarus, logs in {workdir}", flush=True)
         text = simulate(cases, workdir)
         print("sequencer: checking", flush=True)
-        failures = check(cases, text)
+        failures = check(cases, text, report=True)
     except BenchError as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1

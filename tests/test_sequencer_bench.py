@@ -208,3 +208,17 @@ def test_reset_figure(text, wanted):
             sequencer_reset.unknown_outputs(text)
     else:
         assert sequencer_reset.unknown_outputs(text) == wanted
+
+
+def test_search_cases_straddle_every_step():
+    print("checking that the planned searches pick each word on both sides of every step")
+    parameters = sequencer.model_parameters()
+    boundaries = sequencer.factor_boundaries(parameters)
+    assert [word for word, _, _ in boundaries] == list(range(31))
+    for word, below, above in boundaries:
+        assert 0 < above - below < 1e-6
+        assert sequencer.model.pick_trim(sequencer.model.scaled_ramp(parameters, below)) == word + 1
+        assert sequencer.model.pick_trim(sequencer.model.scaled_ramp(parameters, above)) == word
+    # a slower ramp reads more codes and needs a larger word
+    middle = [(below + above) / 2 for _, below, above in boundaries]
+    assert middle == sorted(middle, reverse=True)
