@@ -14,20 +14,32 @@ RTL = ROOT / "rtl/tonslope_sequencer.sv"
 TESTBENCH = ROOT / "tests/cases/tonslope_sequencer_reset_tb.sv"
 
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$")
+WRONG = re.compile(r"^wrong_reset_values = (\d+)$")
 
 
 class ResetTestError(Exception):
     """The reset test could not run, or its output could not be read."""
 
 
+def figure(pattern, text):
+    values = [int(match.group(1)) for match in map(pattern.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise ResetTestError(f"expected one line matching {pattern.pattern}, found {len(values)}")
+    return values[0]
+
+
 def unknown_outputs(text):
     """The count of output bits left unknown, from the testbench's output."""
-    counts = [int(match.group(1)) for match in map(FIGURE.match, text.splitlines()) if match]
-    if len(counts) != 1:
-        raise ResetTestError(f"expected one unknown_outputs line, found {len(counts)}")
     if "the search did not finish" in text:
         raise ResetTestError("the search did not finish within the test")
-    return counts[0]
+    if "did not read 255" in text:
+        raise ResetTestError("the conversion after the search did not read 255")
+    return figure(FIGURE, text)
+
+
+def wrong_reset_values(text):
+    """Samples with rst_n low at which the outputs were not the port table's reset values."""
+    return figure(WRONG, text)
 
 
 def simulate(workdir):
@@ -56,11 +68,13 @@ def main():
             if line.startswith("reset:"):
                 print(line, flush=True)
         count = unknown_outputs(text)
+        wrong = wrong_reset_values(text)
     except ResetTestError as error:
         print(f"sequencer_reset: {error}", file=sys.stderr)
         return 1
+    print(f"wrong_reset_values = {wrong}")
     print(f"unknown_outputs = {count}")
-    return 1 if count else 0
+    return 1 if count or wrong else 0
 
 
 if __name__ == "__main__":

@@ -190,7 +190,17 @@ def test_bad_plan_fails(tmp_path, monkeypatch):
 
 def test_reset_run(tmp_path):
     print("running the reset test")
-    assert sequencer_reset.unknown_outputs(sequencer_reset.simulate(tmp_path)) == 0
+    text = sequencer_reset.simulate(tmp_path)
+    assert sequencer_reset.unknown_outputs(text) == 0
+    assert sequencer_reset.wrong_reset_values(text) == 0
+
+
+def test_reset_values_figure():
+    print("reading wrong_reset_values")
+    assert sequencer_reset.wrong_reset_values("wrong_reset_values = 2\nunknown_outputs = 0\n") == 2
+    for text in ("", "wrong_reset_values = \n", "wrong_reset_values = 1\nwrong_reset_values = 1\n"):
+        with pytest.raises(sequencer_reset.ResetTestError):
+            sequencer_reset.wrong_reset_values(text)
 
 
 @pytest.mark.parametrize("text, wanted", [
@@ -200,6 +210,7 @@ def test_reset_run(tmp_path):
     ("unknown_outputs = x\n", None),
     ("", None),
     ("reset: the search did not finish\nunknown_outputs = 0\n", None),
+    ("reset: the conversion after the search did not read 255\nunknown_outputs = 0\n", None),
 ])
 def test_reset_figure(text, wanted):
     print(f"reading {text!r}")
