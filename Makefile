@@ -8,7 +8,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout picture channel flow signoff crossings test clean
+.PHONY: all setup netlists cosim layout picture channel flow sequencer sequencer-reset signoff crossings test clean
 
 all: netlists cosim layout
 
@@ -71,6 +71,13 @@ channel: setup all
 # sequencer from RTL to a routed layout, with its timing at both corners
 flow:
 	python3 flow/run.py
+
+# sequencer bench around the model, and its reset test, in Icarus
+sequencer:
+	python3 benches/sequencer.py
+
+sequencer-reset:
+	python3 benches/sequencer_reset.py
 
 # whole sign-off run
 signoff: all
