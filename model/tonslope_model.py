@@ -1,11 +1,15 @@
-"""tonslope model, first part: gain and the power-up search"""
+"""tonslope model"""
 
 import argparse
 import math
 import os
+import resource
 import sys
 from dataclasses import asdict, dataclass, replace
+from functools import lru_cache
 from pathlib import Path
+
+import numpy
 
 LSB_CURRENT = 3.90625e-12
 CLOCK_PERIOD = 1e-6
@@ -17,6 +21,16 @@ CLOSE_MARGIN = 3
 CLOSE_PAIRS = 32
 TRIM_BITS = 5
 UNTRIMMED_WORD = 16
+BOLTZMANN = 1.380649e-23
+
+# steps from the pd_int fall to the signal read that the integration run leaves out
+SIGNAL_HOLD_STEPS = 3
+# the leakage run holds the node at vrst and this far below it
+LEAK_SPAN = 50e-3
+
+FULL_SCALE = 1e-9
+BACKGROUNDS_PA = range(400)
+TRANSFER_POINTS = 101
 
 
 @dataclass(frozen=True)
@@ -38,11 +52,19 @@ class Parameters:
     first_reset_step: float
     second_reset_step: float
     ramp_slope_factor: float
+    ramp_travel_per_amp: tuple = ()
+    leak_at_vrst: float = 0.0
+    leak_below_vrst: float = 0.0
+    cal_edge: float = 0.0
+    comparator_noise: float = 0.0
+    comparator_delay: float = 0.0
 
 
 def dark_current(temp_c):
     return 2e-12 * 2.0 ** ((temp_c - 70.0) / 10.0)
 
+
+# ramp
 
 def ramp_current(parameters, word):
     """Ramp current for a trim word, from the fixed part and each bit's own current."""
@@ -51,10 +73,41 @@ def ramp_current(parameters, word):
         on * current for on, current in zip(bits, parameters.ramp_bit_currents))
 
 
+@lru_cache(maxsize=256)
+def ramp_travel(parameters, word):
+    """Ramp's fall from its start at each clock edge of a read, in volts, edge 0 to 384.
+
+    The fall measured at one word is scaled by the ramp current, so a trim
+    word or a mismatch draw keeps the measured shape. Without a measured
+    fall the ramp is a straight line from its current and capacitance.
+    """
+    current = ramp_current(parameters, word)
+    if parameters.ramp_travel_per_amp:
+        travel = numpy.asarray(parameters.ramp_travel_per_amp) * current
+    else:
+        step = current * CLOCK_PERIOD / parameters.ramp_cap * parameters.ramp_slope_factor
+        travel = numpy.arange(SIGNAL_READ_STEPS + 1) * step
+    travel.setflags(write=False)
+    return travel
+
+
 def ramp_step(parameters, word):
-    """Ramp fall per clock, as the reads see it, less the part of it that the held node follows."""
-    step = ramp_current(parameters, word) * CLOCK_PERIOD / parameters.ramp_cap * parameters.ramp_slope_factor
-    return step * (1.0 - parameters.node_follow)
+    """Mean ramp fall per clock over the signal read, less the part of it that the held node follows."""
+    travel = ramp_travel(parameters, word)
+    return travel[-1] / SIGNAL_READ_STEPS * (1.0 - parameters.node_follow)
+
+
+# node
+
+def hold_leakage(parameters, below_vrst):
+    """Current drawn from the held node (A) at a level below vrst, straight between the two measured levels."""
+    slope = (parameters.leak_below_vrst - parameters.leak_at_vrst) / LEAK_SPAN
+    return parameters.leak_at_vrst + slope * below_vrst
+
+
+def leak_drift_per_step(parameters, below_vrst):
+    """Held node's fall per clock (V) by its leakage."""
+    return hold_leakage(parameters, below_vrst) * CLOCK_PERIOD / parameters.hold_cap
 
 
 def signal_drop(parameters, photocurrent, calibrating=False):
@@ -65,49 +118,105 @@ def signal_drop(parameters, photocurrent, calibrating=False):
     """
     current = photocurrent + dark_current(parameters.temp_c)
     cap = parameters.integration_cap
+    edge = 0.0
     if calibrating:
         current += parameters.cal_current
         cap = parameters.integration_cal_cap
+        edge = parameters.cal_edge
     reset_drop = current * parameters.reset_resistance
-    return reset_drop + current * INTEGRATION_TIME / cap + parameters.integration_offset
+    return reset_drop + current * INTEGRATION_TIME / cap + parameters.integration_offset + edge
 
+
+def read_levels(parameters, photocurrent, calibrating=False):
+    """Held node below vrst (V) at the signal read and at the reset read."""
+    signal = parameters.first_reset_step + signal_drop(parameters, photocurrent, calibrating)
+    return signal, parameters.second_reset_step
+
+
+def read_distances(parameters, photocurrent, calibrating=False, noise=(0.0, 0.0)):
+    """Ramp start less the node at the signal read and at the reset read.
+
+    The first reset leaves the node on the integration capacitance and the
+    second on the held node alone, so each has its own step below vrst, and
+    the ramp starts the two reads from different precharges. noise is a draw
+    in volts for each read.
+    """
+    signal_level, _ = read_levels(parameters, photocurrent, calibrating)
+    hold = SIGNAL_HOLD_STEPS * leak_drift_per_step(parameters, signal_level)
+    reset = parameters.start_offset + parameters.second_reset_step + noise[1]
+    signal = (parameters.start_offset + parameters.start_difference + parameters.first_reset_step
+              + signal_drop(parameters, photocurrent, calibrating) + hold + noise[0])
+    return signal, reset
+
+
+def relative_travel(parameters, word, below_vrst):
+    """Ramp's fall against the held node at each edge: the node follows part of it and drifts by its leakage."""
+    travel = ramp_travel(parameters, word) * (1.0 - parameters.node_follow)
+    return travel - leak_drift_per_step(parameters, below_vrst) * numpy.arange(len(travel))
+
+
+# reads
 
 def read_count(distance, step, steps):
-    """Clock edges at which the ramp is still above the node, up to the read's length."""
+    """Clock edges at which a straight ramp is still above the node, up to the read's length."""
     if distance <= 0:
         return 0
     return min(steps, math.ceil(distance / step) - 1)
 
 
-def read_distances(parameters, photocurrent, calibrating=False):
-    """Ramp start less the node at the signal read and at the reset read.
+def edges_above(distance, travel, steps, delay=0.0):
+    """Clock edges at which cmp is still high, up to the read's length.
 
-    The first reset leaves the node on the integration capacitance and the
-    second on the held node alone, so each has its own step below vrst, and
-    the ramp starts the two reads from different precharges.
+    cmp falls delay steps after the ramp reaches the node. A node that is
+    already above the ramp at the read's start counts no edge.
     """
-    reset = parameters.start_offset + parameters.second_reset_step
-    signal = (parameters.start_offset + parameters.start_difference + parameters.first_reset_step
-              + signal_drop(parameters, photocurrent, calibrating))
-    return signal, reset
+    position = crossing(distance, travel)
+    if position <= 0:
+        return 0
+    return min(steps, math.ceil(position + delay) - 1)
 
 
-def read_counts(parameters, photocurrent, word, calibrating=False):
+def crossing(distance, travel):
+    """Edge, as a fraction, at which the ramp reaches the node, without quantization."""
+    index = int(numpy.searchsorted(travel, distance, side="left"))
+    if index == 0:
+        return distance / travel[1]
+    if index >= len(travel):
+        index = len(travel) - 1
+    low, high = travel[index - 1], travel[index]
+    return index - 1 + (distance - low) / (high - low)
+
+
+def read_counts(parameters, photocurrent, word, calibrating=False, noise=(0.0, 0.0)):
     """Samples with cmp high in the signal read and in the reset read."""
-    step = ramp_step(parameters, word)
-    signal_distance, reset_distance = read_distances(parameters, photocurrent, calibrating)
-    return (read_count(signal_distance, step, SIGNAL_READ_STEPS),
-            read_count(reset_distance, step, RESET_READ_STEPS))
+    signal_distance, reset_distance = read_distances(parameters, photocurrent, calibrating, noise)
+    signal_level, reset_level = read_levels(parameters, photocurrent, calibrating)
+    delay = parameters.comparator_delay
+    return (edges_above(signal_distance, relative_travel(parameters, word, signal_level), SIGNAL_READ_STEPS, delay),
+            edges_above(reset_distance, relative_travel(parameters, word, reset_level), RESET_READ_STEPS, delay))
 
 
-def raw_code(parameters, photocurrent, word, calibrating=False):
+def raw_code(parameters, photocurrent, word, calibrating=False, noise=(0.0, 0.0)):
     """Count of the signal read less that of the reset read, signed and not limited."""
-    signal, reset = read_counts(parameters, photocurrent, word, calibrating)
+    signal, reset = read_counts(parameters, photocurrent, word, calibrating, noise)
     return signal - reset
 
 
 def code(parameters, photocurrent, word):
     return min(255, max(0, raw_code(parameters, photocurrent, word)))
+
+
+def exact_code(parameters, photocurrent, word, calibrating=False):
+    """Code without quantization or limits: the signal read's crossing less the reset read's."""
+    signal_distance, reset_distance = read_distances(parameters, photocurrent, calibrating)
+    signal_level, reset_level = read_levels(parameters, photocurrent, calibrating)
+    return (crossing(signal_distance, relative_travel(parameters, word, signal_level))
+            - crossing(reset_distance, relative_travel(parameters, word, reset_level)))
+
+
+def offset_lsb(parameters, word):
+    """Code at zero photocurrent and dark current, without quantization."""
+    return exact_code(parameters, -dark_current(parameters.temp_c), word)
 
 
 def calibration_difference(parameters, word, background=0.0):
@@ -116,6 +225,80 @@ def calibration_difference(parameters, word, background=0.0):
     without = raw_code(parameters, background, word)
     return with_cal - without
 
+
+def exact_calibration_difference(parameters, word, background=0.0):
+    return (exact_code(parameters, background, word, calibrating=True)
+            - exact_code(parameters, background, word))
+
+
+# transfer curve
+
+def transfer_curve(parameters, word, points=TRANSFER_POINTS):
+    """Photocurrents from 0 to 1 nA and their codes without quantization."""
+    currents = numpy.linspace(0.0, FULL_SCALE, points)
+    return currents, numpy.array([exact_code(parameters, current, word) for current in currents])
+
+
+def gain_pct(parameters, word):
+    """Full-scale gain from the transfer curve's ends, against 3.90625 pA per LSB."""
+    span = exact_code(parameters, FULL_SCALE, word) - exact_code(parameters, 0.0, word)
+    return (span / (FULL_SCALE / LSB_CURRENT) - 1.0) * 100.0
+
+
+def untrimmed_gain_pct(parameters):
+    return gain_pct(parameters, UNTRIMMED_WORD)
+
+
+def inl_lsb(parameters, word):
+    """Largest distance of the transfer curve from the line through its ends, in LSB."""
+    currents, codes = transfer_curve(parameters, word)
+    line = codes[0] + (codes[-1] - codes[0]) * currents / currents[-1]
+    return float(numpy.max(numpy.abs(codes - line)))
+
+
+def ideal_code(parameters, photocurrent):
+    return (photocurrent + dark_current(parameters.temp_c)) / LSB_CURRENT
+
+
+# noise
+
+def ktc_volts(temp_c, capacitance):
+    """rms of the charge frozen on a capacitance when a switch opens, in volts."""
+    return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
+
+
+def noise_terms(parameters, calibrating=False):
+    """rms volts of each noise term that a conversion sees, and the read that sees it."""
+    cap = parameters.integration_cal_cap if calibrating else parameters.integration_cap
+    return {
+        "ktc_first_reset": (ktc_volts(parameters.temp_c, cap), "signal"),
+        "ktc_pd_int": (ktc_volts(parameters.temp_c, cap), "signal"),
+        "ktc_second_reset": (ktc_volts(parameters.temp_c, parameters.hold_cap), "reset"),
+        "comparator_signal_read": (parameters.comparator_noise, "signal"),
+        "comparator_reset_read": (parameters.comparator_noise, "reset"),
+    }
+
+
+@lru_cache(maxsize=8)
+def noise_sigmas(parameters, calibrating):
+    terms = noise_terms(parameters, calibrating).values()
+    return (numpy.array([rms for rms, read in terms]),
+            numpy.array([read == "signal" for _, read in terms]))
+
+
+def conversion_noise(parameters, generator, calibrating=False):
+    """One conversion's noise, a Gaussian draw in volts for each term, summed on each read."""
+    sigmas, on_signal = noise_sigmas(parameters, calibrating)
+    draws = generator.standard_normal(len(sigmas)) * sigmas
+    return float(draws[on_signal].sum()), float(draws[~on_signal].sum())
+
+
+def conversion_noise_rms(parameters):
+    """rms volts of one conversion's noise: the signal read's terms less the reset read's."""
+    return math.sqrt(sum(rms ** 2 for rms, _ in noise_terms(parameters).values()))
+
+
+# power-up search
 
 def search_trim(pair_difference):
     """Power-up search, five bits from the top, as the sequencer runs it.
@@ -144,27 +327,16 @@ def pick_trim(parameters, background_pa=0.0):
     return search_trim(lambda word: calibration_difference(parameters, word, background))
 
 
-def gain_pct(parameters, word):
-    """Photocurrent gain against 3.90625 pA per LSB, without quantization."""
-    volts_per_amp = INTEGRATION_TIME / parameters.integration_cap + parameters.reset_resistance
-    codes_per_amp = volts_per_amp / ramp_step(parameters, word)
-    return (codes_per_amp * LSB_CURRENT - 1.0) * 100.0
+def noisy_pick(parameters, background_pa, generator):
+    """Power-up search with each conversion's own noise draw."""
+    background = background_pa * 1e-12
 
-
-def untrimmed_gain_pct(parameters):
-    return gain_pct(parameters, UNTRIMMED_WORD)
-
-
-def offset_lsb(parameters, word):
-    """Code at zero photocurrent and dark current, without quantization."""
-    signal_distance, reset_distance = read_distances(parameters, -dark_current(parameters.temp_c))
-    return (signal_distance - reset_distance) / ramp_step(parameters, word)
-
-
-def exact_code(parameters, photocurrent, word):
-    """Code without quantization or limits, for the model's agreement with the transistors."""
-    signal_distance, reset_distance = read_distances(parameters, photocurrent)
-    return (signal_distance - reset_distance) / ramp_step(parameters, word)
+    def pair(word):
+        with_cal = raw_code(parameters, background, word, True,
+                            conversion_noise(parameters, generator, calibrating=True))
+        without = raw_code(parameters, background, word, False, conversion_noise(parameters, generator))
+        return with_cal - without
+    return search_trim(pair)
 
 
 def worst_signed(values):
@@ -179,10 +351,36 @@ def worst_signed(values):
     return worst
 
 
+def worst_case(cases):
+    """The (background, word, gain) of largest gain magnitude, the first of equals."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases")
+    worst = cases[0]
+    for case in cases[1:]:
+        if abs(case[2]) > abs(worst[2]):
+            worst = case
+    return worst
+
+
+def search_over_backgrounds(parameters, backgrounds_pa=BACKGROUNDS_PA, noisy=True):
+    """Word and gain after the search for each steady background, each with its own seeded draw."""
+    gains = {}
+    cases = []
+    for background in backgrounds_pa:
+        if noisy:
+            word = noisy_pick(parameters, background, numpy.random.default_rng(background))
+        else:
+            word = pick_trim(parameters, background)
+        if word not in gains:
+            gains[word] = gain_pct(parameters, word)
+        cases.append((background, word, gains[word]))
+    return cases
+
+
 def worst_trimmed_gain_pct(parameters, backgrounds_pa):
-    """Gain after the search, worst over steady backgrounds."""
-    gains = [gain_pct(parameters, pick_trim(parameters, background)) for background in backgrounds_pa]
-    return worst_signed(gains)
+    """Gain after the noise-free search, worst over steady backgrounds."""
+    return worst_case(search_over_backgrounds(parameters, backgrounds_pa, noisy=False))[2]
 
 
 def scaled_ramp(parameters, factor):
@@ -192,22 +390,47 @@ def scaled_ramp(parameters, factor):
                    ramp_bit_currents=tuple(current * factor for current in parameters.ramp_bit_currents))
 
 
-def report(parameters, ramp_sigma_pct=None):
-    """Lines of "name = number" for the channel bench and the terminal."""
+# report
+
+def report(parameters, ramp_sigma_pct=None, noisy=True):
+    """Lines of "name = number" for the benches and the terminal."""
     word = pick_trim(parameters)
+    step = ramp_step(parameters, word)
     lines = [
         f"trim_word = {word}",
-        f"gain_untrimmed_pct = {untrimmed_gain_pct(parameters):.4f}",
         f"gain_error_raw_pct = {untrimmed_gain_pct(parameters):.4f}",
         f"gain_trimmed_pct = {gain_pct(parameters, word):.4f}",
-        f"gain_trimmed_worst_pct = {worst_trimmed_gain_pct(parameters, range(0, 400, 19)):.4f}",
-        f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
+        f"inl_lsb = {inl_lsb(parameters, word):.4f}",
         f"offset_trimmed_lsb = {offset_lsb(parameters, word):.4f}",
+        f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
     ]
     for photocurrent_pa in (0, 50, 500, 950):
-        lines.append(f"model_code_{photocurrent_pa}pA = {code(parameters, photocurrent_pa * 1e-12, word)}")
-        lines.append(f"model_exact_code_{photocurrent_pa}pA = "
-                     f"{exact_code(parameters, photocurrent_pa * 1e-12, word):.3f}")
+        current = photocurrent_pa * 1e-12
+        lines.append(f"model_code_{photocurrent_pa}pA = {code(parameters, current, word)}")
+        lines.append(f"model_exact_code_{photocurrent_pa}pA = {exact_code(parameters, current, word):.3f}")
+    lines.append(f"code_error_950pA_lsb = "
+                 f"{code(parameters, 950e-12, word) - ideal_code(parameters, 950e-12):.4f}")
+
+    # noise at the picked word's step
+    for name, (rms, _) in noise_terms(parameters).items():
+        lines.append(f"noise_{name}_lsb = {rms / step:.4f}")
+    conversion = conversion_noise_rms(parameters)
+    lines.append(f"noise_conversion_lsb = {conversion / step:.4f}")
+    lines.append(f"noise_difference_lsb = {math.sqrt(2.0) * conversion / step:.4f}")
+
+    if noisy:
+        cases = search_over_backgrounds(parameters)
+        background, worst_word, worst_gain = worst_case(cases)
+        misses = sum(1 for case in cases if abs(case[2]) > 2.0)
+        lines += [
+            f"gain_error_cal_pct = {worst_gain:.4f}",
+            f"worst_background_pa = {background}",
+            f"worst_background_word = {worst_word}",
+            f"words_lowest = {min(case[1] for case in cases)}",
+            f"words_highest = {max(case[1] for case in cases)}",
+            f"draws_beyond_2pct = {misses}",
+        ]
+
     if ramp_sigma_pct is not None:
         for label, sign in (("minus", -1), ("plus", 1)):
             part = scaled_ramp(parameters, 1.0 + sign * 3.0 * ramp_sigma_pct / 100.0)
@@ -215,9 +438,22 @@ def report(parameters, ramp_sigma_pct=None):
     for name, value in asdict(parameters).items():
         if name == "ramp_bit_currents":
             lines += [f"ramp_bit{bit}_current = {current:.6e}" for bit, current in enumerate(value)]
+        elif name == "ramp_travel_per_amp":
+            if value:
+                travel = ramp_travel(parameters, word)
+                lines.append(f"ramp_travel_end_v = {travel[-1]:.6e}")
         else:
             lines.append(f"{name} = {value:.6e}")
     return lines
+
+
+def cpu_s():
+    """CPU seconds of this process and of every simulation it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def main(argv=None):
@@ -239,15 +475,19 @@ def main(argv=None):
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     try:
         if arguments.from_logs:
-            parameters = block_runs.refit(workdir, temp_c)
+            figures = block_runs.read_logs(workdir)
         else:
-            parameters = block_runs.fit(workdir, temp_c)
+            figures = block_runs.run_all(workdir, temp_c, noise=True)
+        parameters = block_runs.parameters_from(figures, temp_c)
     except block_runs.BlockRunError as error:
         raise SystemExit(f"model: {error}")
+    print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
+    for line in block_runs.block_figures(figures, parameters, temp_c):
+        print(line)
+    print("model: searching over 400 backgrounds", file=sys.stderr)
     for line in report(parameters, arguments.ramp_sigma_pct):
         print(line)
-    if not arguments.from_logs:
-        print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -104,6 +104,26 @@ echo "reset_start_offset_v = $&reset_start_offset"
 echo "second_reset_step_v = $&second_reset_step"
 echo "first_node_below_vrst_v = $&first_node_below_vrst"
 
+* node at each edge of the second conversion: before and after each rst fall and
+* the pd_int fall, and its residue against vrst before each rst fall
+meas tran first_reset_before find v(xchannel.xcore.int) at=766.9u
+meas tran first_reset_vrst find v(xchannel.vrst) at=766.9u
+meas tran pd_int_before find v(xchannel.xcore.int) at=866.9u
+meas tran pd_int_after find v(xchannel.xcore.int) at=867.5u
+meas tran second_reset_before find v(xchannel.xcore.int) at=1278.9u
+meas tran second_reset_vrst find v(xchannel.vrst) at=1278.9u
+meas tran second_reset_after find v(xchannel.xcore.int) at=1279.5u
+let first_residue = first_reset_before - first_reset_vrst
+let first_edge = first_node_start - first_reset_before
+let pd_int_edge = pd_int_after - pd_int_before
+let second_residue = second_reset_before - second_reset_vrst
+let second_edge = second_reset_after - second_reset_before
+echo "first_reset_residue_v = $&first_residue"
+echo "first_reset_edge_raw_v = $&first_edge"
+echo "pd_int_edge_raw_v = $&pd_int_edge"
+echo "second_reset_residue_v = $&second_residue"
+echo "second_reset_edge_v = $&second_edge"
+
 * ramp against vstart and vrst's drift, as the channel bench reports them
 let signal_ramp_below_vstart = signal_vstart - signal_ramp_start
 let reset_ramp_below_vstart = reset_vstart - reset_ramp_start
