@@ -205,7 +205,7 @@ def main():
     if not COSIM.exists():
         raise SystemExit(f"channel: {COSIM} is missing, run make cosim")
 
-    # block runs and the model's trim pick
+    # block runs and the model's noise-free trim pick
     try:
         parameters = block_runs.fit(workdir / "model", temp_c)
     except block_runs.BlockRunError as error:
@@ -215,6 +215,8 @@ def main():
     print(f"trim_word = {trim}")
     print(f"gain_untrimmed_pct = {tonslope_model.untrimmed_gain_pct(parameters):.4f}")
     print(f"gain_trimmed_pct = {tonslope_model.gain_pct(parameters, trim):.4f}")
+    print(f"model_inl_lsb = {tonslope_model.inl_lsb(parameters, trim):.4f}")
+    print(f"model_comparator_delay_steps = {parameters.comparator_delay:.3f}")
     print(f"block_runs_cpu_s = {block_cpu:.1f}")
 
     # conversions
@@ -292,10 +294,15 @@ def main():
                                       (codes[3], differences[3]))
         print(f"displacement_nonproportional_uv = {bow:.2f}")
 
-    # the model's mid-scale code at the same corner and word
+    # the model's codes at the same corner and word, mid-scale and near full scale
     model_code = tonslope_model.code(parameters, 500e-12, trim)
     print(f"model_code_500pA = {model_code}")
+    print(f"model_exact_code_500pA = {tonslope_model.exact_code(parameters, 500e-12, trim):.3f}")
     print(f"model_midscale_error_lsb = {model_code - codes[2]}")
+    model_code = tonslope_model.code(parameters, 950e-12, trim)
+    print(f"model_code_950pA = {model_code}")
+    print(f"model_exact_code_950pA = {tonslope_model.exact_code(parameters, 950e-12, trim):.3f}")
+    print(f"model_error_950pA_lsb = {model_code - codes[3]}")
 
     # the conversion runs are parallel, so the longest of them is on the bench's critical path
     print(f"cpu_total_s = {block_cpu + sum(cpu.values()):.1f}")
