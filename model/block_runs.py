@@ -118,6 +118,9 @@ MAX_SLOPE_FACTOR = 0.05
 # the travel run's node must stay this far below the ramp's end
 MIN_CLEARANCE = 5e-3
 
+# first edge of core_displacement's slope, 5 us into the signal read
+APPROACH_FROM = 5
+
 
 def edges(figures, temp_c, integration_cap, integration_cal_cap):
     """Node's step at each rst fall, the pd_int fall and the cal_int fall (V, a fall negative).
@@ -207,6 +210,7 @@ def parameters_from(figures, temp_c):
 
     cal_edge = 0.0
     travel = ()
+    approach = 1.0
     if core is None:
         core = {"node_follow": 0.0, "start_difference_v": 0.0, "second_reset_step_v": 0.0,
                 "reset_start_offset_v": ramp["vstart_v"] - ramp["vrst_v"]}
@@ -246,6 +250,21 @@ def parameters_from(figures, temp_c):
                                 f"{slope_factor:.4f} times the ramp current's")
         if "ramp_travel" in figures:
             travel = travel_per_amp(figures, (fixed,) + bit_currents)
+            if round(figures["ramp_travel"]["trim_word"]) != word:
+                raise BlockRunError(f"ramp_travel ran at trim {figures['ramp_travel']['trim_word']}, "
+                                    f"core_displacement at {word}")
+
+            # The travel run's node stays far below the ramp. In a read the ramp
+            # falls faster as it nears the node, so the travel is scaled to the
+            # read's own slope from edge 5 to the signal read's crossing.
+            per_step = numpy.asarray(travel) * (fixed + bits)
+            crossing_steps = core["signal_crossing_steps"]
+            run_slope = (numpy.interp(crossing_steps, numpy.arange(len(per_step)), per_step)
+                         - per_step[APPROACH_FROM]) / (crossing_steps - APPROACH_FROM)
+            approach = core["ramp_slope_v"] / run_slope
+            if abs(approach - 1.0) > MAX_SLOPE_FACTOR:
+                raise BlockRunError(f"core_displacement: ramp slope {core['ramp_slope_v']} V a step is "
+                                    f"{approach:.4f} times the travel run's")
 
     comparator = figures.get("comparator_noise")
     parameters = Parameters(
@@ -271,6 +290,7 @@ def parameters_from(figures, temp_c):
         leak_below_vrst=leak_below_vrst,
         cal_edge=cal_edge,
         comparator_noise=0.0 if comparator is None else comparator["input_noise_uv"] * 1e-6,
+        ramp_approach_factor=approach,
     )
     if "trim_word" not in core:
         return parameters

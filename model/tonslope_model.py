@@ -58,6 +58,7 @@ class Parameters:
     cal_edge: float = 0.0
     comparator_noise: float = 0.0
     comparator_delay: float = 0.0
+    ramp_approach_factor: float = 1.0
 
 
 def dark_current(temp_c):
@@ -78,12 +79,13 @@ def ramp_travel(parameters, word):
     """Ramp's fall from its start at each clock edge of a read, in volts, edge 0 to 384.
 
     The fall measured at one word is scaled by the ramp current, so a trim
-    word or a mismatch draw keeps the measured shape. Without a measured
-    fall the ramp is a straight line from its current and capacitance.
+    word or a mismatch draw keeps the measured shape, and by the ramp's
+    faster fall while it nears the node in a read. Without a measured fall
+    the ramp is a straight line from its current and capacitance.
     """
     current = ramp_current(parameters, word)
     if parameters.ramp_travel_per_amp:
-        travel = numpy.asarray(parameters.ramp_travel_per_amp) * current
+        travel = numpy.asarray(parameters.ramp_travel_per_amp) * current * parameters.ramp_approach_factor
     else:
         step = current * CLOCK_PERIOD / parameters.ramp_cap * parameters.ramp_slope_factor
         travel = numpy.arange(SIGNAL_READ_STEPS + 1) * step

@@ -179,9 +179,9 @@ def write_logs(folder, drop=None, garble=None, garbled="node_follow"):
         (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
 
 
-def test_fit_from_known_logs(tmp_path):
-    print("fitting from logs with known figures")
-    figures = {
+def known_figures():
+    """Block-run figures whose fit is worked by hand below."""
+    return {
         "ramp_current": {
             "vrst_v": 0.37, "vstart_v": 0.3826, "probe_v": 0.345, "ramp_current_trim0": 0.84e-9,
             "ramp_current_bit0": 0.85e-9, "ramp_current_bit1": 0.86e-9, "ramp_current_bit2": 0.88e-9,
@@ -218,6 +218,19 @@ def test_fit_from_known_logs(tmp_path):
                          "leak_rest_at_vrst": 0.0, "leak_level_below_v": 0.05, "leak_below_vrst": 0.0,
                          "leak_reset_below_vrst": 0.0, "leak_rest_below_vrst": 0.0},
     }
+
+
+def write_known_logs(folder):
+    paths = {}
+    for name, values in known_figures().items():
+        paths[name] = folder / f"{name}.log"
+        paths[name].write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    return paths
+
+
+def test_fit_from_known_logs(tmp_path):
+    print("fitting from logs with known figures")
+    figures = known_figures()
     for name, values in figures.items():
         (tmp_path / f"{name}.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
     p = block_runs.refit(tmp_path, COLD)
@@ -278,7 +291,7 @@ def test_fit_takes_out_the_dark_start(tmp_path):
         signal_ramp_travel_v=0.0375, reset_ramp_travel_v=0.0125, first_node_below_vrst_v=0.8e-3,
         ramp_slope_v=1e-6)
     figures["node_leakage"].update(leak_level_at_vrst_v=0.0, leak_level_below_v=0.05)
-    figures["ramp_travel"] = travel_figures(word=1)
+    figures["ramp_travel"] = travel_figures(word=1, step=1e-6)
     p = block_runs.parameters_from(figures, 70.0)
     # 502 pA through 0.75 MOhm and for 0.5 us on 2 pF fall 0.5020 mV
     assert p.first_reset_step == pytest.approx(0.8e-3 - 0.502e-3)
@@ -680,3 +693,19 @@ def test_follow_takes_out_the_leakage():
     travel = model.relative_travel(p, 16, 0.0)
     assert p.comparator_delay == pytest.approx(70 - model.crossing(12.6e-3, travel))
     assert 4 < p.comparator_delay < 6
+
+
+def test_read_slope_scales_the_travel(tmp_path):
+    print("scaling the travel run's ramp to the read's own slope")
+    figures = {name: block_runs.parse_log(path, block_runs.FIGURES[name])
+               for name, path in write_known_logs(tmp_path).items()}
+    # the travel run falls 195.3125 uV a step and the read 1 % faster
+    figures["ramp_travel"] = travel_figures(step=LSB_VOLTS)
+    figures["core_displacement"]["ramp_slope_v"] = LSB_VOLTS * 1.01
+    p = block_runs.parameters_from(figures, COLD)
+    assert p.ramp_approach_factor == pytest.approx(1.01)
+    assert model.ramp_travel(p, 16)[100] == pytest.approx(100 * LSB_VOLTS * 1.01)
+    # a travel run at another word than the reads' fails
+    figures["ramp_travel"] = travel_figures(word=15)
+    with pytest.raises(block_runs.BlockRunError, match="trim"):
+        block_runs.parameters_from(figures, COLD)
