@@ -19,7 +19,9 @@ with T = 100 µs, C the integration capacitance (photodiode included) and R the 
 
 The ramp's fall at edge k of a read is the measured fall per ampere τ(k) times the word's current:
 
-T_w(k) = τ(k) (I_0 + Σ b_i I_i)
+T_w(k) = g τ(k) (I_0 + Σ b_i I_i)
+
+τ(k) comes from a run whose node stays far below the ramp. Within a few tens of millivolts of the node the ramp falls about 0.1 % faster, because the comparator's pair starts to steer its tail, so g scales the travel to the slope of a real read up to its crossing.
 
 Against the node, the ramp travels E(k) = (1 − f) T_w(k) − k δ(V), where f is the part of the ramp's fall that the held node follows through the comparator. The ramp reaches the node at x, where E(x) = D, taken straight between edges. With the comparator's delay d in clock steps, the count is
 
@@ -46,7 +48,8 @@ The power-up search is the sequencer's, in `search_trim`. From trim bit 4 down, 
 | ramp current at trim 0 and of each bit | `ramp_fixed_current`, `ramp_bit_currents` | `ramp_current.sp`, operating points with the ramp held 25 mV below vrst |
 | ramp capacitance | `ramp_cap` | `ramp_current.sp`, 1 kHz ac |
 | ramp's fall at every edge of a 384-step read | `ramp_travel_per_amp` | `ramp_travel.sp`, one conversion at the first pick's word, with 2.2 nA holding the node below the ramp's whole travel |
-| integration capacitance, without and with ICAL | `integration_capacitance`, `integration_cal_cap` | `node_integration.sp`, 500 pA more photocurrent |
+| ramp's faster fall as it nears the node | `ramp_approach_factor` | `core_displacement.sp`, the signal read's slope from edge 5 to its crossing against the travel run's over the same edges |
+| integration capacitance, without and with ICAL | `integration_cap`, `integration_cal_cap` | `node_integration.sp`, 500 pA more photocurrent |
 | ICAL reaching the node | `cal_current` | `node_integration.sp`, ICAL on less dark, less the cal_int fall's step |
 | start fall through the reset switch | `reset_resistance` | `node_integration.sp`, start levels with and without 500 pA |
 | pd_int fall and dark integration | `integration_offset` | `node_integration.sp`, dark conversion |
@@ -82,4 +85,63 @@ The full-scale gain is the code without quantization at 1 nA less that at 0, ove
 
 ## Results
 
-FIGURES
+The figures below come from `signoff sim signoff/tonslope.toml model --corner CORNER --out build/signoff/model_CORNER` at each corner, on the commit that adds this page. The core is simulated from its extraction, the bias and the ramp from their schematics. The 400 searches use `numpy.random.default_rng(background)` for the background in pA.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain_error_cal_pct (gain_error_cal) | ±2 % | +0.769 | +1.183 | +1.943 |
+| gain_error_cal_pct (gain_error_cal_stretch) | ±1 % | +0.769 | +1.183, missed | +1.943, missed |
+| inl_lsb (inl) | at most 1 LSB | 0.021 | 0.005 | 0.029 |
+| gain_error_raw_pct (gain_error_untrimmed) | reported | −1.248 | +4.220 | −9.050 |
+| noise-free word, and its gain | | 14, +0.769 % | 20, +0.210 % | 6, +0.838 % |
+| words of the 400 searches | | 14 to 15 | 19 to 20 | 5 to 6 |
+| worst background and its word | | 0 pA, 14 | 32 pA, 19 | 46 pA, 5 |
+| code_error_950pA_lsb, model against ideal (R8) | | +1.774 | +0.796 | +0.288 |
+| cpu_s | about 180 s | 104.6 | 109.2 | 101.9 |
+
+At fast_hot 37 of the 400 searches end at trim 5, which reads +1.943 %. The row holds only while that word stays within 2 %, because ICAL reaches the node 0.63 % short there (`doc/failures/gain-error-fast-hot.rst`).
+
+Noise in LSB rms at the noise-free word:
+
+| Term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kTC, first reset | 0.237 | 0.230 | 0.248 |
+| kTC, pd_int opening | 0.237 | 0.230 | 0.248 |
+| kTC, second reset | 0.342 | 0.324 | 0.366 |
+| comparator, each read | 0.242 | 0.238 | 0.313 |
+| one conversion | 0.588 | 0.570 | 0.673 |
+| A − B of a pair | 0.832 | 0.806 | 0.951 |
+
+Edges, residues and the smaller terms, in µV unless marked:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| first rst fall | −98.2 | −85.5 | −122.0 |
+| pd_int fall | −75.5 | −49.5 | −119.3 |
+| second rst fall | −199.7 | −150.5 | −265.4 |
+| cal_int fall, conversion A only | −6.0 | +0.9 | −19.1 |
+| node less vrst before the first rst fall | −3.5 | −17.3 | −1.8 |
+| node less vrst before the second rst fall | +0.1 | 0.0 | 0.0 |
+| ramp less vstart at the signal read's start | −19.6 | −16.1 | −27.9 |
+| ramp less vstart at the reset read's start | −18.6 | −16.7 | −26.6 |
+| A − B from node_integration at 0 and 399 pA (LSB) | 128.80, 128.75 | 128.26, 128.24 | 128.41, 128.31 |
+| A − B from the model at 0 and 399 pA (LSB) | 128.77, 128.73 | 128.24, 128.25 | 128.30, 128.19 |
+| hold leakage at vrst and 50 mV below (pA) | −0.101, −0.152 | −0.060, −0.087 | −0.104, −0.297 |
+| leakage's share of the code at 950 pA (LSB) | −0.204 | −0.108 | −0.445 |
+| ramp's bow from edge 32 on (LSB) | −0.011 | +0.021 | +0.081 |
+| comparator delay (steps) | 22.87 | 26.51 | 18.99 |
+| ramp's read slope against the travel run | 1.0012 | 1.0009 | 1.0011 |
+
+A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design review R7 by itself. The code sees the first rst and pd_int falls less the second rst fall, which leave +26.0, +15.5 and +24.1 µV (0.14, 0.08 and 0.12 LSB) at tt, slow_cold and fast_hot. The cal_int fall is 0.10 LSB at fast_hot.
+
+## Agreement with the transistors
+
+`signoff sim signoff/tonslope.toml channel --corner tt` on the same commit picked trim 14 and read 0, 13, 129, 245 and 0 at 0, 50, 500, 950 and 0 pA. The model read 129 and 245 at 500 and 950 pA, so model_midscale_error_lsb and model_error_950pA_lsb were 0 (row model_agreement, ±2 LSB). Without quantization, the transistors' reads (cmp's falls less ramp_run's rises in the bench's tables) give 128.911 and 244.943, and the model 128.945 and 245.014. The channel bench took 312.6 s of CPU on its critical path, 83.3 s of it in the block runs.
+
+## Working from the logs
+
+Each run keeps its decks and logs in `$SIGNOFF_DIR/model`. You can fit the model again and rerun the search without simulating:
+
+```
+python3 -m model.tonslope_model --from-logs --workdir build/signoff/model_tt/spec/model/tt/model --temp 27
+```
