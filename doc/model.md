@@ -138,6 +138,10 @@ A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design re
 
 `signoff sim signoff/tonslope.toml channel --corner tt` on the same commit picked trim 14 and read 0, 13, 129, 245 and 0 at 0, 50, 500, 950 and 0 pA. The model read 129 and 245 at 500 and 950 pA, so model_midscale_error_lsb and model_error_950pA_lsb were 0 (row model_agreement, ±2 LSB). Without quantization, the transistors' reads (cmp's falls less ramp_run's rises in the bench's tables) give 128.911 and 244.943, and the model 128.945 and 245.014. The channel bench took 312.6 s of CPU on its critical path, 83.3 s of it in the block runs.
 
+## Planted fault
+
+`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). slow_cold, untrimmed above +4 % before the fault, fails as tt does.
+
 ## Working from the logs
 
 Each run keeps its decks and logs in `$SIGNOFF_DIR/model`. You can fit the model again and rerun the search without simulating:
