@@ -140,7 +140,7 @@ A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design re
 
 ## Planted fault
 
-`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). slow_cold, untrimmed above +4 % before the fault, fails as tt does.
+`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). At slow_cold it gave +20.70 % (untrimmed +38.81 %).
 
 ## Working from the logs
 
