@@ -1,0 +1,151 @@
+# tonslope model
+
+The model counts each read as the transistors do. A read's count is the number of clock edges at which cmp is still high, and cmp falls a fixed delay after the ramp reaches the held node. The code is the signal read's count less the reset read's. Every term is fitted at the corner from block runs of the same netlists and bench sources as the channel (`benches/blocks`), so the model carries the corner's process, supply, temperature and passives, and the drawn core's extraction. It is written in `model/tonslope_model.py`, one function a term, and fitted in `model/block_runs.py`.
+
+## Equations
+
+A read starts with the ramp a distance D above the node, in volts.
+
+| Read | Distance D |
+|---|---|
+| signal | V_st + ΔV_st + Δ1 + V_s + 3 δ(V_s) + n_s |
+| reset | V_st + Δ2 + n_r |
+
+V_st is the ramp's start above vrst at the reset read, and ΔV_st the signal read's start less the reset read's. Δ1 and Δ2 are the node's levels below vrst after the first and the second rst fall, each with its charge injection and settling residue. V_s is the node's fall over the integration:
+
+V_s = (I + I_dark)(R + T / C) + V_off
+
+with T = 100 µs, C the integration capacitance (photodiode included) and R the start level's fall per ampere through the reset switch. A calibrating conversion (A) adds ICAL on C_cal, and the cal_int fall's own step, to V_s. V_off holds the pd_int fall. δ(V) is the node's fall per clock by its hold leakage at level V below vrst, and the signal read's node has held 3 more clocks than the integration run sees.
+
+The ramp's fall at edge k of a read is the measured fall per ampere τ(k) times the word's current:
+
+T_w(k) = g τ(k) (I_0 + Σ b_i I_i)
+
+τ(k) comes from a run whose node stays far below the ramp. Within a few tens of millivolts of the node the ramp falls about 0.1 % faster, because the comparator's pair starts to steer its tail, so g scales the travel to the slope of a real read up to its crossing.
+
+Against the node, the ramp travels E(k) = (1 − f) T_w(k) − k δ(V), where f is the part of the ramp's fall that the held node follows through the comparator. The ramp reaches the node at x, where E(x) = D, taken straight between edges. With the comparator's delay d in clock steps, the count is
+
+N = ⌈x + d⌉ − 1
+
+limited to the read's 384 or 128 edges, and 0 when the node is above the ramp at the read's start. The code is N_s − N_r, limited to 0 to 255. The code without quantization is x_s − x_r.
+
+The noise of a conversion is a Gaussian draw in volts on each read's distance:
+
+| Term | rms | Read |
+|---|---|---|
+| first reset, on the integration capacitance | √(kT / C) | signal |
+| pd_int opening, on the integration capacitance | √(kT / C) | signal |
+| second reset, on the held node | √(kT / C_hold) | reset |
+| comparator, input-referred, from .noise | σ_c | signal |
+| comparator, input-referred, from .noise | σ_c | reset |
+
+The power-up search is the sequencer's, in `search_trim`. From trim bit 4 down, each step sets the trial bit and runs a pair, A with ICAL on the node and B with it dumped. A step whose A − B lies within 3 codes of 128 runs 31 more pairs and keeps the bit when the 32 differences sum to at least 128 × 32. Any other step keeps the bit when A − B ≥ 128.
+
+## Terms and the runs that fit them
+
+| Term | Parameter | Block run |
+|---|---|---|
+| ramp current at trim 0 and of each bit | `ramp_fixed_current`, `ramp_bit_currents` | `ramp_current.sp`, operating points with the ramp held 25 mV below vrst |
+| ramp capacitance | `ramp_cap` | `ramp_current.sp`, 1 kHz ac |
+| ramp's fall at every edge of a 384-step read | `ramp_travel_per_amp` | `ramp_travel.sp`, one conversion at the first pick's word, with 2.2 nA holding the node below the ramp's whole travel |
+| ramp's faster fall as it nears the node | `ramp_approach_factor` | `core_displacement.sp`, the signal read's slope from edge 5 to its crossing against the travel run's over the same edges |
+| integration capacitance, without and with ICAL | `integration_cap`, `integration_cal_cap` | `node_integration.sp`, 500 pA more photocurrent |
+| ICAL reaching the node | `cal_current` | `node_integration.sp`, ICAL on less dark, less the cal_int fall's step |
+| start fall through the reset switch | `reset_resistance` | `node_integration.sp`, start levels with and without 500 pA |
+| pd_int fall and dark integration | `integration_offset` | `node_integration.sp`, dark conversion |
+| cal_int fall's own step | `cal_edge` | `node_integration.sp`, node around the pd_int fall with and without cal_int falling beside it |
+| held node capacitance | `hold_cap` | `node_capacitance.sp`, 1 kHz ac in the hold |
+| hold leakage at vrst and 50 mV below | `leak_at_vrst`, `leak_below_vrst` | `node_leakage.sp`, operating points in the hold, with the reset switch's share through an ammeter on the core's vrst |
+| ramp start above vrst, and the two reads' start difference | `start_offset`, `start_difference` | `core_displacement.sp`, two conversions on the sequencer's steps at the first pick's word |
+| node after the first and the second rst fall | `first_reset_step`, `second_reset_step` | `core_displacement.sp` |
+| node's follow of the ramp | `node_follow` | `core_displacement.sp`, node's fall over each read against the ramp's, less the leakage's share |
+| comparator delay | `comparator_delay` | `core_displacement.sp`, reset read's crossing less the model's static crossing |
+| comparator noise per read | `comparator_noise` | `comparator_noise.sp`, the comparator_noise bench's deck, .noise 100 µV before the trip |
+
+The runs print each rst, pd_int and cal_int step at the corner (design review R7), the node less vrst before each rst fall and the ramp less vstart at each read start (R2), and A − B from node_integration beside the model's at 0 and 399 pA of background (R1). The edges are taken 0.1 µs before and 0.5 µs after each fall, with the photocurrent that the node integrates meanwhile taken out.
+
+## What the bench prints
+
+`signoff sim signoff/tonslope.toml model --corner CORNER` runs the block runs as parallel one-thread ngspice runs, fits the model and prints:
+
+| Figure | Meaning |
+|---|---|
+| `trim_word` | noise-free search's word, with no background |
+| `gain_error_raw_pct` | full-scale gain at trim 16 (row gain_error_untrimmed) |
+| `gain_error_cal_pct` | worst signed full-scale gain over 400 searches with noise, at backgrounds of 0 to 399 pA, each seeded by its background in pA (rows gain_error_cal and gain_error_cal_stretch) |
+| `worst_background_pa`, `worst_background_word` | the background and word of that worst search |
+| `inl_lsb` | largest distance of the transfer curve, 0 to 1 nA in 10 pA steps without quantization, from the line through its ends, at the noise-free word (row inl) |
+| `code_error_950pA_lsb` | model's code at 950 pA less the ideal code (R8) |
+| `noise_*_lsb` | each noise term, one conversion and A − B, in LSB rms at the noise-free word |
+| `*_edge_uv`, `*_residue_uv` | edges and settling residues |
+| `cal_difference_block_*`, `cal_difference_model_*` | A − B from node_integration and from the model |
+| `cpu_s` | CPU of the bench, block runs included |
+
+The full-scale gain is the code without quantization at 1 nA less that at 0, over 256, less one. The channel bench runs the same block runs without the noise deck and takes its trim word from the noise-free search. It prints the model's code at 500 and 950 pA less the transistors' (`model_midscale_error_lsb`, row model_agreement, and `model_error_950pA_lsb`).
+
+## Results
+
+The figures below come from `signoff sim signoff/tonslope.toml model --corner CORNER --out build/signoff/model_CORNER` at each corner, on the commit that adds this page. The core is simulated from its extraction, the bias and the ramp from their schematics. The 400 searches use `numpy.random.default_rng(background)` for the background in pA.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain_error_cal_pct (gain_error_cal) | ±2 % | +0.769 | +1.183 | +1.943 |
+| gain_error_cal_pct (gain_error_cal_stretch) | ±1 % | +0.769 | +1.183, missed | +1.943, missed |
+| inl_lsb (inl) | at most 1 LSB | 0.021 | 0.005 | 0.029 |
+| gain_error_raw_pct (gain_error_untrimmed) | reported | −1.248 | +4.220 | −9.050 |
+| noise-free word, and its gain | | 14, +0.769 % | 20, +0.210 % | 6, +0.838 % |
+| words of the 400 searches | | 14 to 15 | 19 to 20 | 5 to 6 |
+| worst background and its word | | 0 pA, 14 | 32 pA, 19 | 46 pA, 5 |
+| code_error_950pA_lsb, model against ideal (R8) | | +1.774 | +0.796 | +0.288 |
+| cpu_s | about 180 s | 104.6 | 109.2 | 101.9 |
+
+At fast_hot 37 of the 400 searches end at trim 5, which reads +1.943 %. The row holds only while that word stays within 2 %, because ICAL reaches the node 0.63 % short there (`doc/failures/gain-error-fast-hot.rst`).
+
+Noise in LSB rms at the noise-free word:
+
+| Term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| kTC, first reset | 0.237 | 0.230 | 0.248 |
+| kTC, pd_int opening | 0.237 | 0.230 | 0.248 |
+| kTC, second reset | 0.342 | 0.324 | 0.366 |
+| comparator, each read | 0.242 | 0.238 | 0.313 |
+| one conversion | 0.588 | 0.570 | 0.673 |
+| A − B of a pair | 0.832 | 0.806 | 0.951 |
+
+Edges, residues and the smaller terms, in µV unless marked:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| first rst fall | −98.2 | −85.5 | −122.0 |
+| pd_int fall | −75.5 | −49.5 | −119.3 |
+| second rst fall | −199.7 | −150.5 | −265.4 |
+| cal_int fall, conversion A only | −6.0 | +0.9 | −19.1 |
+| node less vrst before the first rst fall | −3.5 | −17.3 | −1.8 |
+| node less vrst before the second rst fall | +0.1 | 0.0 | 0.0 |
+| ramp less vstart at the signal read's start | −19.6 | −16.1 | −27.9 |
+| ramp less vstart at the reset read's start | −18.6 | −16.7 | −26.6 |
+| A − B from node_integration at 0 and 399 pA (LSB) | 128.80, 128.75 | 128.26, 128.24 | 128.41, 128.31 |
+| A − B from the model at 0 and 399 pA (LSB) | 128.77, 128.73 | 128.24, 128.25 | 128.30, 128.19 |
+| hold leakage at vrst and 50 mV below (pA) | −0.101, −0.152 | −0.060, −0.087 | −0.104, −0.297 |
+| leakage's share of the code at 950 pA (LSB) | −0.204 | −0.108 | −0.445 |
+| ramp's bow from edge 32 on (LSB) | −0.011 | +0.021 | +0.081 |
+| comparator delay (steps) | 22.87 | 26.51 | 18.99 |
+| ramp's read slope against the travel run | 1.0012 | 1.0009 | 1.0011 |
+
+A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design review R7 by itself. The code sees the first rst and pd_int falls less the second rst fall, which leave +26.0, +15.5 and +24.1 µV (0.14, 0.08 and 0.12 LSB) at tt, slow_cold and fast_hot. The cal_int fall is 0.10 LSB at fast_hot.
+
+## Agreement with the transistors
+
+`signoff sim signoff/tonslope.toml channel --corner tt` on the same commit picked trim 14 and read 0, 13, 129, 245 and 0 at 0, 50, 500, 950 and 0 pA. The model read 129 and 245 at 500 and 950 pA, so model_midscale_error_lsb and model_error_950pA_lsb were 0 (row model_agreement, ±2 LSB). Without quantization, the transistors' reads (cmp's falls less ramp_run's rises in the bench's tables) give 128.911 and 244.943, and the model 128.945 and 245.014. The channel bench took 312.6 s of CPU on its critical path, 83.3 s of it in the block runs.
+
+## Planted fault
+
+`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). At slow_cold it gave +20.70 % (untrimmed +38.81 %).
+
+## Working from the logs
+
+Each run keeps its decks and logs in `$SIGNOFF_DIR/model`. You can fit the model again and rerun the search without simulating:
+
+```
+python3 -m model.tonslope_model --from-logs --workdir build/signoff/model_tt/spec/model/tt/model --temp 27
+```
