@@ -8,7 +8,7 @@ CELLS := tonslope_bias tonslope_ramp tonslope_node tonslope_steering tonslope_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout picture channel flow sequencer sequencer-reset signoff crossings test clean
+.PHONY: all setup netlists cosim layout picture plots channel search flow sequencer sequencer-reset signoff crossings test clean
 
 all: netlists cosim layout
 
@@ -43,6 +43,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 picture: build/layout/tonslope_core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/tonslope_core.gds doc/tonslope_core.png
 
+# datasheet plots from the last signoff run of tonslope.toml
+plots:
+	python3 doc/plots.py
+
 # cosimulation library
 COSIM_SOURCES := rtl/tonslope_sequencer.sv rtl/tonslope_sequencer_cosim.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
@@ -59,6 +63,20 @@ build/cosim/tonslope_sequencer_cosim.so: $(COSIM_SOURCES)
 	cd build/cosim && ngspice -b $(VLNGGEN) -- -j 2 --top-module tonslope_sequencer_cosim \
 		$(CURDIR)/rtl/tonslope_sequencer.sv tonslope_sequencer_cosim.v
 	@test -s $@
+
+# The search on transistors decides each step on one pair: a transient run is
+# noise-free, so the repeats of a close step would all read the same difference.
+build/search/tonslope_sequencer_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/search
+	mkdir -p build/search
+	ln -s $(CURDIR)/rtl/tonslope_sequencer_cosim.sv build/search/tonslope_sequencer_cosim.v
+	cd build/search && ngspice -b $(VLNGGEN) -- -j 2 --top-module tonslope_sequencer_cosim -GCLOSE_PAIRS=1 \
+		$(CURDIR)/rtl/tonslope_sequencer.sv tonslope_sequencer_cosim.v
+	@test -s $@
+
+# whole power-up search on transistors once a corner, outside CI
+search: all build/search/tonslope_sequencer_cosim.so
+	python3 benches/search_runs.py
 
 # python packages the benches and tests import
 setup:

@@ -59,14 +59,18 @@ def stop_us(photocurrents):
     return FIRST_CONVERSION_US + (len(photocurrents) + 1) * STEPS + 4
 
 
-def deck(photocurrents, trim):
+def deck(photocurrents, trim, load=True, cosim=COSIM, stop=None, vectors=None):
+    """The channel with the sequencer in d_cosim, which takes trim through trim_load unless load is false."""
     # d_cosim lists each vector from its most significant bit down
     inputs = ["cmp_out"] + [f"trim_in{bit}" for bit in reversed(range(5))] + ["trim_load", "convert", "rst_n", "clk"]
     outputs = (["calibrated", "valid"] + list(reversed(CODE_BITS)) + list(reversed(TRIM_BITS))
                + ["ramp_run", "ramp_pre", "cal_dump", "cal_int", "pd_clamp", "pd_int", "rst"])
     digital = {name: f"{name}_in" for name in CONTROLS + TRIM_BITS}
-    vectors = (["v(valid_logic)"] + [f"v({name}_logic)" for name in CODE_BITS] + ["i(vsupply)", "v(cmp)"]
-               + [f"v({name})" for name in CONTROLS] + [f"v({node})" for node in PROBES.values()])
+    if vectors is None:
+        vectors = (["v(valid_logic)"] + [f"v({name}_logic)" for name in CODE_BITS] + ["i(vsupply)", "v(cmp)"]
+                   + [f"v({name})" for name in CONTROLS] + [f"v({node})" for node in PROBES.values()])
+    convert = f"pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.005}u {{vddd}})" if load else "0"
+    trim_load = f"pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})" if load else "0"
     lines = [
         "* tonslope channel with the sequencer in d_cosim",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -81,8 +85,8 @@ def deck(photocurrents, trim):
         "rclock clock_source clk 1k",
         "cclock clk 0 5f",
         f"vrelease rst_n 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.005}u {{vddd}})",
-        f"vconvert convert 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.005}u {{vddd}})",
-        f"vtrimload trim_load 0 pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})",
+        f"vconvert convert 0 {convert}",
+        f"vtrimload trim_load 0 {trim_load}",
     ]
     for bit in range(5):
         level = f"pwl(0 0 {SUPPLY_RAMP_US}u {{vddd}})" if (trim >> bit) & 1 else "0"
@@ -93,7 +97,7 @@ def deck(photocurrents, trim):
         ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n",
         ".model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} "
         "input_load=1f t_rise=1n t_fall=1n",
-        f".model sequencer d_cosim simulation=\"{COSIM}\" delay=100p",
+        f".model sequencer d_cosim simulation=\"{cosim}\" delay=100p",
         "abridge_in [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
         "asequencer [" + " ".join(f"d_{name}" for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in outputs) + "] sequencer",
@@ -104,7 +108,7 @@ def deck(photocurrents, trim):
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
-        f"tran 1u {stop_us(photocurrents)}u",
+        f"tran 1u {stop or stop_us(photocurrents)}u",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

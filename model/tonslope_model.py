@@ -159,23 +159,18 @@ def relative_travel(parameters, word, below_vrst):
 
 # reads
 
-def read_count(distance, step, steps):
-    """Clock edges at which a straight ramp is still above the node, up to the read's length."""
-    if distance <= 0:
-        return 0
-    return min(steps, math.ceil(distance / step) - 1)
-
-
 def edges_above(distance, travel, steps, delay=0.0):
-    """Clock edges at which cmp is still high, up to the read's length.
+    """Samples of cmp high that the sequencer counts in a read, up to the read's length.
 
-    cmp falls delay steps after the ramp reaches the node. A node that is
-    already above the ramp at the read's start counts no edge.
+    cmp falls delay steps after the ramp reaches the node. The sequencer
+    registers cmp once, so it counts the sample taken at the edge that starts
+    the ramp as well as each later edge before cmp falls. A node that is
+    already above the ramp at the read's start counts no sample.
     """
     position = crossing(distance, travel)
     if position <= 0:
         return 0
-    return min(steps, math.ceil(position + delay) - 1)
+    return min(steps, math.ceil(position + delay))
 
 
 def crossing(distance, travel):

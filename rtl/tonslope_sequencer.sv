@@ -1,6 +1,10 @@
 // tonslope sequencer
 
-module tonslope_sequencer (
+// A noise-free transistor run may set CLOSE_PAIRS to 1, which decides every
+// step on its first pair, since its repeats would all read the same difference.
+module tonslope_sequencer #(
+    parameter int CLOSE_PAIRS = 32
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       convert,
@@ -37,8 +41,8 @@ module tonslope_sequencer (
     localparam logic signed [10:0] CAL_TARGET   = 11'sd128;
     localparam logic signed [10:0] CLOSE_LOW    = 11'sd125;
     localparam logic signed [10:0] CLOSE_HIGH   = 11'sd131;
-    localparam logic        [4:0]  CLOSE_LAST   = 5'd31;
-    localparam logic signed [15:0] CLOSE_TARGET = 16'sd4096;
+    localparam logic        [4:0]  CLOSE_LAST   = 5'(CLOSE_PAIRS - 1);
+    localparam logic signed [15:0] CLOSE_TARGET = 16'(128 * CLOSE_PAIRS);
 
     typedef enum logic [1:0] {
         WAIT    = 2'd0,
@@ -63,6 +67,7 @@ module tonslope_sequencer (
     logic              trim_loaded;
 
     logic        [1:0] convert_sync, trim_load_sync;
+    logic              cmp_sample;
     logic              convert_synced, trim_load_synced;
     logic              trim_load_last;
 
@@ -140,7 +145,7 @@ module tonslope_sequencer (
     assign difference_wide = {{5{difference[10]}}, difference};
     assign close_total     = close_sum + difference_wide;
     assign last_bit        = bit_mask[0];
-    assign close           = (difference >= CLOSE_LOW) && (difference <= CLOSE_HIGH);
+    assign close           = (CLOSE_PAIRS > 1) && (difference >= CLOSE_LOW) && (difference <= CLOSE_HIGH);
 
     always_comb begin
         search_next      = search;
@@ -249,7 +254,7 @@ module tonslope_sequencer (
         counting_next = counting;
 
         if ((signal_reading || reset_reading) && counting) begin
-            if (!cmp)
+            if (!cmp_sample)
                 counting_next = 1'b0;
             else if (signal_reading)
                 count_next = count + 10'sd1;
@@ -351,6 +356,17 @@ module tonslope_sequencer (
             trim_load_sync <= {trim_load_sync[0], trim_load};
             trim_load_last <= trim_load_synced;
         end
+    end
+
+    // The comparator flips at any time within a step, so cmp is sampled by
+    // one flop before the counter and its stop flag use it. A whole clock
+    // period resolves a metastable sample. Each read then counts the sample
+    // taken as it starts, one more in both reads, which cancels in the code.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_sample <= 1'b0;
+        else
+            cmp_sample <= cmp;
     end
 
     // search state

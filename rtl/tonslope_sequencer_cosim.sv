@@ -3,12 +3,14 @@
 // Pack the ports into one input and one output vector so that the
 // generated bridge keeps the bit order. Note that d_cosim lists the
 // bits of a vector port from the most significant one down.
-module tonslope_sequencer_cosim (
+module tonslope_sequencer_cosim #(
+    parameter int CLOSE_PAIRS = 32
+) (
     input  logic [9:0]  digital_in,
     output logic [21:0] digital_out
 );
 
-    tonslope_sequencer sequencer (
+    tonslope_sequencer #(.CLOSE_PAIRS(CLOSE_PAIRS)) sequencer (
         .clk        (digital_in[0]),
         .rst_n      (digital_in[1]),
         .convert    (digital_in[2]),

@@ -463,8 +463,8 @@ def test_noise_draws_are_seeded_and_sized():
     assert numpy.std(draws[:, 0]) == pytest.approx(signal_rms, rel=0.03)
     assert numpy.std(draws[:, 1]) == pytest.approx(reset_rms, rel=0.03)
     # a draw in volts moves the read's count by that many steps
-    assert model.read_counts(p, 498e-12, 16, noise=(10 * LSB_VOLTS, 0.0))[0] == 202
-    assert model.read_counts(p, 498e-12, 16, noise=(0.0, -10 * LSB_VOLTS))[1] == 54
+    assert model.read_counts(p, 498e-12, 16, noise=(10 * LSB_VOLTS, 0.0))[0] == 203
+    assert model.read_counts(p, 498e-12, 16, noise=(0.0, -10 * LSB_VOLTS))[1] == 55
 
 
 def test_straight_travel_matches_the_line():
@@ -544,9 +544,12 @@ def test_comparator_delay_moves_the_phase():
     print("checking the comparator's delay against each read's quantization")
     p = parameters(temp_c=COLD)
     delayed = parameters(temp_c=COLD, comparator_delay=0.5)
-    # 12.6 mV is 64.51 steps and 37.6 mV 192.51: half a step later each read counts one more
-    assert model.read_counts(p, 500e-12, 16) == (192, 64)
-    assert model.read_counts(delayed, 500e-12, 16) == (193, 65)
+    # 12.6 mV is 64.51 steps and 37.6 mV 192.51, each with the sample taken as the read starts:
+    # half a step later each read counts one more
+    assert model.read_counts(p, 500e-12, 16) == (193, 65)
+    assert model.read_counts(delayed, 500e-12, 16) == (194, 66)
+    # the read's length still bounds the count
+    assert model.read_counts(p, 3e-9, 16)[0] == 384
     assert model.exact_code(delayed, 500e-12, 16) == pytest.approx(model.exact_code(p, 500e-12, 16))
     # a node already above the ramp at the start counts nothing, however late cmp falls
     assert model.edges_above(-1e-3, model.ramp_travel(delayed, 16), 128, delay=30.0) == 0

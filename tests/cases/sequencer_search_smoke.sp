@@ -15,29 +15,30 @@ vtrim trim_in 0 0
 * comparator, high for 64 + D samples in the signal read of each calibrating
 * conversion and 64 in every other read, so that the pairs differ by D = 140,
 * 100, 135, 120 and 200 and the search keeps 16, drops 8, keeps 4, drops 2
-* and keeps 1
+* and keeps 1, each edge one clock before the sample that counts it, since
+* cmp is registered
 vcmp cmp 0 PWL(
-+ 0.000u 0 862.000u 0 862.005u {vddd} 1066.000u {vddd}
-+ 1066.005u 0 1272.000u 0 1272.005u {vddd} 1336.000u {vddd}
-+ 1336.005u 0 1529.000u 0 1529.005u {vddd} 1593.000u {vddd}
-+ 1593.005u 0 1939.000u 0 1939.005u {vddd} 2003.000u {vddd}
-+ 2003.005u 0 2196.000u 0 2196.005u {vddd} 2360.000u {vddd}
-+ 2360.005u 0 2606.000u 0 2606.005u {vddd} 2670.000u {vddd}
-+ 2670.005u 0 2863.000u 0 2863.005u {vddd} 2927.000u {vddd}
-+ 2927.005u 0 3273.000u 0 3273.005u {vddd} 3337.000u {vddd}
-+ 3337.005u 0 3530.000u 0 3530.005u {vddd} 3729.000u {vddd}
-+ 3729.005u 0 3940.000u 0 3940.005u {vddd} 4004.000u {vddd}
-+ 4004.005u 0 4197.000u 0 4197.005u {vddd} 4261.000u {vddd}
-+ 4261.005u 0 4607.000u 0 4607.005u {vddd} 4671.000u {vddd}
-+ 4671.005u 0 4864.000u 0 4864.005u {vddd} 5048.000u {vddd}
-+ 5048.005u 0 5274.000u 0 5274.005u {vddd} 5338.000u {vddd}
-+ 5338.005u 0 5531.000u 0 5531.005u {vddd} 5595.000u {vddd}
-+ 5595.005u 0 5941.000u 0 5941.005u {vddd} 6005.000u {vddd}
-+ 6005.005u 0 6198.000u 0 6198.005u {vddd} 6462.000u {vddd}
-+ 6462.005u 0 6608.000u 0 6608.005u {vddd} 6672.000u {vddd}
-+ 6672.005u 0 6865.000u 0 6865.005u {vddd} 6929.000u {vddd}
-+ 6929.005u 0 7275.000u 0 7275.005u {vddd} 7339.000u {vddd}
-+ 7339.005u 0)
++ 0.000u 0 861.000u 0 861.005u {vddd} 1065.000u {vddd}
++ 1065.005u 0 1271.000u 0 1271.005u {vddd} 1335.000u {vddd}
++ 1335.005u 0 1528.000u 0 1528.005u {vddd} 1592.000u {vddd}
++ 1592.005u 0 1938.000u 0 1938.005u {vddd} 2002.000u {vddd}
++ 2002.005u 0 2195.000u 0 2195.005u {vddd} 2359.000u {vddd}
++ 2359.005u 0 2605.000u 0 2605.005u {vddd} 2669.000u {vddd}
++ 2669.005u 0 2862.000u 0 2862.005u {vddd} 2926.000u {vddd}
++ 2926.005u 0 3272.000u 0 3272.005u {vddd} 3336.000u {vddd}
++ 3336.005u 0 3529.000u 0 3529.005u {vddd} 3728.000u {vddd}
++ 3728.005u 0 3939.000u 0 3939.005u {vddd} 4003.000u {vddd}
++ 4003.005u 0 4196.000u 0 4196.005u {vddd} 4260.000u {vddd}
++ 4260.005u 0 4606.000u 0 4606.005u {vddd} 4670.000u {vddd}
++ 4670.005u 0 4863.000u 0 4863.005u {vddd} 5047.000u {vddd}
++ 5047.005u 0 5273.000u 0 5273.005u {vddd} 5337.000u {vddd}
++ 5337.005u 0 5530.000u 0 5530.005u {vddd} 5594.000u {vddd}
++ 5594.005u 0 5940.000u 0 5940.005u {vddd} 6004.000u {vddd}
++ 6004.005u 0 6197.000u 0 6197.005u {vddd} 6461.000u {vddd}
++ 6461.005u 0 6607.000u 0 6607.005u {vddd} 6671.000u {vddd}
++ 6671.005u 0 6864.000u 0 6864.005u {vddd} 6928.000u {vddd}
++ 6928.005u 0 7274.000u 0 7274.005u {vddd} 7338.000u {vddd}
++ 7338.005u 0)
 
 * input bridge, listed from digital_in[9] down to digital_in[0]
 abridge_in [cmp trim_in trim_in trim_in trim_in trim_in trim_load convert rst_n clk]

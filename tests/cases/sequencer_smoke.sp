@@ -14,12 +14,13 @@ vtrim_high trim_high 0 {vddd}
 vtrim_low trim_low 0 0
 
 * comparator, high for 40 and 10 samples in the first delivered conversion
-* (code 30) and for 5 and 20 in the second (code 0)
+* (code 30) and for 5 and 20 in the second (code 0), each edge one clock
+* before the sample that counts it, since cmp is registered
 vcmp cmp 0 PWL(
-+ 0 {vddd} 902u {vddd} 902.005u 0
-+ 1000u 0 1000.005u {vddd} 1282u {vddd} 1282.005u 0
-+ 1450u 0 1450.005u {vddd} 1534u {vddd} 1534.005u 0
-+ 1600u 0 1600.005u {vddd} 1959u {vddd} 1959.005u 0)
++ 0 {vddd} 901u {vddd} 901.005u 0
++ 999u 0 999.005u {vddd} 1281u {vddd} 1281.005u 0
++ 1449u 0 1449.005u {vddd} 1533u {vddd} 1533.005u 0
++ 1599u 0 1599.005u {vddd} 1958u {vddd} 1958.005u 0)
 
 * input bridge, listed from digital_in[9] down to digital_in[0]
 * trim_in is 21, loaded at the end of the settle clocks

@@ -47,6 +47,7 @@ module tonslope_sequencer_tb;
     bit  reading;
     int  taken;
     int  high_samples;
+    int  settle_steps;
     logic [21:0] state, state_last;
     logic [6:0]  controls;
     logic        pd_int_last;
@@ -79,13 +80,21 @@ module tonslope_sequencer_tb;
         return limited(count, reset_read ? 128 : 384);
     endfunction
 
-    // Chatter after the crossing, so that a counter that does not stop is seen.
+    // Play cmp one edge ahead, because the sequencer registers it before
+    // counting: high through the last settle step when the ramp starts above
+    // the node, then high until high_samples have been counted. Chatter
+    // after the crossing, so that a counter that does not stop is seen.
     function automatic logic comparator();
-        if (!reading)
+        int ahead;
+        if (!reading) begin
+            if (settle_steps == 2)
+                return logic'(planned_count(reading_reset, trim) > 0);
             return logic'(edge_count % 2);
-        if (taken < high_samples)
+        end
+        ahead = taken + 1;
+        if (ahead < high_samples)
             return 1'b1;
-        return (taken > high_samples + 2) && (taken % 2 == 1);
+        return (ahead > high_samples + 2) && (ahead % 2 == 1);
     endfunction
 
     task automatic log_state();
@@ -100,6 +109,10 @@ module tonslope_sequencer_tb;
 
         if (reading)
             taken++;
+        if (ramp_pre === 1'b0 && ramp_run === 1'b0)
+            settle_steps++;
+        else
+            settle_steps = 0;
         if (pd_int === 1'b1 && pd_int_last === 1'b0) begin
             conversion++;
             conversion_calibrating = (cal_int === 1'b1);
@@ -201,6 +214,7 @@ module tonslope_sequencer_tb;
         reading_reset = 1'b0;
         taken = 0;
         high_samples = 0;
+        settle_steps = 0;
         pd_int_last = pd_int;
         log_state();
         cmp = comparator();

@@ -31,9 +31,9 @@ The clock `clk` runs at 1 MHz (1000 ns). Every other port is timed against its r
 
 | Ports | Constraint | Reason |
 |---|---|---|
-| `rst_n`, `trim_in[4:0]`, `cmp` | input delay 300 ns max, 0 min | 30 % of the period is left to the host and the comparator |
+| `rst_n`, `trim_in[4:0]` | input delay 300 ns max, 0 min | 30 % of the period is left to the host |
 | every output | output delay 300 ns max, 0 min | 30 % of the period is left to the switch buffers and the host |
-| `convert`, `trim_load` | max delay 1000 ns from the port, ignoring clock latency; no hold check | the host drives them asynchronously into two-flop synchronisers |
+| `convert`, `trim_load`, `cmp` | max delay 1000 ns from the port, ignoring clock latency; no hold check | the host drives convert and trim_load asynchronously into two-flop synchronisers, and the comparator flips at any time into cmp's sampling flop |
 | every input but `clk` | driven by `sg13g2_buf_4` | |
 | every output | 10 fF load | |
 

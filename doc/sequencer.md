@@ -11,7 +11,7 @@ The sequencer (`rtl/tonslope_sequencer.sv`) runs the channel from the 1 MHz cloc
 | convert | in | | conversions follow one another while high |
 | trim_load | in | | when high at the end of the settle clocks, trim_in is taken and the search is skipped |
 | trim_in[4:0] | in | | trim word to load |
-| cmp | in | | comparator output, high while the ramp is above the node |
+| cmp | in | | comparator output, high while the ramp is above the node, sampled by one flop |
 | rst | out | 1 | node reset switch |
 | pd_int, pd_clamp | out | 0, 1 | photodiode to the node or to the clamp |
 | cal_int, cal_dump | out | 0, 1 | calibration current to the node or to the dump |
@@ -55,4 +55,4 @@ Once calibrated is high, each later rise of trim_load takes trim_in at once and 
 
 ## Synchronisers
 
-convert and trim_load each pass two flip-flops on clk, reset by rst_n, so you may drive them from any clock. A level must be held for at least one clock period to be seen, and reaches the sequence two to three clocks after it changes. trim_in is not synchronised, because it is sampled only while trim_load has been high for two clocks. rst_n is applied asynchronously and must be released synchronously to clk or well clear of its rising edge.
+convert and trim_load each pass two flip-flops on clk, reset by rst_n, so you may drive them from any clock. A level must be held for at least one clock period to be seen, and reaches the sequence two to three clocks after it changes. trim_in is not synchronised, because it is sampled only while trim_load has been high for two clocks. cmp passes one flop before the counter, so that the count and its stop flag always see the same sample, and a whole clock period resolves a metastable one. Both reads count the sample taken as their ramp starts, which cancels in the code. rst_n is applied asynchronously and must be released synchronously to clk or well clear of its rising edge.
