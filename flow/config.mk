@@ -29,7 +29,7 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 
 # Repair hold past zero, to leave room for the 5 % derate of the sign-off timing.
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.25
 
 # Keep clock-tree leaves and the root inside the kit's fanout limit of 8.
 export CTS_CLUSTER_SIZE = 8

@@ -52,7 +52,7 @@ The settings that differ from the platform's defaults are listed below.
 | `CORNERS` | `slow fast` | the stock flow repairs only the corners that it is given |
 | `SLOW_LIB_FILES`, `FAST_LIB_FILES` | `sg13g2_stdcell_slow_1p08V_125C.lib`, `sg13g2_stdcell_fast_1p32V_m40C.lib` | the kit's two Liberty extremes |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 40, 0.60 | |
-| `HOLD_SLACK_MARGIN` | 0.1 ns | leaves room for the 5 % derate and the lighter wires of the timing script, which the flow does not apply |
+| `HOLD_SLACK_MARGIN` | 0.25 ns | leaves room for the 5 % derate and the lighter wires of the timing script, which the flow does not apply |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | the kit's Liberty limits fanout to 8, clock nets included |
 | `MAKE_TRACKS` | 0.48 µm across and 0.42 µm up, Metal1 to Metal5 | the platform's tracks miss the site grid (0.48 by 3.78 µm) |
 | `FASTROUTE_TCL` | layer adjustment 0.3 | reserves tracks for the detailed router, which then converges in a few iterations |
