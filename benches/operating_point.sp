@@ -1,4 +1,4 @@
-* tonslope supply current by block
+* tonslope supply current by block and pin levels
 .include $ROOT/benches/bench_sources.sp
 
 * blocks of tonslope_channel, each on its own supply probe
@@ -26,7 +26,7 @@ vtrim3 trim3_in 0 0
 .options method=gear
 .control
 set num_threads=1
-save v(vdd) v(cmp) i(vbias_supply) i(vramp_supply) i(vcore_supply) i(vsupply)
+save v(vdd) v(cmp) v(iref) v(ical) v(pd) v(vrst) v(vclamp) v(vstart) i(vbias_supply) i(vramp_supply) i(vcore_supply) i(vsupply)
 tran 100n 400u
 
 * average each supply over the reset and over the read, while cmp is still high
@@ -66,5 +66,13 @@ echo "comparator_read_nw = $&core_read_nw"
 echo "iref_read_nw = $&iref_read_nw"
 echo "total_read_nw = $&total_read_nw"
 echo "cmp_high_at_read_end = $&cmp_high"
+
+* pin and level voltages in the reset, photodiode and ICAL at the clamp and the dump
+meas tran iref_v find v(iref) at=250u
+meas tran ical_v find v(ical) at=250u
+meas tran pd_v find v(pd) at=250u
+meas tran vrst_v find v(vrst) at=250u
+meas tran vclamp_v find v(vclamp) at=250u
+meas tran vstart_v find v(vstart) at=250u
 .endc
 .end
