@@ -1,6 +1,6 @@
 # tonslope model
 
-The model counts each read as the transistors do. A read's count is the number of clock edges at which cmp is still high, and cmp falls a fixed delay after the ramp reaches the held node. The code is the signal read's count less the reset read's. Every term is fitted at the corner from block runs of the same netlists and bench sources as the channel (`benches/blocks`), so the model carries the corner's process, supply, temperature and passives, and the drawn core's extraction. It is written in `model/tonslope_model.py`, one function a term, and fitted in `model/block_runs.py`.
+The model counts each read as the transistors do. A read's count is the number of samples of cmp high that the sequencer counts, from the one taken at the edge that starts the ramp, and cmp falls a fixed delay after the ramp reaches the held node. The code is the signal read's count less the reset read's. Every term is fitted at the corner from block runs of the same netlists and bench sources as the channel (`benches/blocks`), so the model carries the corner's process, supply, temperature and passives, and the drawn core's extraction. It is written in `model/tonslope_model.py`, one function a term, and fitted in `model/block_runs.py`.
 
 ## Equations
 
@@ -25,7 +25,7 @@ T_w(k) = g τ(k) (I_0 + Σ b_i I_i)
 
 Against the node, the ramp travels E(k) = (1 − f) T_w(k) − k δ(V), where f is the part of the ramp's fall that the held node follows through the comparator. The ramp reaches the node at x, where E(x) = D, taken straight between edges. With the comparator's delay d in clock steps, the count is
 
-N = ⌈x + d⌉ − 1
+N = ⌈x + d⌉
 
 limited to the read's 384 or 128 edges, and 0 when the node is above the ramp at the read's start. The code is N_s − N_r, limited to 0 to 255. The code without quantization is x_s − x_r.
 
