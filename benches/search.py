@@ -49,11 +49,12 @@ def search_result(table, threshold):
 
 
 def model_trials(parameters):
-    """The trial word of each pair in the model's noise-free search."""
+    """The trial word of each step in the model's noise-free search, whose repeats all read alike."""
     trials = []
 
     def pair(word):
-        trials.append(word)
+        if not trials or trials[-1] != word:
+            trials.append(word)
         return tonslope_model.calibration_difference(parameters, word)
     tonslope_model.search_trim(pair)
     return trials

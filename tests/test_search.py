@@ -78,3 +78,18 @@ def test_model_trials_follow_the_search():
     trials = search.model_trials(parameters())
     assert trials[0] == 16
     assert len(trials) >= 5
+
+
+def test_search_record_reads_one_pair_a_step():
+    print("checking the search record's steps and a missing log")
+    import search_runs
+    figures = {"model_trial_1": "16", "model_difference_1": "127", "model_trial_2": "8",
+               "model_difference_2": "137"}
+    figures.update({f"model_trial_{pair}": "12" for pair in range(3, 35)})
+    figures.update({f"model_difference_{pair}": "129" for pair in range(3, 35)})
+    figures.update({"model_trial_35": "14", "model_difference_35": "126"})
+    assert search_runs.model_steps(figures) == [("16", "127"), ("8", "137"), ("12", "129"), ("14", "126")]
+    assert search_runs.model_steps({}) == []
+    results = {}
+    search_runs.run_corner("no_such_corner", results, simulate=False)
+    assert results["no_such_corner"][2]
