@@ -6,7 +6,7 @@ worked concrete cases by hand and reported only faults they could show. Each fin
 below was fixed in the plan before any circuit was drawn, and no limit was eased. A
 second reading of the plan added cases S1 and S2. The review of release 1 added
 cases V1 to V9, and its reading of the amended plan added A1 to A5. Case C1 was
-found in release 2's own runs.
+found in release 2's own runs, and case C2 in release 3's.
 
 The *Covered by* column names the run or test that shows the fix. Its figures come
 from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
@@ -31,8 +31,10 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        drain is steered (``tonslope_steering``). Its gate comes from a diode of its
        own size at ten times its current, so it stays saturated (case C1). The ICAL
        shunt is 1 TΩ.
-     - The model's block runs integrate ICAL and print the node's capacitance with
-       and without it. The search on transistors comes with release 3.
+     - The model's block runs integrate ICAL with and without cal_int at 0 and
+       399 pA of background and print A − B beside the model's. ``make search``
+       ran the sequencer's whole search on transistors at each corner and found the
+       model's words 14, 20 and 6 (``doc/search.rst``).
    * - R2
      - vstart shared the vrst stack, so the ramp precharge pulled vrst 0.5 to 2.9 LSB
        low at the rst fall and the dark code missed ±2.
@@ -49,15 +51,18 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - blocks dark_code or full scale
      - A 10-bit two's-complement count, limited to 0 to 255 only where the code is
        formed.
-     - The sequencer's Icarus testbench and smoke deck (limited codes). The search
-       pair case comes with the sequencer bench in release 3.
+     - The sequencer bench (row sequencer_bench) plays each of the cases (64 up and
+       65 down, 320 and 64, 384 with no crossing and 64, 0 and 128, and a search
+       pair of 126 and −2) and compares the codes and the kept bit with the model's.
    * - R4
      - One noisy A − B pair decides each search step, and the worst of 400
        backgrounds exceeds 2 % gain.
      - blocks gain_error_cal in its worst case
-     - Steps within 3 codes of 128 are repeated up to five times and decided on the
-       sum.
-     - Release 3 (search, model unit test).
+     - A step within 3 codes of 128 is decided on the sum of 32 pairs (case A2).
+     - gain_error_cal at every corner, the worst of 400 seeded searches in the model
+       bench; the model's unit tests sweep the untrimmed gain across a middle trim
+       step and across trim 0 to 3 with noise; the sequencer bench replays noisy
+       searches through the model's search and compares the words.
    * - R5
      - Inverting kit cells on high-active controls open the reset switch in both
        resets and read 255 every time.
@@ -74,7 +79,10 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Stated reset values, 64 settle clocks after rst_n and one discarded conversion
        after power-up and after each rise of convert or trim_load.
      - The channel bench releases rst_n two clocks after the supply ramp. Row
-       dark_repeat holds the first and last dark codes equal at every corner.
+       dark_repeat holds the first and last dark codes equal at every corner. The
+       sequencer bench checks the 64 settle clocks, the discarded conversions, a
+       one-clock convert pulse, convert dropped mid-read and trim_load, and the
+       reset test (row sequencer_reset) finds no output unknown after reset.
    * - R7
      - Edges that reach the node in one read only (reset injection on 2 pF against
        1 pF, pd_int, cal_int) add 0.4 to 0.5 LSB against 0.2 budgeted.
@@ -82,18 +90,21 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Every such edge is budgeted at 0.1 LSB at most. Smallest switches are used,
        and a cap_cmim on the photodiode's middle node sizes the pd_int edge to
        offset the difference of the two rst edges.
-     - dark_code at tt in release 1. Node steps at every edge per corner come with
-       the model's block runs.
+     - dark_code at every corner. The model bench prints the node's step at each
+       rst, pd_int and cal_int fall at every corner. Each rst edge alone still
+       exceeds 0.1 LSB, which ``signoff/pending`` lists (edge_per_edge).
    * - R8
      - The model's own gain error was left out of the 950 pA budget.
      - margin of code_950pA
      - A budget line of 0.4 % for the model's gain.
-     - model_agreement, release 3.
+     - model_agreement at every corner, and the channel bench prints the model's
+       error at 950 pA against the transistors (``model_error_950pA_lsb``).
    * - R9
      - kTC frozen when pd_int opens was left out of the noise budget.
      - margin of gain_error_cal
      - Added to the budget and to the model's noise.
-     - Release 3 (the model prints each noise term).
+     - The model bench prints each noise term and the noise on A − B at every
+       corner.
    * - R10
      - The channel bench's CPU figure left out the trim pick.
      - CI time
@@ -112,7 +123,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - blocks every single-shot reading
      - Each rise of convert is latched as a request until one non-discarded result
        is delivered, however short the pulse.
-     - The sequencer's Icarus testbench runs a one-clock convert pulse.
+     - The sequencer bench runs a one-clock convert pulse and expects exactly one
+       code.
    * - V1
      - Hold leakage at 70 °C was 1.55 pA at tt and 4.55 pA at fast_hot, mostly gate
        tunnelling of the comparator's int-side input and of the steering gates'
@@ -199,8 +211,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - Noise on A - B is about 1.2 LSB rms at fast_hot, so five pairs on a close
        search step are not enough.
      - blocks gain_error_cal
-     - Release 3 (search with repeats, budgeted from the noise at each corner).
-     - Release 3, listed in ``signoff/pending``.
+     - Close steps are decided on 32 pairs, in the RTL and in the model alike.
+     - gain_error_cal at every corner from the model bench, with the noise on A − B
+       from comparator_noise's deck and the kTC terms at that corner.
    * - A3
      - The channel bench's CPU with block runs and the extracted core exceeded its
        budget.
@@ -230,3 +243,15 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The model's block runs print both capacitances (A less B +0.2 fF at tt and
        +1.4 fF at fast_hot on the extracted core). ``tests/cases/ical_pin.sp``
        steps the node and prints the pin's move.
+   * - C2
+     - cmp went straight into the counter's logic. The comparator flips at any
+       time within a step, so a flip near a clock edge could reach some count
+       bits and the stop flag and miss others.
+     - blocks any code in a part that meets it
+     - cmp is sampled by one flop before the counter and its stop flag, and a
+       whole clock period resolves a metastable sample. Each read counts one more
+       sample, which cancels in the code. The flow's constraints time cmp as an
+       asynchronous input into that flop.
+     - The sequencer bench, whose player leads each read by one edge, the smoke
+       decks, and the channel bench at tt (codes 0, 13, 129, 245 and 0, as before
+       the change).
