@@ -1,0 +1,36 @@
+"""Datasheet plot script tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import plots  # noqa: E402
+
+
+def test_figures_read_named_numbers(tmp_path):
+    print("checking the log reader")
+    log = tmp_path / "command.log"
+    log.write_text("block runs: done\ncode_500pA = 129\ncode_950pA = 245\ntrim_word = x\n")
+    assert plots.figures(log) == {"code_500pA": 129.0, "code_950pA": 245.0}
+    with pytest.raises(OSError):
+        plots.figures(tmp_path / "missing.log")
+
+
+def test_garbled_table_fails(tmp_path):
+    print("checking that a table with a missing column or no valid pulse fails")
+    table = tmp_path / "channel.dat"
+    table.write_text(" time v(rst) v(valid_logic)\n 0 1.2 0\n 1e-6 1.2\n")
+    with pytest.raises((SystemExit, ValueError)):
+        plots.read_table(table)
+    spec = tmp_path / "spec"
+    folder = spec / "channel" / "tt" / "run_middle"
+    folder.mkdir(parents=True)
+    rows = [f" {index * 1e-6:.6e} 0 1.2 0 0 0 0 0 0 0.37 0.38 0.37" for index in range(800)]
+    names = " time v(valid_logic) v(rst) v(pd_int) v(pd_clamp) v(cal_int) v(ramp_pre) v(ramp_run) v(cmp)"
+    (folder / "channel.dat").write_text(names + " v(xchannel.vrst) v(xchannel.ramp) v(xchannel.xcore.int)\n"
+                                        + "\n".join(rows) + "\n")
+    with pytest.raises(SystemExit):
+        plots.conversion(spec, tmp_path / "conversion.png")
