@@ -13,58 +13,64 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit "Say what the vstart step leaves on the window with the single load" (the whole of `.ci/run` took 8.6 minutes on 8 cores). The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench runs the model's block runs, loads the trim word that the model's noise-free search picks, and converts with the sequencer running in ngspice through d_cosim. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). Rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit RUN_COMMIT (the whole of `.ci/run` took CI_MINUTES minutes on 8 cores). Both configurations end `SIGNOFF PASS`. The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench fits the model from block runs, loads the trim word of the model's noise-free search, and converts with the sequencer running in ngspice through d_cosim. The model bench fits the whole model at the same corner and runs the power-up search with noise over 400 backgrounds. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). `doc/datasheet.md` has every row and the curves.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
+| Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.197 | | | met, extracted |
-| conversion, the same at every corner | at most 1 | 0.197 | 0.192 | 0.566 | met, extracted |
-| code_50pA | ±2.32 LSB | +0.17 | +0.20 | −1.31 | met, extracted |
-| code_500pA | ±5.2 LSB | −1.03 | +1.00 | −0.51 | met, extracted |
-| code_950pA | ±8.08 LSB | −1.23 | +0.80 | +0.29 | met, extracted |
-| dark_code | ±2 LSB | −0.03 | +1.00 | −0.51 | met, extracted |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | 49 to 92 | | | met, extracted |
-| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 53 to 101 | 44 to 82 | met, extracted |
-| analog_power | at most 1.2 µW | 1.071 µW | | | met, extracted |
-| hold_leakage, at 70 °C | at most 0.5 pA | 0.152 | 0.073 | 0.337 | met, extracted |
-| hold_leakage of the core alone (`core.toml`) | at most 0.5 pA | 0.152 | 0.073 | 0.337 | met, extracted |
-| model_agreement, model less transistors at 500 pA | ±2 LSB | 0 | 0 | 0 | met, model against extracted |
-| trim_word_range, the model's pick | 3 to 28 | 15 | 20 | 6 | met, extracted |
-| displacement_nonproportional | ±39 µV | −15.4 | −22.4 | −26.5 | met, extracted |
-| first_reset_settle, node less vrst | ±20 µV | −3.4 | −17.3 | −1.8 | met, extracted |
-| second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | met, extracted |
-| ramp_start_match | ±20 µV | +2.4 | +2.6 | +2.0 | met, extracted |
-| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.23 | 0.22 | 0.31 | met, extracted, on a later commit |
-| gain_error_cal, inl, the sequencer's bench, reset test and flow | | | | | release 3 |
+| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.220 | | | transistors |
+| conversion, the same at every corner | at most 1 | 0.220 | 0.192 | 0.566 | transistors |
+| code_50pA | ±2.32 LSB | +0.17 | +0.20 | −1.31 | transistors |
+| code_500pA | ±5.2 LSB | +0.97 | +1.00 | −0.51 | transistors |
+| code_950pA | ±8.08 LSB | +1.77 | +0.80 | +0.29 | transistors |
+| dark_code | ±2 LSB | −0.03 | +1.00 | −0.51 | transistors |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 49 to 92 | | | transistors |
+| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 53 to 101 | 44 to 82 | transistors |
+| analog_power | at most 1.2 µW | 1.071 µW | | | transistors |
+| hold_leakage, at 70 °C | at most 0.5 pA | 0.152 | 0.073 | 0.337 | transistors |
+| gain_error_cal, worst of 400 searches with noise | ±2 % | +0.77 | +1.18 | +1.94 | model |
+| gain_error_cal_stretch (stretch) | ±1 % | +0.77 | +1.18, missed | +1.94, missed | model |
+| gain_error_untrimmed (stretch), at trim 16 | reported | −1.25 % | +4.22 % | −9.05 % | model |
+| inl | at most 1 LSB | 0.021 | 0.005 | 0.029 | model |
+| model_agreement, model less transistors at 500 pA | ±2 LSB | 0 | 0 | 0 | model against transistors |
+| comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.23 | 0.22 | 0.31 | transistors |
+| sequencer_bench, failures | 0 | 0 | | | RTL in Icarus around the model |
+| sequencer_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| flow_violations | 0 | 0 | | | OpenROAD flow |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 696.3 ns | | | OpenROAD flow |
+| flow_hold_slack, the same | at least 0 ns | 0.215 ns | | | OpenROAD flow |
+| trim_word_range, the model's pick | 3 to 28 | 14 | 20 | 6 | model |
+| displacement_nonproportional | ±39 µV | −15.3 | −22.4 | −26.5 | transistors |
+| first_reset_settle, node less vrst | ±20 µV | −3.5 | −17.3 | −1.8 | transistors |
+| second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | transistors |
+| ramp_start_match | ±20 µV | +2.4 | +2.8 | +2.2 | transistors |
 
-The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner. Over the 20 samples of the reset crossing, the static crossing less 3 sigma is 10 steps or more and the counted crossing plus 3 sigma at most 112, inside the window that the plan sets (`doc/failures/reset-crossing-mismatch.rst`). `core.toml` ends `SIGNOFF PASS` (zero DRC errors, an LVS match, hold_leakage met, and the layout fault caught), and `tonslope.toml` ends `SIGNOFF OPEN` on the rows of release 3. In that CI run the comparator noise deck still took the pair and the reset switch by Magic's device numbers, which the ramp side's stack had changed, so the stretch row was not measured. Its figures above come from `signoff sim signoff/tonslope.toml comparator_noise --corner CORNER` on the commit that takes the estimate 100 µV before the trip. At the trip itself the extracted coupling from the comparator's output side back to its first stage closes a loop, and at fast_hot the .noise figure there moved between 0.34 and 30824 LSB rms (`doc/failures/comparator-noise-extracted.rst`).
+"Transistors" means the extracted core with the bias and the ramp from their schematics, which signoff's report calls schematic because not every block is drawn. The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner, and the three planted faults (comparator inputs swapped, node capacitor drawn at half size, pd_int and pd_clamp overlapping) each fail their row. `core.toml` holds zero DRC errors, an LVS match, hold_leakage and the layout fault on the core alone. What is not met, the stretch row gain_error_cal_stretch at slow_cold and fast_hot, the trim range over the ramp's mismatch and the injection of each edge on its own, is in `signoff/pending` and in the datasheet's last section.
 
 The codes for 0, 50, 500, 950 and 0 pA were:
 
-| Corner | Netlist | Trim word | Untrimmed gain | Codes |
-|---|---|---|---|---|
-| tt | schematic | 17 | +1.40 % | 0, 13, 128, 244, 0 |
-| tt | extracted | 15 | −1.23 % | 0, 13, 127, 242, 0 |
-| slow_cold | extracted | 20 | +4.22 % | 1, 13, 129, 244, 1 |
-| fast_hot | extracted | 6 | −9.05 % | 0, 12, 128, 244, 0 |
+| Corner | Trim word | Untrimmed gain | Codes |
+|---|---|---|---|
+| tt | 14 | −1.25 % | 0, 13, 129, 245, 0 |
+| slow_cold | 20 | +4.22 % | 1, 13, 129, 244, 1 |
+| fast_hot | 6 | −9.05 % | 0, 12, 128, 244, 0 |
 
-The schematic line comes from `signoff sim signoff/tonslope.toml channel --corner tt --schematic`, which simulates the core from its schematic without wire loads, on the commit that records the CI run's figures.
+`make search` ran the sequencer's whole power-up search on transistors once a corner, and it found the model's words 14, 20 and 6 (`doc/search.rst`).
 
-The CPU time of each bench at tt, taken from the same run (the channel's as it printed it, the others by running the same run's decks again):
+The CPU time of each bench at tt, from the same run:
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel, critical path (block runs and the longest of four parallel conversion runs) | 340 s | 1080 s |
-| channel, all runs | 897 s | |
-| reset_crossing, one sample | 6.0 s | 30 s |
-| hold_leakage | 14.9 s | |
-| comparator_noise, on the later commit's deck | 20.2 s | |
+| channel, critical path (block runs and the longest of four parallel conversion runs) | 313 s | 1080 s |
+| channel, all runs | 786 s | |
+| model, block runs, fit and 400 searches | 105 s | 180 s |
+| sequencer bench, two Icarus runs | 163 s | 600 s with the reset test and the flow |
+| flow | 147 s | |
 
-`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the commit that takes the noise estimate before the trip (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 102, hold leakage was at most 0.332 pA and comparator noise at most 0.320 LSB rms.
+`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on a release 2 commit (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 102, hold leakage was at most 0.332 pA and comparator noise at most 0.320 LSB rms.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Verilator, Icarus Verilog, Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met its last line is `SIGNOFF OPEN`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 and the sign-off command `signoff`. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Two commands from the project's root do everything. Each installs the Python packages, netlists the schematics, draws the core and builds the cosimulation library before it runs. Run the channel at typical and print its codes:
 
@@ -78,7 +84,7 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/` (the channel in `tonslope.toml`, the drawn core alone in `core.toml`), prints `signoff/pending` and then runs `make test`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/` (the channel, the model, the sequencer and its flow in `tonslope.toml`, the drawn core alone in `core.toml`), prints `signoff/pending` and then runs `make test`. Outside CI, `make search` runs the sequencer's whole search on transistors at each corner and writes `doc/search.rst`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make plots` draws the datasheet's curves from the last `signoff run`.
 
 ## Layout of the project
 
@@ -88,11 +94,12 @@ make test
 | `spice` | `tonslope_core.spice` and `tonslope_channel.spice` |
 | `layout` | the Magic script that draws the core, and the script for its picture |
 | `rtl` | the sequencer and its d_cosim wrapper |
+| `flow` | the sequencer's OpenROAD flow: configuration, constraints and run script |
 | `model` | the model's equations and its fit from block runs |
-| `benches` | the channel bench, the block runs, the plain ngspice decks and the crossing runs |
+| `benches` | the channel, sequencer and search benches, the plain ngspice decks, the model's block runs and the crossing runs |
 | `signoff` | the configurations, the copies of the specification's limits and the pending list |
 | `tests` | pytest for the measurements, the model and the sequencer, test cases and fault patches |
-| `doc` | the design review table, design failure notes, the crossing runs and the layout picture |
+| `doc` | the datasheet and its plots, the sequencer's, model's and flow's pages, the design review table, design failure notes, and the search and crossing runs |
 
 ## References
 
