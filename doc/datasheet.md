@@ -1,6 +1,6 @@
 # tonslope datasheet
 
-tonslope converts a photodiode current of 0 to 1 nA into an 8-bit code of 3.90625 pA per LSB. It is the ambient-light input of a low-power microcontroller on IHP SG13G2, built from sg13_lv devices. The photocurrent is integrated for 100 µs on a 2 pF node and read by a single-slope converter. The read uses on-the-ramp digital correlated double sampling: the node is read with its signal while an up/down counter counts up, then reset and read again while the counter counts down, so that the counter ends holding the signal alone. Comparator offset and delay, the ramp's start error and the reset's charge injection cancel. The channel draws 1.07 µW at typical and trims its own ramp against a 500 pA calibration current at every power-up.
+tonslope converts a photodiode current of 0 to 1 nA into an 8-bit code of 3.90625 pA per LSB. It is the ambient-light input of a low-power microcontroller on IHP SG13G2, built from sg13_lv devices. The photocurrent is integrated for 100 µs on a 2 pF node and read by a single-slope converter. The read uses on-the-ramp digital correlated double sampling. The node is read with its signal while an up/down counter counts up, then reset and read again while the counter counts down, so that the counter ends holding the signal alone. Comparator offset and delay, the ramp's start error and the reset's charge injection cancel. The channel draws 1.07 µW at typical and trims its own ramp against a 500 pA calibration current at every power-up.
 
 ```
  PD ──────────────► steering ──► node ──int──► comparator ──cmp──► sequencer ──► code[7:0], valid
@@ -35,7 +35,7 @@ The verified corners are tt (typical process, 1.2 V, 27 °C), slow_cold (slow pr
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog supply and ground |
 | iref | in | 0.384 V at tt (0.24 to 0.50 V over the corners) | 50 nA reference current, drawn from vdd by its source |
-| pd | in | vclamp, or the node down to 50 mV below vrst (0.28 to 0.41 V over the corners) | photodiode; its current flows out of the pin |
+| pd | in | vclamp, or the node down to 50 mV below vrst (0.28 to 0.41 V over the corners) | photodiode, whose current flows out of the pin |
 | ical | in | 90 mV at tt (71 to 123 mV over the corners), held by a common-gate device | 500 pA calibration current, flowing out of the pin |
 | clk | in | vddd | 1 MHz clock, also the ramp's step |
 | rst_n | in | vddd | asynchronous reset, low active |
@@ -59,7 +59,7 @@ One step is one clock, and a conversion takes 667 steps (667 µs). While convert
 
 | Phase | Steps | What happens |
 |---|---|---|
-| reset | 24 | node reset to vrst, ramp precharged to vstart, counter cleared; photodiode at the clamp for the first step, then on the node |
+| reset | 24 | node reset to vrst, ramp precharged to vstart, counter cleared, photodiode at the clamp for the first step, then on the node |
 | integrate | 100 | photocurrent discharges the node |
 | hold | 2 | photodiode floating for a step, then at the clamp |
 | settle | 2 | precharge ends, ramp floats |
