@@ -16,20 +16,16 @@ set devices {
     MPDCP   pmos  0.15  0.13  1  1
     MCLIN   nmos  0.15  0.13  1  1
     MCLIP   pmos  0.15  0.13  1  1
-    MCLIS   nmos  0.15  0.13  1  1
     MCLSH   nmos  0.15  0.13  1  1
     MCLIT   nmos  0.15  0.13  1  1
     MCLSU   nmos  0.15  0.13  1  1
     MCLDN   nmos  0.15  0.13  1  1
-    MCLDP   pmos  0.15  0.13  1  1
     MI1P    pmos  0.3   0.13  1  1
     MI1N    nmos  0.15  0.13  1  1
     MI2P    pmos  0.3   0.13  1  1
     MI2N    nmos  0.15  0.13  1  1
     MI3P    pmos  0.3   0.13  1  1
     MI3N    nmos  0.15  0.13  1  1
-    MI4P    pmos  0.3   0.13  1  1
-    MI4N    nmos  0.15  0.13  1  1
     MTAIL   pmos  4     8     1  1
     MTAILC  pmos  4     2     1  1
     MRAMPA1 pmos  0.7   3.5   1  2
@@ -78,20 +74,16 @@ set connections {
     MPDCP   vclamp     pd_clamp_b pd
     MCLIN   cal        cal_int    cal_mid
     MCLIP   cal_mid    cal_int_b  cal
-    MCLIS   cal_mid    cal_int    pd_mid
     MCLSH   cal_sh     cal_int_b  vclamp
     MCLIT   cal_mid    pd_int     pd_mid
     MCLSU   cal_mid    pd_int_b   cal_sh
     MCLDN   cal        cal_dump   vclamp
-    MCLDP   vclamp     cal_dump_b cal
     MI1P    pd_int_b   pd_int     vdd
     MI1N    pd_int_b   pd_int     vss
     MI2P    pd_clamp_b pd_clamp   vdd
     MI2N    pd_clamp_b pd_clamp   vss
     MI3P    cal_int_b  cal_int    vdd
     MI3N    cal_int_b  cal_int    vss
-    MI4P    cal_dump_b cal_dump   vdd
-    MI4N    cal_dump_b cal_dump   vss
     MTAIL   tail_mid   vbp        vdd
     MTAILC  tail       vbpc       tail_mid
     MRAMPA1 ramp_mid   ramp       tail
@@ -132,11 +124,11 @@ set connections {
 set rows {
     long  90  p  vss   45.0   1.0  {DLOAD.1 MLOAD.1 MLOADD.1 MLOADD.2 MLOAD.2 DLOAD.2 MCD1.1 MBN.1 MCAL.1 MCLA.1}
     pmos  0   n  vdd   19.0   1.2  {MTAIL.1 MTAILC.1 MCLB.1 MCB.1 MCBC.1 MBL.1 MCSL.1 MCSLC.1 MCLAMP.1 MSTARVE.1 MINVP.1 MOUTP.1
-                                    MI1P.1 MI2P.1 MI3P.1 MI4P.1 MCLDP.1 MCLIP.1 MPDCP.1 MPDIP.1}
+                                    MI1P.1 MI3P.1 MI2P.1 MCLIP.1 MPDCP.1 MPDIP.1}
     pair  0   n  tail  68.8   1.2  {DPAIR.1 MRAMPA1.1 MRAMPB1.1 MRAMPA2.1 MRAMPB2.1 MINT.1 MINT.2 MRAMPB2.2
                                     MRAMPA2.2 MRAMPB1.2 MRAMPA1.2 DPAIR.2}
-    nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI2N.1 MI3N.1 MI4N.1
-                                    MCLDN.1 MCLSH.1 MCLSU.1 MCLIN.1 MCLIS.1 MCLIT.1 MPDCN.1 MPDSH.1 MPDIN.1
+    nmos  0   p  vss   78.0   1.2  {MCS.1 MLOADC.1 MCD2.1 MINVN.1 MOUTN.1 MI1N.1 MI3N.1 MI2N.1
+                                    MCLDN.1 MCLSH.1 MCLSU.1 MCLIN.1 MCLIT.1 MPDCN.1 MPDSH.1 MPDIN.1
                                     MPDIS.1 MRST.1}
 }
 
@@ -147,13 +139,12 @@ set channels {
     long.sd  {vss ical}
     long.g   {vss load_drain mirror replica vbl cal cal_gate ical vbnc}
     pmos.sd  {vdd cal_gate tail_mid tail cascode_mid cascode vbl load_mid stage2 starve stage3 cmp
-              pd_int_b pd_clamp_b cal_int_b cal_dump_b cal cal_mid vclamp pd_mid pd vss}
-    pmos.g   {vbp vbpc vbl stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b pd_clamp_b
-              cal_int_b cal_dump_b}
+              pd_int_b pd_clamp_b cal_int_b cal cal_mid vclamp pd_mid pd vss}
+    pmos.g   {vbp vbpc vbl stage2 stage3 pd_int pd_clamp cal_int pd_int_b pd_clamp_b cal_int_b}
     pair.sd  {tail stage1 mirror ramp_mid}
     pair.g   {tail ramp vss int}
     nmos.sd  {vss stage1 load_drain replica cascode stage2 stage3 cmp cal cal_mid cal_sh vclamp pd_mid pd
-              pd_int_b pd_clamp_b cal_int_b cal_dump_b vrst vss int}
+              pd_int_b pd_clamp_b cal_int_b vss vrst vss int}
     nmos.g   {stage1 cascode stage2 stage3 pd_int pd_clamp cal_int cal_dump pd_int_b cal_int_b vss rst}
 }
 
@@ -174,7 +165,7 @@ set spines {
     vbl 63.2  stage1 64.0  mirror 64.8  load_drain 65.6  replica 66.4  cascode 67.2  tail 68.0
     stage2 68.8  stage3 69.6  cmp 70.4
     pd_int 75.2  pd_clamp 76.0  cal_int 76.8  cal_dump 77.6
-    pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0  cal_dump_b 80.8
+    pd_int_b 78.4  pd_clamp_b 79.2  cal_int_b 80.0
     cal_gate 44.0  vclamp 112.0  pd 112.8  cal 113.6  cal_mid 115.2  pd_mid 116.0
     vss {142.0 81.6}  int 143.0
 }

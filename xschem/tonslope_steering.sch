@@ -39,8 +39,9 @@ C {lab_pin.sym} 120 80 0 1 {name=l110 lab=vdd}
 
 T {switches: smallest devices. pd reaches int as a T: a transmission gate to
 pd_mid, then one NMOS onto int, with pd_mid shunted to vclamp while pd_int is low.
-cal joins pd_mid through its own T, so the one NMOS on int switches with pd_int
-in every conversion and the cal_int edge never lands on int directly. In the hold
+cal joins pd_mid through its own T (a transmission gate to cal_mid, then MCLIT),
+so the one NMOS on int switches with pd_int in every conversion and the cal_int edge
+never lands on int directly. In the hold
 the only device on int is an off NMOS with both sides near the node's level} 400 -400 0 0 0.2 0.2 {}
 T {pd to int} 400 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=MPDIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -93,11 +94,6 @@ C {lab_pin.sym} 1320 -60 0 1 {name=l25 lab=cal}
 C {lab_pin.sym} 1280 -30 0 0 {name=l26 lab=cal_int_b}
 C {lab_pin.sym} 1320 0 0 1 {name=l27 lab=cal_mid}
 C {lab_pin.sym} 1320 -30 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 90 0 0 {name=MCLIS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 60 0 1 {name=l81 lab=cal_mid}
-C {lab_pin.sym} 1280 90 0 0 {name=l82 lab=cal_int}
-C {lab_pin.sym} 1320 120 0 1 {name=l83 lab=pd_mid}
-C {lab_pin.sym} 1320 90 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 90 0 0 {name=MCLSH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 60 0 1 {name=l85 lab=cal_sh}
 C {lab_pin.sym} 1430 90 0 0 {name=l86 lab=cal_int_b}
@@ -106,7 +102,10 @@ C {lab_pin.sym} 1470 90 0 1 {name=l88 lab=vss}
 
 T {MCLIT joins cal_mid to pd_mid in every integration, so the node is the same
 with ICAL on it or dumped. The shunt lets go while either path is on, and its
-pd_int_b half sits on cal_mid to keep cal_int_b off the node in conversion B} 1200 160 0 0 0.2 0.2 {}
+pd_int_b half sits on cal_mid to keep cal_int_b off the node in conversion B.
+An on NMOS tunnels about 1.4 pA from its gate into the node at ff and 70 C, so
+MCLIN is the only device that conversion A alone turns on, and no NMOS on cal_int
+stands beside MCLIT} 1200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=MCLIT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 60 0 1 {name=l95 lab=cal_mid}
 C {lab_pin.sym} 1580 90 0 0 {name=l96 lab=pd_int}
@@ -118,19 +117,15 @@ C {lab_pin.sym} 1730 90 0 0 {name=l100 lab=pd_int_b}
 C {lab_pin.sym} 1770 120 0 1 {name=l101 lab=cal_sh}
 C {lab_pin.sym} 1770 90 0 1 {name=l102 lab=vss}
 
-T {cal to dump} 1600 -240 0 0 0.2 0.2 {}
+T {cal to dump. An NMOS alone, because a PMOS half here leaks from its gate
+and n-well into cal, which is on the node in conversion A} 1600 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MCLDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -180 0 1 {name=l29 lab=cal}
 C {lab_pin.sym} 1680 -150 0 0 {name=l30 lab=cal_dump}
 C {lab_pin.sym} 1720 -120 0 1 {name=l31 lab=vclamp}
 C {lab_pin.sym} 1720 -150 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -30 0 0 {name=MCLDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -60 0 1 {name=l33 lab=cal}
-C {lab_pin.sym} 1680 -30 0 0 {name=l34 lab=cal_dump_b}
-C {lab_pin.sym} 1720 0 0 1 {name=l35 lab=vclamp}
-C {lab_pin.sym} 1720 -30 0 1 {name=l36 lab=vdd}
 
-T {own complements: minimum inverters, one for each control} 400 200 0 0 0.2 0.2 {}
+T {own complements: minimum inverters, one for each control but cal_dump} 400 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 480 300 0 0 {name=l38 lab=pd_int}
@@ -161,16 +156,6 @@ C {lab_pin.sym} 1320 390 0 1 {name=l57 lab=cal_int_b}
 C {lab_pin.sym} 1280 420 0 0 {name=l58 lab=cal_int}
 C {lab_pin.sym} 1320 450 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1320 420 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1680 300 0 0 {name=l62 lab=cal_dump}
-C {lab_pin.sym} 1720 330 0 1 {name=l63 lab=cal_dump_b}
-C {lab_pin.sym} 1720 300 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 420 0 0 {name=MI4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 390 0 1 {name=l65 lab=cal_dump_b}
-C {lab_pin.sym} 1680 420 0 0 {name=l66 lab=cal_dump}
-C {lab_pin.sym} 1720 450 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1720 420 0 1 {name=l68 lab=vss}
 
 T {estimated wire loads} 2000 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -150 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
