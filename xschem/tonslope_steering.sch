@@ -104,7 +104,7 @@ T {MCLIT joins cal_mid to pd_mid in every integration, so the node is the same
 with ICAL on it or dumped. The shunt lets go while either path is on, and its
 pd_int_b half sits on cal_mid to keep cal_int_b off the node in conversion B.
 An on NMOS tunnels about 1.4 pA from its gate into the node at ff and 70 C, so
-MCLIN is the only device that conversion A alone turns on, and no NMOS on cal_int
+MCLIN is the only NMOS that conversion A alone turns on, and none on cal_int
 stands beside MCLIT} 1200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=MCLIT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 60 0 1 {name=l95 lab=cal_mid}
