@@ -240,7 +240,10 @@ Fix
    Attempt 4 is built. MCLIS stood beside MCLIT between cal_mid and
    pd_mid, and MCLIT already joins them whenever pd_int is high, which
    covers every step of a calibrating integration but the first step of
-   its reset, when rst holds the node. The dump is an NMOS alone, since
+   its reset, when rst holds the node. cal and cal_mid then float for that
+   step. A copy of node_integration with cal_int raised one step before
+   pd_int, as the sequencer does, gave the same cal_drop_v (24.664 mV)
+   and start level to 0.1 µV at fast_hot. The dump is an NMOS alone, since
    cal sits at vclamp, at most 0.47 V, where the NMOS conducts at every
    corner. The inverter that made cal_dump_b goes with it. No port
    changes. MCLIN's own 1.4 pA at fast_hot remains, because conversion A
