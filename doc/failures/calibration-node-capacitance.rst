@@ -30,7 +30,10 @@ Fix
    The steering cell now treats both conversions alike:
 
    * cal_mid joins pd_mid in every integration through MCLIT, a minimum
-     NMOS on pd_int beside MCLIS. The shunt from cal_mid to vclamp is two
+     NMOS on pd_int beside MCLIS. MCLIS was later taken out, since MCLIT
+     already makes that join whenever pd_int is high and MCLIS's gate
+     tunnelling took ICAL from the node at fast_hot
+     (``gain-error-fast-hot.rst``). The shunt from cal_mid to vclamp is two
      NMOS in series (MCLSU on pd_int_b next to cal_mid, MCLSH on
      cal_int_b next to vclamp), so it lets go whenever either path is on.
      In the hold both controls are low, cal_mid sits at vclamp, and int
