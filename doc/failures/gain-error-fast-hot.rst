@@ -367,3 +367,17 @@ Result
    950 pA. The noise-free search now ends at trim 7, whose exact A − B
    of 127.65 the two reads' counts give as 128, and the channel's gain
    there is −0.08 %.
+
+Block run's hold timing
+   node_integration closed the clamp and the dump on the same edge as
+   pd_int and cal_int opened, while the sequencer closes them one step
+   later. The deck now follows the sequencer, and its integration ends
+   are sampled 0.1 us before that step. The cal_int step that the model
+   takes from it then read +33.9 µV at tt and +37.1 µV at fast_hot
+   (0.17 and 0.19 LSB), against +12.0 and +13.2 µV with the old timing,
+   so it no longer holds 0.1 LSB and stands with the rst edges under
+   edge_per_edge in ``signoff/pending``. It makes conversion A read
+   higher and the model carries it: gain_error_cal_pct was +0.842 % at
+   tt and +0.905 % at fast_hot (``signoff sim signoff/tonslope.toml
+   model --corner CORNER --out build/signoff/model_CORNER``), so the
+   stretch row's 1 % held at fast_hot in that run.
