@@ -51,7 +51,7 @@ The sequencer's ports, their reset values and its start-up times are in `doc/seq
 |---|---|---|---|---|
 | vrst, the node's reset level | 0.369 V | 0.407 V | 0.328 V | 0.31 to 0.47 V, for the ramp mirror's headroom below and the comparator's above |
 | vclamp, where the photodiode waits | 0.368 V | 0.406 V | 0.327 V | within 2 mV of vrst |
-| vstart − vrst, the ramp's start | 8.3 mV | 8.2 mV | 8.7 mV | the reset read's crossing, placed on the comparator's delay of 19 to 27 steps |
+| vstart − vrst, the ramp's start | 8.3 mV | 8.2 mV | 8.7 mV | the reset read's crossing, placed on the comparator's delay of 19 to 26 steps |
 
 ## Conversion
 
@@ -83,25 +83,25 @@ Convert requests that arrive during the search are served once calibrated is hig
 
 ## Results
 
-Every row of the specification, and the rows that the design review added, at each corner. The figures come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit RUN_COMMIT. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
+Every row of the specification, and the rows that the design review added, at each corner. The figures come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."). Both of its configurations ended `SIGNOFF PASS`, and the whole of `.ci/run` took 11.1 minutes on 8 cores. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
-| conversion_typical | at most 1 |  | 0.2196 |  |  | transistors |
-| conversion | at most 1 |  | 0.2196 | 0.1915 | 0.5655 | transistors |
+| conversion_typical | at most 1 |  | 0.3433 |  |  | transistors |
+| conversion | at most 1 |  | 0.3433 | 0.1915 | 0.5655 | transistors |
 | code_50pA | ±2.32 | LSB | 0.174 | 0.196 | −1.312 | transistors |
 | code_500pA | ±5.2 | LSB | 0.974 | 0.996 | −0.512 | transistors |
-| code_950pA | ±8.08 | LSB | 1.774 | 0.796 | 0.288 | transistors |
-| dark_code | ±2 | LSB | −0.026 | 0.996 | −0.512 | transistors |
-| reset_crossing | 1 to 127 | steps | 49 to 92 (20 samples) |  |  | transistors |
-| analog_power | at most 1.2 | uW | 1.071 |  |  | transistors |
-| hold_leakage | at most 0.5 | pA | 0.1524 | 0.07348 | 0.3374 | transistors |
-| gain_error_cal | ±2 | % | 0.7686 | 1.183 | 1.943 | model |
-| inl | at most 1 | LSB | 0.0207 | 0.0045 | 0.0287 | model |
+| code_950pA | ±8.08 | LSB | 2.774 | 0.796 | 0.288 | transistors |
+| dark_code | ±2 | LSB | −0.026 | −0.004 | −0.512 | transistors |
+| reset_crossing | 1 to 127 | steps | 50 to 95 (20 samples) |  |  | transistors |
+| analog_power | at most 1.2 | uW | 1.07 |  |  | transistors |
+| hold_leakage | at most 0.5 | pA | 0.1521 | 0.07379 | 0.3355 | transistors |
+| gain_error_cal | ±2 | % | 0.8421 | 1.24 | 0.9047 | model |
+| inl | at most 1 | LSB | 0.0208 | 0.012 | 0.0285 | model |
 | model_agreement | ±2 | LSB | 0 | 0 | 0 | transistors |
-| gain_error_untrimmed (stretch) | reported | % | −1.248 | 4.22 | −9.05 | model |
-| comparator_noise (stretch) | at most 0.5 | LSB rms | 0.2305 | 0.218 | 0.3139 | transistors |
-| gain_error_cal_stretch (stretch) | ±1 | % | 0.7686 | 1.183 | 1.943 | model |
+| gain_error_untrimmed (stretch) | reported | % | −1.175 | 4.276 | −8.99 | model |
+| comparator_noise (stretch) | at most 0.5 | LSB rms | 0.2314 | 0.2189 | 0.3152 | transistors |
+| gain_error_cal_stretch (stretch) | ±1 | % | 0.8421 | 1.24 | 0.9047 | model |
 | sequencer_bench | at most 0 |  | 0 |  |  | RTL, Icarus |
 | sequencer_reset | at most 0 |  | 0 |  |  | RTL, Icarus |
 | flow_violations | at most 0 |  | 0 |  |  | OpenROAD flow |
@@ -115,20 +115,20 @@ Every row of the specification, and the rows that the design review added, at ea
 | pd_clamp_gate_off | -0.05 to 0.1 |  | 0 | −0 | 0 | transistors |
 | dark_repeat | ±0.5 | LSB | 0 | 0 | 0 | transistors |
 | first_reset_settle | ±20 | uV | −3.45 | −17.3 | −1.81 | transistors |
-| second_reset_settle | ±20 | uV | 0.02 | 0.02 | 0.02 | transistors |
-| ramp_start_match | ±20 | uV | 2.43 | 2.77 | 2.23 | transistors |
+| second_reset_settle | ±20 | uV | 0.02 | 0.01 | 0.02 | transistors |
+| ramp_start_match | ±20 | uV | −0.15 | 1.21 | −1.23 | transistors |
 | trim_word_range | 3 to 28 |  | 14 | 20 | 6 | transistors |
-| displacement_nonproportional | ±39 | uV | −15.31 | −22.35 | −26.52 | transistors |
-| reset_crossing_extremes | 1 to 127 | steps |  | 53 to 101 (20 samples) | 44 to 82 (20 samples) | transistors |
-| power_by_block (stretch) | reported | nW |  |  |  | transistors |
+| displacement_nonproportional | ±39 | uV | −15.59 | −21.65 | −26.6 | transistors |
+| reset_crossing_extremes | 1 to 127 | steps |  | 54 to 108 (20 samples) | 44 to 82 (20 samples) | transistors |
+| power_by_block (stretch) | reported | nW | 1049 | 950.2 | 1180 | transistors |
 
 ## Gain before and after trim
 
 | Corner | Untrimmed gain | Noise-free word | Gain at that word | Words of 400 searches | Worst of 400 |
 |---|---|---|---|---|---|
-| tt | −1.25 % | 14 | +0.77 % | 14 to 15 | +0.77 % at 0 pA |
-| slow_cold | +4.22 % | 20 | +0.21 % | 19 to 20 | +1.18 % at 32 pA |
-| fast_hot | −9.05 % | 6 | +0.84 % | 5 to 6 | +1.94 % at 46 pA |
+| tt | −1.18 % | 14 | +0.84 % | 14 to 15 | +0.84 % at 0 pA |
+| slow_cold | +4.28 % | 20 | +0.27 % | 19 to 20 | +1.24 % at 270 pA |
+| fast_hot | −8.99 % | 6 | +0.90 % | 6 to 7 | +0.90 % at 0 pA |
 
 The untrimmed gain is the full-scale gain at trim 16. The trim word adds 1 % of ramp current a step, from −16 % at trim 0 to +15 % at trim 31, and a larger word reads fewer codes. The searches run with noise drawn for each conversion at 400 steady backgrounds from 0 to 399 pA, each with its own seed. `doc/search.rst` holds the whole search run once a corner on transistors, beside the model's word.
 
@@ -141,11 +141,11 @@ Transient runs are silent, so noise is estimated. The kTC terms follow from the 
 | kTC of the first reset | 0.237 | 0.230 | 0.248 |
 | kTC of the pd_int opening | 0.237 | 0.230 | 0.248 |
 | kTC of the second reset | 0.342 | 0.324 | 0.366 |
-| comparator, each read | 0.242 | 0.238 | 0.313 |
-| one conversion | 0.588 | 0.570 | 0.673 |
-| A − B of a search pair | 0.832 | 0.806 | 0.951 |
+| comparator, each read | 0.243 | 0.239 | 0.314 |
+| one conversion | 0.589 | 0.570 | 0.674 |
+| A − B of a search pair | 0.833 | 0.807 | 0.953 |
 
-The comparator_noise row (stretch, at most 0.5 LSB rms) reads 0.231, 0.218 and 0.314 LSB rms at tt, slow_cold and fast_hot from the same deck.
+The comparator_noise row (stretch, at most 0.5 LSB rms) reads 0.231, 0.219 and 0.315 LSB rms at tt, slow_cold and fast_hot from the same deck.
 
 ## Transfer curve and linearity
 
@@ -159,15 +159,15 @@ The integral nonlinearity, from the model's transfer curve against the line thro
 
 ## Power
 
-The analog supply power over a whole conversion at tt is 1.071 µW against 1.2 µW (row analog_power, channel bench). Split by block, in the reset and with the ramp running (`benches/operating_point.sp`, row power_by_block):
+The analog supply power over a whole conversion at tt is 1.070 µW against 1.2 µW (row analog_power, channel bench). Split by block, in the reset and with the ramp running (`benches/operating_point.sp`, row power_by_block):
 
 | Block, nW | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias | 826 | 753 | 903 |
 | ramp | 121 | 108 | 140 |
-| comparator and steering | 43 | 36 | 72 to 76 |
+| comparator and steering | 43 | 36 | 71 to 74 |
 | IREF, drawn from vdd by its source | 60 | 54 | 66 |
-| total in the reset | 1050 | 950 | 1182 |
+| total in the reset | 1049 | 950 | 1180 |
 
 The bias carries the vrst (100 nA), vstart (300 nA) and vclamp (50 nA) branches and the mirrors and cascode gates. The ramp draws its 50 nA trim mirror and 1 nA into the capacitor or its dump. The comparator's figure is its whole current, first stage, second stage and current-starved inverter.
 
@@ -185,9 +185,9 @@ Every binding row of the specification is met at every corner. These items are n
 
 | Item | Figure | Reason |
 |---|---|---|
-| gain_error_cal_stretch, ±1 % (stretch) | +1.18 % at slow_cold, +1.94 % at fast_hot | a trim step is 1.0 to 1.2 % of gain, so a word one step off reads more than 1 %, and noise on A − B moves some searches one step. At fast_hot ICAL also reaches the node 0.6 % short, through leakage into the calibration path at 70 °C, which leaves the locked ±2 % row only 0.06 % of margin (`doc/failures/gain-error-fast-hot.rst`) |
-| trim range over mismatch | at 3 sigma of the ramp current's own mismatch (1.8 %) a part needs trim 15 to 26 at slow_cold and 1 to 11 at fast_hot | 26 words against the 25 inside the search's 3-step guards. A part at the low end at fast_hot still trims, but outside the guard band that the gain rows were shown for. Seven attempts are recorded in `doc/failures/ramp-gain-spread.rst` |
-| injection of each edge within 0.1 LSB | first rst −86 to −122 µV, pd_int −50 to −119 µV, second rst −151 to −265 µV | only their combination reaches the code, 0.08 to 0.14 LSB, and dark_code holds at every corner (`doc/failures/reset-injection.rst`) |
+| gain_error_cal_stretch, ±1 % (stretch) | +1.24 % at slow_cold | a trim step is 1.0 to 1.2 % of gain, so a word one step off reads more than 1 %, and noise on A − B ends some searches one step low. tt and fast_hot hold it, at +0.84 and +0.90 % |
+| trim range over mismatch | at 3 sigma of the ramp current's own mismatch (1.8 %) a part needs trim 15 to 26 at slow_cold and 2 to 12 at fast_hot | a part at the fast end needs word 2, below the search's 3-step guard, and the bias's iramp copy adds about two words at each end, which no centring of the 5-bit trim holds. A part there still trims, but outside the guard band that the gain rows were shown for. Seven attempts are recorded in `doc/failures/ramp-gain-spread.rst` |
+| injection of each edge within 0.1 LSB | first rst −86 to −122 µV, pd_int −49 to −119 µV, second rst −151 to −265 µV, cal_int +31 to +37 µV | only the rst and pd_int edges' combination reaches the code (0.08 to 0.14 LSB), dark_code holds at every corner, and the model carries the cal_int step in the gain after calibration (`doc/failures/reset-injection.rst`, `doc/failures/gain-error-fast-hot.rst`) |
 
 The bias and the ramp are simulated from their schematics with estimated wire loads, and only the core is drawn. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
