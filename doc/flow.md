@@ -76,12 +76,12 @@ The stock clock-tree step repairs timing itself. The flow does not source the SD
 
 ## Results
 
-On commit "Record the host inputs that check_setup found unconstrained, and print the stages' CPU time to a tenth of a second", `signoff sim signoff/tonslope.toml flow --corner tt` printed:
+In the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."), the flow bench printed:
 
 | Figure | Slow corner | Fast corner | Worst | Limit |
 |---|---|---|---|---|
-| setup slack | 697.42 ns | 698.83 ns | 697.42 ns | at least 0 |
-| hold slack | 0.334 ns | 0.123 ns | 0.123 ns | at least 0 |
-| route violations | | | 0 (0 markers, 0 antenna nets) | at most 0 |
+| setup slack | 696.31 ns | 698.37 ns | 696.31 ns | at least 0 |
+| hold slack | 0.602 ns | 0.215 ns | 0.215 ns | at least 0 |
+| route violations | | | 0 | at most 0 |
 
-The block has 406 cells (49 registers) in 5501 µm², on a core of 12155 µm². The flow's stages took 85.6 s of CPU (71 s of wall time) with 2 threads, and the whole script 86.6 s. The worst hold path at the fast corner runs from `trim_in[4]` through the delay cell that hold repair placed to its register. An earlier run of the same settings gave the same slacks and counts.
+The block has 969 cells in 13684 µm², on a core of 26683 µm², and the flow took 159 s of CPU with 2 threads. With the sequencer's search logic and a hold margin of 0.1 ns, the worst hold slack after the derate was 0.093 ns, so the margin was raised to 0.25 ns.

@@ -85,21 +85,22 @@ The full-scale gain is the code without quantization at 1 nA less that at 0, ove
 
 ## Results
 
-The figures below come from `signoff sim signoff/tonslope.toml model --corner CORNER --out build/signoff/model_CORNER` at each corner, on the commit that adds this page. The core is simulated from its extraction, the bias and the ramp from their schematics. The 400 searches use `numpy.random.default_rng(background)` for the background in pA.
+The figures below come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."). The core is simulated from its extraction, the bias and the ramp from their schematics. The 400 searches use `numpy.random.default_rng(background)` for the background in pA.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_error_cal_pct (gain_error_cal) | ±2 % | +0.769 | +1.183 | +1.943 |
-| gain_error_cal_pct (gain_error_cal_stretch) | ±1 % | +0.769 | +1.183, missed | +1.943, missed |
-| inl_lsb (inl) | at most 1 LSB | 0.021 | 0.005 | 0.029 |
-| gain_error_raw_pct (gain_error_untrimmed) | reported | −1.248 | +4.220 | −9.050 |
-| noise-free word, and its gain | | 14, +0.769 % | 20, +0.210 % | 6, +0.838 % |
-| words of the 400 searches | | 14 to 15 | 19 to 20 | 5 to 6 |
-| worst background and its word | | 0 pA, 14 | 32 pA, 19 | 46 pA, 5 |
+| gain_error_cal_pct (gain_error_cal) | ±2 % | +0.842 | +1.240 | +0.905 |
+| gain_error_cal_pct (gain_error_cal_stretch) | ±1 % | +0.842 | +1.240, missed | +0.905 |
+| inl_lsb (inl) | at most 1 LSB | 0.021 | 0.012 | 0.029 |
+| gain_error_raw_pct (gain_error_untrimmed) | reported | −1.175 | +4.276 | −8.990 |
+| noise-free word, and its gain | | 14, +0.842 % | 20, +0.266 % | 6, +0.905 % |
+| words of the 400 searches | | 14 to 15 | 19 to 20 | 6 to 7 |
+| worst background and its word | | 0 pA, 14 | 270 pA, 19 | 0 pA, 6 |
+| ICAL reaching the node (pA) | | 499.87 | 500.55 | 499.45 |
 | code_error_950pA_lsb, model against ideal (R8) | | +1.774 | +0.796 | +0.288 |
-| cpu_s | about 180 s | 104.6 | 109.2 | 101.9 |
+| cpu_s | about 180 s | 112.8 | 115.6 | 115.9 |
 
-At fast_hot 37 of the 400 searches end at trim 5, which reads +1.943 %. The row holds only while that word stays within 2 %, because ICAL reaches the node 0.63 % short there (`doc/failures/gain-error-fast-hot.rst`).
+At slow_cold some searches end at trim 19, one step below the noise-free word, which reads +1.24 %. The calibration path's gate tunnelling once took 0.63 % of ICAL at fast_hot and left that corner 0.06 % inside 2 % (`doc/failures/gain-error-fast-hot.rst`).
 
 Noise in LSB rms at the noise-free word:
 
@@ -108,39 +109,39 @@ Noise in LSB rms at the noise-free word:
 | kTC, first reset | 0.237 | 0.230 | 0.248 |
 | kTC, pd_int opening | 0.237 | 0.230 | 0.248 |
 | kTC, second reset | 0.342 | 0.324 | 0.366 |
-| comparator, each read | 0.242 | 0.238 | 0.313 |
-| one conversion | 0.588 | 0.570 | 0.673 |
-| A − B of a pair | 0.832 | 0.806 | 0.951 |
+| comparator, each read | 0.243 | 0.239 | 0.314 |
+| one conversion | 0.589 | 0.570 | 0.674 |
+| A − B of a pair | 0.833 | 0.807 | 0.953 |
 
 Edges, residues and the smaller terms, in µV unless marked:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| first rst fall | −98.2 | −85.5 | −122.0 |
-| pd_int fall | −75.5 | −49.5 | −119.3 |
-| second rst fall | −199.7 | −150.5 | −265.4 |
-| cal_int fall, conversion A only | −6.0 | +0.9 | −19.1 |
-| node less vrst before the first rst fall | −3.5 | −17.3 | −1.8 |
-| node less vrst before the second rst fall | +0.1 | 0.0 | 0.0 |
-| ramp less vstart at the signal read's start | −19.6 | −16.1 | −27.9 |
-| ramp less vstart at the reset read's start | −18.6 | −16.7 | −26.6 |
-| A − B from node_integration at 0 and 399 pA (LSB) | 128.80, 128.75 | 128.26, 128.24 | 128.41, 128.31 |
-| A − B from the model at 0 and 399 pA (LSB) | 128.77, 128.73 | 128.24, 128.25 | 128.30, 128.19 |
-| hold leakage at vrst and 50 mV below (pA) | −0.101, −0.152 | −0.060, −0.087 | −0.104, −0.297 |
+| first rst fall | −98.5 | −85.6 | −122.3 |
+| pd_int fall | −75.0 | −49.2 | −118.8 |
+| second rst fall | −199.6 | −150.5 | −265.3 |
+| cal_int fall, conversion A only | +33.9 | +30.5 | +37.1 |
+| node less vrst before the first rst fall | −3.4 | −17.3 | −1.8 |
+| node less vrst before the second rst fall | 0.0 | 0.0 | 0.0 |
+| ramp less vstart at the signal read's start | −18.8 | −15.6 | −27.1 |
+| ramp less vstart at the reset read's start | −18.8 | −16.6 | −26.5 |
+| A − B from node_integration at 0 and 399 pA (LSB) | 129.04, 129.08 | 128.47, 128.52 | 129.04, 129.07 |
+| A − B from the model at 0 and 399 pA (LSB) | 129.01, 129.07 | 128.45, 128.53 | 128.93, 128.95 |
+| hold leakage at vrst and 50 mV below (pA) | −0.100, −0.152 | −0.060, −0.087 | −0.105, −0.297 |
 | leakage's share of the code at 950 pA (LSB) | −0.204 | −0.108 | −0.445 |
-| ramp's bow from edge 32 on (LSB) | −0.011 | +0.021 | +0.081 |
-| comparator delay (steps) | 22.87 | 26.51 | 18.99 |
-| ramp's read slope against the travel run | 1.0012 | 1.0009 | 1.0011 |
+| ramp's bow from edge 32 on (LSB) | −0.010 | −0.010 | +0.081 |
+| comparator delay (steps) | 22.69 | 26.21 | 18.84 |
+| ramp's read slope against the travel run | 1.0012 | 1.0054 | 1.0011 |
 
-A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design review R7 by itself. The code sees the first rst and pd_int falls less the second rst fall, which leave +26.0, +15.5 and +24.1 µV (0.14, 0.08 and 0.12 LSB) at tt, slow_cold and fast_hot. The cal_int fall is 0.10 LSB at fast_hot.
+A negative leakage lifts the node. Each rst edge misses the 0.1 LSB of design review R7 by itself. The code sees the first rst and pd_int falls less the second rst fall, which leave +26.1, +15.7 and +24.3 µV (0.13, 0.08 and 0.12 LSB) at tt, slow_cold and fast_hot. The cal_int fall, which conversion A alone sees, is 0.16 to 0.19 LSB, and the model carries it in the gain after calibration.
 
 ## Agreement with the transistors
 
-`signoff sim signoff/tonslope.toml channel --corner tt` on the same commit picked trim 14 and read 0, 13, 129, 245 and 0 at 0, 50, 500, 950 and 0 pA. The model read 129 and 245 at 500 and 950 pA, so model_midscale_error_lsb and model_error_950pA_lsb were 0 (row model_agreement, ±2 LSB). Without quantization, the transistors' reads (cmp's falls less ramp_run's rises in the bench's tables) give 128.911 and 244.943, and the model 128.945 and 245.014. The channel bench took 312.6 s of CPU on its critical path, 83.3 s of it in the block runs.
+The channel bench of the same run picked trim 14, 20 and 6 and read 0, 13, 129, 246 and 0 at tt, 0, 13, 129, 244 and 0 at slow_cold, and 0, 12, 128, 244 and 0 at fast_hot, at 0, 50, 500, 950 and 0 pA. The model read the same codes at 500 pA at every corner, so model_midscale_error_lsb was 0 (row model_agreement, ±2 LSB), and at 950 pA it read one code fewer at tt and the same at the other corners (`model_error_950pA_lsb` −1, 0 and 0). Without quantization the model gives 129.04, 129.17 and 128.52 at 500 pA and 245.20, 244.67 and 244.74 at 950 pA. The channel bench took 315 to 325 s of CPU on its critical path, 88 to 95 s of it in the block runs.
 
 ## Planted fault
 
-`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). At slow_cold it gave +20.70 % (untrimmed +38.81 %).
+`tests/faults/node_cap_half.patch` draws the node capacitor CINT at half its area in the core layout, and the [[fault]] entry expects row gain_error_cal to fail. On a copy of the project with the patch applied and `make netlists layout` run, the model bench gave +12.04 % at tt (untrimmed +28.83 %, the search ending at trim 31) and +1.71 % at fast_hot (untrimmed +16.62 %, which the trim still absorbs). At slow_cold it gave +20.70 % (untrimmed +38.81 %). In the CI run above, signoff's fault check applied the patch and found row gain_error_cal failing.
 
 ## Working from the logs
 
