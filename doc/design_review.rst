@@ -10,7 +10,7 @@ found in release 2's own runs, and case C2 in release 3's.
 
 The *Covered by* column names the run or test that shows the fix. Its figures come
 from the ``signoff run`` of each configuration that ``.ci/run`` made on a clean clone
-on 2026-12-21, at commit "Say what the vstart step leaves on the window with the single load", on the
+on 2026-12-21, at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."), on the
 extracted core, unless a row names its own run. Where it names a
 later release, that part is not built yet and stands in ``signoff/pending``.
 
@@ -44,7 +44,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        steps before their read.
      - Rows first_reset_settle, second_reset_settle and ramp_start_match of the
        channel bench at every corner. Both resets settle (worst −17.3 µV at
-       slow_cold) and the two reads start within 2.6 µV.
+       slow_cold) and the two reads start within 1.3 µV.
    * - R3
      - A 9-bit count cannot hold −128 to +384, so a dark conversion reads 255 and
        1 nA wraps to 0.
@@ -136,7 +136,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        is the only steering device on int. The reset dummy was removed. Breakdown
        by device in ``doc/failures/hold-leakage.rst``.
      - hold_leakage at every corner on the extracted core, in ``tonslope.toml``
-       (0.073 to 0.337 pA) and alone in ``core.toml``.
+       (0.074 to 0.336 pA) and alone in ``core.toml``.
    * - V2
      - The reset crossing spread with sigma 23 steps, and at slow_cold with 1.32 V
        3 of 20 samples never crossed inside the 128-step reset read.
@@ -148,8 +148,10 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        int side's size, which cuts the comparator's offset sigma by 15 % while
        the int-side device stays as it was.
      - reset_crossing (20 samples at tt, locked) and reset_crossing_extremes (20
-       samples at slow_cold and fast_hot). Over those samples S - 3 sigma is 10.1
-       or more and S + d + 3 sigma at most 112.4 (``reset-crossing-mismatch.rst``).
+       samples at slow_cold and fast_hot), whose counted crossings fell inside 50
+       to 95, 54 to 108 and 44 to 82. Over the same samples before the calibration
+       path's change, S - 3 sigma was 10.1 or more and S + d + 3 sigma at most
+       112.4 (``reset-crossing-mismatch.rst``).
    * - V3
      - The held node followed the ramp through the comparator, 2 to 4.6 uV a step,
        a gain of -1.3 % to +0.4 % that moved with the corner.
@@ -157,7 +159,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The int-side input no longer goes into triode in the hold, so its gate
        current and its coupling fell by about ten times. The model carries what is
        left from a block run of the core with the ramp running.
-     - displacement_nonproportional at every corner (−15.4 to −26.5 µV).
+     - displacement_nonproportional at every corner (−15.6 to −26.6 µV).
    * - V4
      - Untrimmed, slow_cold read 10 % high and fast_hot 13 % low, and the corners
        alone filled the trim range between words 3 and 28.
@@ -165,7 +167,7 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - The ramp's 50:1 mirror rebuilt from identical stacks, trim switches shrunk,
        the untrimmed ramp centred between the corners on the drawn core, the bias's
        iramp copy enlarged for matching.
-     - trim_word_range at every corner (words 15, 20 and 6). The spread over
+     - trim_word_range at every corner (words 14, 20 and 6). The spread over
        mismatch is listed in ``signoff/pending``.
    * - V5
      - The node's dummy had its gate at vss and cancelled no reset charge.
@@ -185,8 +187,8 @@ later release, that part is not built yet and stands in ``signoff/pending``.
      - CI time
      - Four parallel one-thread conversion runs, each with its own discarded
        conversion, after the block runs.
-     - The bench prints ``cpu_s`` (block runs plus its longest run, 338 to 340 s)
-       and ``cpu_total_s`` (897 to 906 s).
+     - The bench prints ``cpu_s`` (block runs plus its longest run, 315 to 325 s)
+       and ``cpu_total_s`` (793 to 802 s).
    * - V8
      - The channel bench wrote the same sources as the plain decks' fixture.
      - a source changed in one place only
@@ -240,8 +242,9 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        gate's fixed level leaves it 150 mV or more in saturation, so the pin
        follows the node by 1/225 or less. An interim regulated gate, a feedback
        loop, was taken out again.
-     - The model's block runs print both capacitances (A less B +0.2 fF at tt and
-       +1.4 fF at fast_hot on the extracted core). ``tests/cases/ical_pin.sp``
+     - The model's block runs print both capacitances (A less B −2.0, −2.2 and
+       −1.3 fF at tt, slow_cold and fast_hot on the extracted core) and the ICAL
+       that reaches the node (499.9, 500.6 and 499.5 pA). ``tests/cases/ical_pin.sp``
        steps the node and prints the pin's move.
    * - C2
      - cmp went straight into the counter's logic. The comparator flips at any
