@@ -99,27 +99,8 @@ EXPECTED = {calibrating: [expected_controls(step, calibrating) for step in range
 # cases, planned from the model
 
 def model_parameters(**changes):
-    """An ideal channel at 27 C: 1 nA into 5.12 pF at trim 16, 2 pF node, 12.6 mV start offset."""
-    base = model.Parameters(
-        temp_c=27.0,
-        integration_cap=2e-12,
-        integration_cal_cap=2e-12,
-        hold_cap=1e-12,
-        cal_current=500e-12,
-        integration_offset=0.0,
-        reset_resistance=0.0,
-        hold_current=0.0,
-        ramp_cap=5.12e-12,
-        ramp_fixed_current=0.84e-9,
-        ramp_bit_currents=tuple(10e-12 * 2 ** bit for bit in range(5)),
-        start_offset=12.6e-3,
-        node_follow=0.0,
-        start_difference=0.0,
-        first_reset_step=0.0,
-        second_reset_step=0.0,
-        ramp_slope_factor=1.0,
-    )
-    return dataclasses.replace(base, **changes)
+    """An ideal channel at 27 C."""
+    return model.ideal_parameters(**changes)
 
 
 def model_table(parameters, background=0.0):

@@ -380,6 +380,30 @@ def worst_trimmed_gain_pct(parameters, backgrounds_pa):
     return worst_case(search_over_backgrounds(parameters, backgrounds_pa, noisy=False))[2]
 
 
+def ideal_parameters(**changes):
+    """An ideal channel at 27 C: 1 nA into 5.12 pF at trim 16, a 2 pF node and a 12.6 mV start offset."""
+    base = Parameters(
+        temp_c=27.0,
+        integration_cap=2e-12,
+        integration_cal_cap=2e-12,
+        hold_cap=1e-12,
+        cal_current=500e-12,
+        integration_offset=0.0,
+        reset_resistance=0.0,
+        hold_current=0.0,
+        ramp_cap=5.12e-12,
+        ramp_fixed_current=0.84e-9,
+        ramp_bit_currents=tuple(10e-12 * 2 ** bit for bit in range(TRIM_BITS)),
+        start_offset=12.6e-3,
+        node_follow=0.0,
+        start_difference=0.0,
+        first_reset_step=0.0,
+        second_reset_step=0.0,
+        ramp_slope_factor=1.0,
+    )
+    return replace(base, **changes)
+
+
 def scaled_ramp(parameters, factor):
     """The same part with every ramp current scaled, as a mismatch draw moves it."""
     return replace(parameters,
