@@ -33,8 +33,10 @@ later release, that part is not built yet and stands in ``signoff/pending``.
        shunt is 1 TΩ.
      - The model's block runs integrate ICAL with and without cal_int at 0 and
        399 pA of background and print A − B beside the model's. ``make search``
-       ran the sequencer's whole search on transistors at each corner and found the
-       model's words 14, 20 and 6 (``doc/search.rst``).
+       ran the sequencer's whole search on transistors at each corner and ended at
+       14, 20 and 7 against the model's 14, 20 and 6. At fast_hot the last step's
+       A − B read 128 or more on transistors and 127 in the model, and word 7 is
+       among those the model's noisy searches end on (``doc/search.rst``).
    * - R2
      - vstart shared the vrst stack, so the ramp precharge pulled vrst 0.5 to 2.9 LSB
        low at the rst fall and the dark code missed ±2.

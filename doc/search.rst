@@ -22,28 +22,28 @@ same difference.
      - CPU (s)
    * - tt
      - 16, 8, 12, 14, 15
-     - 127, 137, 132, 129, 127
+     - 127, 138, 132, 129, 127
      - 16, 8, 12, 14, 15
      - 14
      - 14
      - 7412.5
-     - 878.5
+     - 875.6
    * - slow_cold
      - 16, 24, 20, 22, 21
-     - 133, 123, 128, 126, 127
+     - 134, 123, 129, 126, 127
      - 16, 24, 20, 22, 21
      - 20
      - 20
      - 7412.5
-     - 881.5
+     - 872.4
    * - fast_hot
      - 16, 8, 4, 6, 7
-     - 115, 126, 131, 128, 127
+     - 116, 126, 132, 129, 127
      - 16, 8, 4, 6, 7
      - 6
-     - 6
+     - 7
      - 7412.5
-     - 902.0
+     - 874.0
 
 Commands::
 

@@ -54,7 +54,7 @@ The codes for 0, 50, 500, 950 and 0 pA were:
 | slow_cold | 20 | +4.28 % | 0, 13, 129, 244, 0 |
 | fast_hot | 6 | −8.99 % | 0, 12, 128, 244, 0 |
 
-`make search` ran the sequencer's whole power-up search on transistors once a corner, and it found the model's words 14, 20 and 6 (`doc/search.rst`).
+`make search` ran the sequencer's whole power-up search on transistors once a corner, on the commit after the CI run above. It found the model's words 14 and 20 at tt and slow_cold. At fast_hot it kept the last bit and ended at 7, where the model's noise-free search ends at 6, because the last step's A − B read 128 or more on transistors and 127 in the model. Word 7 is among the words that the model's 400 searches with noise end on there (`doc/search.rst`).
 
 The CPU time of each bench at tt, from the same run:
 
@@ -66,7 +66,7 @@ The CPU time of each bench at tt, from the same run:
 | sequencer bench, two Icarus runs | 154 s | 600 s with the reset test and the flow |
 | flow | 159 s | |
 
-`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on a release 2 commit (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 102, hold leakage was at most 0.332 pA and comparator noise at most 0.320 LSB rms.
+`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the commit after the CI run above, whose circuits are the same (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 108, hold leakage was at most 0.332 pA and comparator noise at most 0.321 LSB rms.
 
 ## Getting started
 

@@ -130,7 +130,7 @@ Every row of the specification, and the rows that the design review added, at ea
 | slow_cold | +4.28 % | 20 | +0.27 % | 19 to 20 | +1.24 % at 270 pA |
 | fast_hot | −8.99 % | 6 | +0.90 % | 6 to 7 | +0.90 % at 0 pA |
 
-The untrimmed gain is the full-scale gain at trim 16. The trim word adds 1 % of ramp current a step, from −16 % at trim 0 to +15 % at trim 31, and a larger word reads fewer codes. The searches run with noise drawn for each conversion at 400 steady backgrounds from 0 to 399 pA, each with its own seed. `doc/search.rst` holds the whole search run once a corner on transistors, beside the model's word.
+The untrimmed gain is the full-scale gain at trim 16. The trim word adds 1 % of ramp current a step, from −16 % at trim 0 to +15 % at trim 31, and a larger word reads fewer codes. The searches run with noise drawn for each conversion at 400 steady backgrounds from 0 to 399 pA, each with its own seed. `doc/search.rst` holds the whole search run once a corner on transistors, beside the model's word. It ended at 14, 20 and 7 against the model's 14, 20 and 6. At fast_hot the last step's A − B read 128 or more on transistors and 127 in the model, so the transistors kept the last bit, and word 7 is among those that the model's searches with noise end on there.
 
 ## Noise
 
