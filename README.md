@@ -13,7 +13,7 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ...", the whole of `.ci/run` took 11.1 minutes on 8 cores). Both configurations end `SIGNOFF PASS`. The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench fits the model from block runs, loads the trim word of the model's noise-free search, and converts with the sequencer running in ngspice through d_cosim. The model bench fits the whole model at the same corner and runs the power-up search with noise over 400 backgrounds. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). `doc/datasheet.md` has every row and the curves.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ...", the whole of `.ci/run` took 11.1 minutes on 8 cores). Both configurations end `SIGNOFF PASS`. `.ci/run` on the commit tagged `release-3` (b19ca21) gave the same figures, and `signoff run --release` passed there on both configurations. The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench fits the model from block runs, loads the trim word of the model's noise-free search, and converts with the sequencer running in ngspice through d_cosim. The model bench fits the whole model at the same corner and runs the power-up search with noise over 400 backgrounds. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). `doc/datasheet.md` has every row and the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|

@@ -83,7 +83,7 @@ Convert requests that arrive during the search are served once calibrated is hig
 
 ## Results
 
-Every row of the specification, and the rows that the design review added, at each corner. The figures come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."). Both of its configurations ended `SIGNOFF PASS`, and the whole of `.ci/run` took 11.1 minutes on 8 cores. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
+Every row of the specification, and the rows that the design review added, at each corner. The figures come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."). Both of its configurations ended `SIGNOFF PASS`, and the whole of `.ci/run` took 11.1 minutes on 8 cores. `.ci/run` on the commit tagged `release-3` (b19ca21) gave the same figures, and `signoff run --release` passed there on both configurations. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
