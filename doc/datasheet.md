@@ -98,7 +98,7 @@ Every row of the specification, and the rows that the design review added, at ea
 | hold_leakage | at most 0.5 | pA | 0.1521 | 0.07379 | 0.3355 | transistors |
 | gain_error_cal | ±2 | % | 0.8421 | 1.24 | 0.9047 | model |
 | inl | at most 1 | LSB | 0.0208 | 0.012 | 0.0285 | model |
-| model_agreement | ±2 | LSB | 0 | 0 | 0 | transistors |
+| model_agreement | ±2 | LSB | 0 | 0 | 0 | model against transistors |
 | gain_error_untrimmed (stretch) | reported | % | −1.175 | 4.276 | −8.99 | model |
 | comparator_noise (stretch) | at most 0.5 | LSB rms | 0.2314 | 0.2189 | 0.3152 | transistors |
 | gain_error_cal_stretch (stretch) | ±1 | % | 0.8421 | 1.24 | 0.9047 | model |
@@ -110,14 +110,14 @@ Every row of the specification, and the rows that the design review added, at ea
 | reset_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
 | precharge_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
 | pd_int_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
-| reset_gate_off | -0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
-| run_gate_off | -0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
-| pd_clamp_gate_off | -0.05 to 0.1 |  | 0 | −0 | 0 | transistors |
+| reset_gate_off | −0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
+| run_gate_off | −0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
+| pd_clamp_gate_off | −0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
 | dark_repeat | ±0.5 | LSB | 0 | 0 | 0 | transistors |
 | first_reset_settle | ±20 | uV | −3.45 | −17.3 | −1.81 | transistors |
 | second_reset_settle | ±20 | uV | 0.02 | 0.01 | 0.02 | transistors |
 | ramp_start_match | ±20 | uV | −0.15 | 1.21 | −1.23 | transistors |
-| trim_word_range | 3 to 28 |  | 14 | 20 | 6 | transistors |
+| trim_word_range | 3 to 28 |  | 14 | 20 | 6 | model, in the channel bench |
 | displacement_nonproportional | ±39 | uV | −15.59 | −21.65 | −26.6 | transistors |
 | reset_crossing_extremes | 1 to 127 | steps |  | 54 to 108 (20 samples) | 44 to 82 (20 samples) | transistors |
 | power_by_block (stretch) | reported | nW | 1049 | 950.2 | 1180 | transistors |
