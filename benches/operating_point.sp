@@ -5,7 +5,7 @@
 vbias_supply vdd vdd_bias 0
 vramp_supply vdd vdd_ramp 0
 vcore_supply vdd vdd_core 0
-xbias vdd_bias 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+xbias vdd_bias 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp ramp_run tonslope_bias
 xramp vdd_ramp 0 iramp vstart vbnc ramp_pre ramp_run trim0 trim1 trim2 trim3 trim4 ramp tonslope_ramp
 xcore vdd_core 0 pd ical vbp vbpc vbnc vrst vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp tonslope_core
 
@@ -66,6 +66,19 @@ echo "comparator_read_nw = $&core_read_nw"
 echo "iref_read_nw = $&iref_read_nw"
 echo "total_read_nw = $&total_read_nw"
 echo "cmp_high_at_read_end = $&cmp_high"
+
+* weight the two states by their steps in a conversion, since vstart's switched
+* units run only while ramp_run is low (155 of 667 steps)
+let bias_conversion_nw = (155 * bias_reset_nw + 512 * bias_read_nw) / 667
+let ramp_conversion_nw = (155 * ramp_reset_nw + 512 * ramp_read_nw) / 667
+let core_conversion_nw = (155 * core_reset_nw + 512 * core_read_nw) / 667
+let iref_conversion_nw = (155 * iref_reset_nw + 512 * iref_read_nw) / 667
+let total_conversion_nw = (155 * total_reset_nw + 512 * total_read_nw) / 667
+echo "bias_conversion_nw = $&bias_conversion_nw"
+echo "ramp_conversion_nw = $&ramp_conversion_nw"
+echo "comparator_conversion_nw = $&core_conversion_nw"
+echo "iref_conversion_nw = $&iref_conversion_nw"
+echo "total_conversion_nw = $&total_conversion_nw"
 
 * pin and level voltages in the reset, photodiode and ICAL at the clamp and the dump
 meas tran iref_v find v(iref) at=250u

@@ -20,6 +20,7 @@ C {iopin.sym} -200 10 0 0 {name=p8 lab=vrst}
 C {iopin.sym} -200 40 0 0 {name=p9 lab=vclamp}
 C {iopin.sym} -200 70 0 0 {name=p10 lab=vstart}
 C {iopin.sym} -200 100 0 0 {name=p11 lab=iramp}
+C {iopin.sym} -200 130 0 0 {name=p12 lab=ramp_run}
 
 T {reference stack: the diode pair sets vbn and vbnc,
 so every cascoded copy sees the input's own VDS} 0 -200 0 0 0.2 0.2 {}
@@ -118,117 +119,153 @@ C {lab_pin.sym} 280 840 0 0 {name=l60 lab=vrst}
 C {lab_pin.sym} 320 870 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 320 840 0 1 {name=l62 lab=vss}
 
-T {vstart: 450 nA into nine diodes 5 % longer than vrst's, and 8.2 kOhm of rppd.
+T {vstart: 450 nA in nine 50 nA units, each into a diode 5 % longer than vrst's.
 The diodes' density step (about 4.7 mV) rises with temperature and the
-resistor's drop (about 3.7 mV) falls at the fast corner. The 8.3 mV (43 LSB)
+resistor's drop (about 3.7 mV) falls at the fast corner. The 8.5 mV (43 LSB)
 start step puts the reset read's count, crossing plus the drawn comparator's
 delay of 24 to 32 steps, where the window's 3 sigma edges keep 10 steps or
-more at every corner. 4.5 times vrst's
-current, so that the ramp is back above the node early in the node reset and
-vstart recovers from the comparator's edge before the precharge ends} 500 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSS1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 580 600 0 0 {name=l64 lab=vbp}
-C {lab_pin.sym} 620 630 0 1 {name=l65 lab=s1}
-C {lab_pin.sym} 620 600 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MSS2 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=lmss_1_1 lab=vdd}
-C {lab_pin.sym} 2380 600 0 0 {name=lmss_1_2 lab=vbp}
-C {lab_pin.sym} 2420 630 0 1 {name=lmss_1_3 lab=s1}
-C {lab_pin.sym} 2420 600 0 1 {name=lmss_1_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MSS3 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 1 {name=lmss_2_1 lab=vdd}
-C {lab_pin.sym} 2580 600 0 0 {name=lmss_2_2 lab=vbp}
-C {lab_pin.sym} 2620 630 0 1 {name=lmss_2_3 lab=s1}
-C {lab_pin.sym} 2620 600 0 1 {name=lmss_2_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MSS4 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 1 {name=lmss_3_1 lab=vdd}
-C {lab_pin.sym} 2780 600 0 0 {name=lmss_3_2 lab=vbp}
-C {lab_pin.sym} 2820 630 0 1 {name=lmss_3_3 lab=s1}
-C {lab_pin.sym} 2820 600 0 1 {name=lmss_3_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MSS5 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 1 {name=lmss_4_1 lab=vdd}
-C {lab_pin.sym} 2980 600 0 0 {name=lmss_4_2 lab=vbp}
-C {lab_pin.sym} 3020 630 0 1 {name=lmss_4_3 lab=s1}
-C {lab_pin.sym} 3020 600 0 1 {name=lmss_4_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MSS6 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 570 0 1 {name=lmss_5_1 lab=vdd}
-C {lab_pin.sym} 3180 600 0 0 {name=lmss_5_2 lab=vbp}
-C {lab_pin.sym} 3220 630 0 1 {name=lmss_5_3 lab=s1}
-C {lab_pin.sym} 3220 600 0 1 {name=lmss_5_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSSC l=2u w=4u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 690 0 1 {name=l67 lab=s1}
-C {lab_pin.sym} 580 720 0 0 {name=l68 lab=vbpc}
-C {lab_pin.sym} 620 750 0 1 {name=l69 lab=vstart}
-C {lab_pin.sym} 620 720 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RSTART w=0.5e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 790 0 1 {name=l71 lab=vstart}
-C {lab_pin.sym} 700 850 0 1 {name=l72 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 1 {name=l73 lab=s2}
-C {lab_pin.sym} 580 960 0 0 {name=l74 lab=s2}
-C {lab_pin.sym} 620 990 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 620 960 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSD2 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=lmsd1_1_1 lab=s2}
-C {lab_pin.sym} 2380 1200 0 0 {name=lmsd1_1_2 lab=s2}
-C {lab_pin.sym} 2420 1230 0 1 {name=lmsd1_1_3 lab=vss}
-C {lab_pin.sym} 2420 1200 0 1 {name=lmsd1_1_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MSD3 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1170 0 1 {name=lmsd1_2_1 lab=s2}
-C {lab_pin.sym} 2580 1200 0 0 {name=lmsd1_2_2 lab=s2}
-C {lab_pin.sym} 2620 1230 0 1 {name=lmsd1_2_3 lab=vss}
-C {lab_pin.sym} 2620 1200 0 1 {name=lmsd1_2_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 960 0 0 {name=MSD4 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 930 0 1 {name=l77 lab=s2}
-C {lab_pin.sym} 780 960 0 0 {name=l78 lab=s2}
-C {lab_pin.sym} 820 990 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 820 960 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MSD5 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=lmsd2_1_1 lab=s2}
-C {lab_pin.sym} 2380 1800 0 0 {name=lmsd2_1_2 lab=s2}
-C {lab_pin.sym} 2420 1830 0 1 {name=lmsd2_1_3 lab=vss}
-C {lab_pin.sym} 2420 1800 0 1 {name=lmsd2_1_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=MSD6 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1770 0 1 {name=lmsd2_2_1 lab=s2}
-C {lab_pin.sym} 2580 1800 0 0 {name=lmsd2_2_2 lab=s2}
-C {lab_pin.sym} 2620 1830 0 1 {name=lmsd2_2_3 lab=vss}
-C {lab_pin.sym} 2620 1800 0 1 {name=lmsd2_2_4 lab=vss}
+more at every corner. 4.5 times vrst's current, so that the ramp is back above
+the node early in the node reset and vstart recovers from the comparator's edge
+before the precharge ends.
+Eight units, sources and diodes together, run only while ramp_run is low (155 of
+667 steps). One unit, with eight times the resistance, holds vstart at the same
+level through the reads.
+Sources 8u/4u: 16u/8u units kicked vbp by 8 mV at each switching and left vstart
+85 uV off at the end of the node reset; 8u/4u kick 5 mV and settle within 12 us,
+but give 1.1 mV more step at fast_hot and 0.4 mV less at slow_cold.
+MSW is placed between the sources and their cascode, so that the cascode turns off
+instead of going into strong inversion with both ends at vdd, which kicked vbpc by 90 mV.
+The foot switch is stacked, because one 4u/0.13u device let the off diodes pull
+vstart 2.3 mV low at fast_hot} 500 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSH l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=lst1 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=lst2 lab=vbp}
+C {lab_pin.sym} 620 630 0 1 {name=lst3 lab=h1}
+C {lab_pin.sym} 620 600 0 1 {name=lst4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 720 0 0 {name=MSHC l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 690 0 1 {name=lst5 lab=h1}
+C {lab_pin.sym} 580 720 0 0 {name=lst6 lab=vbpc}
+C {lab_pin.sym} 620 750 0 1 {name=lst7 lab=vstart}
+C {lab_pin.sym} 620 720 0 1 {name=lst8 lab=vdd}
+C {sg13g2_pr/rppd.sym} 700 820 0 0 {name=RHOLD w=0.5e-6 l=139.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 790 0 1 {name=lst9 lab=vstart}
+C {lab_pin.sym} 700 850 0 1 {name=lst10 lab=h2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MSDH l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=lst11 lab=h2}
+C {lab_pin.sym} 580 960 0 0 {name=lst12 lab=h2}
+C {lab_pin.sym} 620 990 0 1 {name=lst13 lab=vss}
+C {lab_pin.sym} 620 960 0 1 {name=lst14 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 600 0 0 {name=MSS7 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 570 0 1 {name=lmss_6_1 lab=vdd}
-C {lab_pin.sym} 3380 600 0 0 {name=lmss_6_2 lab=vbp}
-C {lab_pin.sym} 3420 630 0 1 {name=lmss_6_3 lab=s1}
-C {lab_pin.sym} 3420 600 0 1 {name=lmss_6_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MSS8 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 570 0 1 {name=lmss_7_1 lab=vdd}
-C {lab_pin.sym} 3580 600 0 0 {name=lmss_7_2 lab=vbp}
-C {lab_pin.sym} 3620 630 0 1 {name=lmss_7_3 lab=s1}
-C {lab_pin.sym} 3620 600 0 1 {name=lmss_7_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 600 0 0 {name=MSS9 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 570 0 1 {name=lmss_8_1 lab=vdd}
-C {lab_pin.sym} 3780 600 0 0 {name=lmss_8_2 lab=vbp}
-C {lab_pin.sym} 3820 630 0 1 {name=lmss_8_3 lab=s1}
-C {lab_pin.sym} 3820 600 0 1 {name=lmss_8_4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MSD7 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1770 0 1 {name=lmsd3_7_1 lab=s2}
-C {lab_pin.sym} 2780 1800 0 0 {name=lmsd3_7_2 lab=s2}
-C {lab_pin.sym} 2820 1830 0 1 {name=lmsd3_7_3 lab=vss}
-C {lab_pin.sym} 2820 1800 0 1 {name=lmsd3_7_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=MSD8 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=lmsd3_8_1 lab=s2}
-C {lab_pin.sym} 2980 1800 0 0 {name=lmsd3_8_2 lab=s2}
-C {lab_pin.sym} 3020 1830 0 1 {name=lmsd3_8_3 lab=vss}
-C {lab_pin.sym} 3020 1800 0 1 {name=lmsd3_8_4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MSD9 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1770 0 1 {name=lmsd3_9_1 lab=s2}
-C {lab_pin.sym} 3180 1800 0 0 {name=lmsd3_9_2 lab=s2}
-C {lab_pin.sym} 3220 1830 0 1 {name=lmsd3_9_3 lab=vss}
-C {lab_pin.sym} 3220 1800 0 1 {name=lmsd3_9_4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MSS1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=lst15 lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=lst16 lab=vbp}
+C {lab_pin.sym} 2420 630 0 1 {name=lst17 lab=s1}
+C {lab_pin.sym} 2420 600 0 1 {name=lst18 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MSS2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=lst19 lab=vdd}
+C {lab_pin.sym} 2580 600 0 0 {name=lst20 lab=vbp}
+C {lab_pin.sym} 2620 630 0 1 {name=lst21 lab=s1}
+C {lab_pin.sym} 2620 600 0 1 {name=lst22 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MSS3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=lst23 lab=vdd}
+C {lab_pin.sym} 2780 600 0 0 {name=lst24 lab=vbp}
+C {lab_pin.sym} 2820 630 0 1 {name=lst25 lab=s1}
+C {lab_pin.sym} 2820 600 0 1 {name=lst26 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MSS4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=lst27 lab=vdd}
+C {lab_pin.sym} 2980 600 0 0 {name=lst28 lab=vbp}
+C {lab_pin.sym} 3020 630 0 1 {name=lst29 lab=s1}
+C {lab_pin.sym} 3020 600 0 1 {name=lst30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MSS5 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 570 0 1 {name=lst31 lab=vdd}
+C {lab_pin.sym} 3180 600 0 0 {name=lst32 lab=vbp}
+C {lab_pin.sym} 3220 630 0 1 {name=lst33 lab=s1}
+C {lab_pin.sym} 3220 600 0 1 {name=lst34 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 600 0 0 {name=MSS6 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 570 0 1 {name=lst35 lab=vdd}
+C {lab_pin.sym} 3380 600 0 0 {name=lst36 lab=vbp}
+C {lab_pin.sym} 3420 630 0 1 {name=lst37 lab=s1}
+C {lab_pin.sym} 3420 600 0 1 {name=lst38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MSS7 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=lst39 lab=vdd}
+C {lab_pin.sym} 3580 600 0 0 {name=lst40 lab=vbp}
+C {lab_pin.sym} 3620 630 0 1 {name=lst41 lab=s1}
+C {lab_pin.sym} 3620 600 0 1 {name=lst42 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 600 0 0 {name=MSS8 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 570 0 1 {name=lst43 lab=vdd}
+C {lab_pin.sym} 3780 600 0 0 {name=lst44 lab=vbp}
+C {lab_pin.sym} 3820 630 0 1 {name=lst45 lab=s1}
+C {lab_pin.sym} 3820 600 0 1 {name=lst46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 690 0 1 {name=lst47 lab=s1}
+C {lab_pin.sym} 2380 720 0 0 {name=lst48 lab=ramp_run}
+C {lab_pin.sym} 2420 750 0 1 {name=lst49 lab=s3}
+C {lab_pin.sym} 2420 720 0 1 {name=lst50 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 840 0 0 {name=MSSC l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 810 0 1 {name=lst51 lab=s3}
+C {lab_pin.sym} 2380 840 0 0 {name=lst52 lab=vbpc}
+C {lab_pin.sym} 2420 870 0 1 {name=lst53 lab=vstart}
+C {lab_pin.sym} 2420 840 0 1 {name=lst54 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2700 940 0 0 {name=RSTART w=0.5e-6 l=17.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 910 0 1 {name=lst55 lab=vstart}
+C {lab_pin.sym} 2700 970 0 1 {name=lst56 lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1080 0 0 {name=MSD1 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1050 0 1 {name=lst57 lab=s2}
+C {lab_pin.sym} 2380 1080 0 0 {name=lst58 lab=s2}
+C {lab_pin.sym} 2420 1110 0 1 {name=lst59 lab=s4}
+C {lab_pin.sym} 2420 1080 0 1 {name=lst60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1080 0 0 {name=MSD2 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1050 0 1 {name=lst61 lab=s2}
+C {lab_pin.sym} 2580 1080 0 0 {name=lst62 lab=s2}
+C {lab_pin.sym} 2620 1110 0 1 {name=lst63 lab=s4}
+C {lab_pin.sym} 2620 1080 0 1 {name=lst64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1080 0 0 {name=MSD3 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1050 0 1 {name=lst65 lab=s2}
+C {lab_pin.sym} 2780 1080 0 0 {name=lst66 lab=s2}
+C {lab_pin.sym} 2820 1110 0 1 {name=lst67 lab=s4}
+C {lab_pin.sym} 2820 1080 0 1 {name=lst68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1080 0 0 {name=MSD4 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1050 0 1 {name=lst69 lab=s2}
+C {lab_pin.sym} 2980 1080 0 0 {name=lst70 lab=s2}
+C {lab_pin.sym} 3020 1110 0 1 {name=lst71 lab=s4}
+C {lab_pin.sym} 3020 1080 0 1 {name=lst72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1080 0 0 {name=MSD5 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1050 0 1 {name=lst73 lab=s2}
+C {lab_pin.sym} 3180 1080 0 0 {name=lst74 lab=s2}
+C {lab_pin.sym} 3220 1110 0 1 {name=lst75 lab=s4}
+C {lab_pin.sym} 3220 1080 0 1 {name=lst76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1080 0 0 {name=MSD6 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1050 0 1 {name=lst77 lab=s2}
+C {lab_pin.sym} 3380 1080 0 0 {name=lst78 lab=s2}
+C {lab_pin.sym} 3420 1110 0 1 {name=lst79 lab=s4}
+C {lab_pin.sym} 3420 1080 0 1 {name=lst80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1080 0 0 {name=MSD7 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1050 0 1 {name=lst81 lab=s2}
+C {lab_pin.sym} 3580 1080 0 0 {name=lst82 lab=s2}
+C {lab_pin.sym} 3620 1110 0 1 {name=lst83 lab=s4}
+C {lab_pin.sym} 3620 1080 0 1 {name=lst84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1080 0 0 {name=MSD8 l=84u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 1050 0 1 {name=lst85 lab=s2}
+C {lab_pin.sym} 3780 1080 0 0 {name=lst86 lab=s2}
+C {lab_pin.sym} 3820 1110 0 1 {name=lst87 lab=s4}
+C {lab_pin.sym} 3820 1080 0 1 {name=lst88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MSF1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=lst89 lab=s4}
+C {lab_pin.sym} 2380 1200 0 0 {name=lst90 lab=run_b}
+C {lab_pin.sym} 2420 1230 0 1 {name=lst91 lab=s5}
+C {lab_pin.sym} 2420 1200 0 1 {name=lst92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1320 0 0 {name=MSF2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1290 0 1 {name=lst93 lab=s5}
+C {lab_pin.sym} 2380 1320 0 0 {name=lst94 lab=run_b}
+C {lab_pin.sym} 2420 1350 0 1 {name=lst95 lab=vss}
+C {lab_pin.sym} 2420 1320 0 1 {name=lst96 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 1320 0 0 {name=xrunb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 2760 1320 0 0 {name=lst97 lab=ramp_run}
+C {lab_pin.sym} 2840 1320 0 1 {name=lst98 lab=run_b}
 
 T {vclamp: 50 nA into one diode of the same kind} 1000 500 0 0 0.2 0.2 {}
-T {level sources 16u/8u, unit W/L at 16 times the area: each percent of
-current mismatch between them moves vstart - vrst by about 1 mV.
+T {vrst and vclamp sources 16u/8u, unit W/L at 16 times the area (vstart's are 8u/4u):
+each percent of current mismatch between vrst and vstart moves vstart - vrst by about 1 mV.
 Every source and diode is its own instance, since m copies share one
 mismatch draw. Diodes at 4 times the area for their threshold mismatch} 0 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MCS l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -26,7 +26,7 @@ vtrim4 trim4_in 0 0
 
 * offset and noise source in series with the core's vrst, which the reset switch
 * passes to int, while ramp sits on the bias's vrst
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp ramp_run tonslope_bias
 vint vrst_core vrst 0 ac 1
 vramp ramp vrst 0
 xcore vdd 0 pd ical vbp vbpc vbnc vrst_core vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp

@@ -5,7 +5,7 @@
 
 * The channel's blocks, with the core's vrst taken through an ammeter so that
 * the reset switch's share of the leakage can be told from the rest.
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp ramp_run tonslope_bias
 xramp vdd 0 iramp vstart vbnc ramp_pre ramp_run trim0 trim1 trim2 trim3 trim4 ramp tonslope_ramp
 vresetpath vrst vrst_core 0
 xcore vdd 0 pd ical vbp vbpc vbnc vrst_core vclamp ramp rst pd_int pd_clamp cal_int cal_dump cmp

@@ -17,7 +17,8 @@ vdd_comparator vdd_comparator 0 {vdd}
 iref vdd iref 50n
 rref iref 0 1g
 cref iref 0 1p
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+* ramp_run high, as in a read
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp vdd tonslope_bias
 
 * int held at vrst, ramp from 12.5 mV above it falling at 196 uV/us
 vint int vrst 0

@@ -7,6 +7,7 @@ tonslope ICAL pin against its drain
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
 .include build/xschem/tonslope_bias.spice
 .include build/xschem/tonslope_steering.spice
 
@@ -15,7 +16,8 @@ vdd vdd 0 {vdd}
 iref vdd iref 50n
 rref iref 0 1g
 cref iref 0 1p
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+* ramp_run low, as in the integration
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp 0 tonslope_bias
 
 * ICAL as in the benches
 ical ical 0 500p

@@ -38,7 +38,7 @@ xbuftrim3 trim3 trim3_in vdd 0 sg13g2_buf_1
 xbuftrim4 trim4 trim4_in vdd 0 sg13g2_buf_1
 
 * bias, ramp and comparator input load
-xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp tonslope_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vrst vclamp vstart iramp ramp_run tonslope_bias
 xramp vdd 0 iramp vstart vbnc ramp_pre ramp_run trim0 trim1 trim2 trim3 trim4 ramp tonslope_ramp
 ccomparator ramp 0 30f
 
