@@ -1,5 +1,6 @@
 """Block runs for the tonslope model"""
 
+import argparse
 import math
 import os
 import re
@@ -320,7 +321,7 @@ def run_batch(names, workdir, workers, trim=None):
 WORD_DECKS = ("core_displacement", "ramp_travel")
 
 
-def run_all(workdir, temp_c, workers=2, noise=False):
+def run_all(workdir, temp_c, workers=1, noise=False):
     """Run every block deck in workdir and read their figures.
 
     The comparator's noise run is left out unless noise is asked, since it
@@ -349,7 +350,7 @@ def run_all(workdir, temp_c, workers=2, noise=False):
     return figures
 
 
-def fit(workdir, temp_c=None, workers=2, noise=False):
+def fit(workdir, temp_c=None, workers=1, noise=False):
     """Block runs at the corner that $SIGNOFF_HEADER gives, and the model's parameters."""
     if temp_c is None:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -443,3 +444,48 @@ def block_figures(figures, parameters, temp_c):
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def cpu_s():
+    """CPU seconds of this process and of every simulation it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tonslope model from block runs at one corner")
+    parser.add_argument("--workdir", help="folder for the block runs (default: $SIGNOFF_DIR/model)")
+    parser.add_argument("--from-logs", action="store_true", help="fit from the logs kept in the folder")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--ramp-sigma-pct", type=float,
+                        help="ramp current mismatch sigma, to print the words picked at 3 sigma either way")
+    arguments = parser.parse_args(argv)
+
+    workdir = Path(arguments.workdir or Path(os.environ.get("SIGNOFF_DIR", ".")) / "model")
+    temp_c = arguments.temp
+    if temp_c is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise SystemExit("model: give --temp, or run under signoff")
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    try:
+        if arguments.from_logs:
+            figures = read_logs(workdir)
+        else:
+            figures = run_all(workdir, temp_c, noise=True)
+        parameters = parameters_from(figures, temp_c)
+    except BlockRunError as error:
+        raise SystemExit(f"model: {error}")
+    print(f"block_runs_cpu_s = {children_cpu_s():.1f}")
+    for line in block_figures(figures, parameters, temp_c):
+        print(line)
+    print("model: searching over 400 backgrounds", file=sys.stderr)
+    for line in model.report(parameters, arguments.ramp_sigma_pct):
+        print(line)
+    print(f"cpu_s = {cpu_s():.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

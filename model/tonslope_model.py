@@ -1,13 +1,8 @@
 """tonslope model"""
 
-import argparse
 import math
-import os
-import resource
-import sys
 from dataclasses import asdict, dataclass, replace
 from functools import lru_cache
-from pathlib import Path
 
 import numpy
 
@@ -19,6 +14,9 @@ RESET_READ_STEPS = 128
 CAL_TARGET = 128
 CLOSE_MARGIN = 3
 CLOSE_PAIRS = 32
+# A close step's sum is held against the target less half a trim step (0.64
+# code a pair), so that the search rounds the gain to the nearer word.
+HALF_STEP_SUM = round(0.64 * CLOSE_PAIRS)
 TRIM_BITS = 5
 UNTRIMMED_WORD = 16
 BOLTZMANN = 1.380649e-23
@@ -302,7 +300,8 @@ def search_trim(pair_difference):
 
     pair_difference(word) runs one new pair of conversions at that word and
     gives A - B. A difference within CLOSE_MARGIN of the target is followed
-    by more pairs, and the bit is decided on the sum of CLOSE_PAIRS pairs.
+    by more pairs, and the bit is decided on the sum of CLOSE_PAIRS pairs
+    against their target less half a trim step.
     """
     word = 0
     for bit in reversed(range(TRIM_BITS)):
@@ -310,7 +309,7 @@ def search_trim(pair_difference):
         difference = pair_difference(trial)
         if abs(difference - CAL_TARGET) <= CLOSE_MARGIN:
             total = difference + sum(pair_difference(trial) for _ in range(CLOSE_PAIRS - 1))
-            keep = total >= CAL_TARGET * CLOSE_PAIRS
+            keep = total >= CAL_TARGET * CLOSE_PAIRS - HALF_STEP_SUM
         else:
             keep = difference >= CAL_TARGET
         if keep:
@@ -466,50 +465,3 @@ def report(parameters, ramp_sigma_pct=None, noisy=True):
         else:
             lines.append(f"{name} = {value:.6e}")
     return lines
-
-
-def cpu_s():
-    """CPU seconds of this process and of every simulation it ran."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
-def main(argv=None):
-    from model import block_runs
-
-    parser = argparse.ArgumentParser(description="tonslope model from block runs at one corner")
-    parser.add_argument("--workdir", help="folder for the block runs (default: $SIGNOFF_DIR/model)")
-    parser.add_argument("--from-logs", action="store_true", help="fit from the logs kept in the folder")
-    parser.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
-    parser.add_argument("--ramp-sigma-pct", type=float,
-                        help="ramp current mismatch sigma, to print the words picked at 3 sigma either way")
-    arguments = parser.parse_args(argv)
-
-    workdir = Path(arguments.workdir or Path(os.environ.get("SIGNOFF_DIR", ".")) / "model")
-    temp_c = arguments.temp
-    if temp_c is None:
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise SystemExit("model: give --temp, or run under signoff")
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-    try:
-        if arguments.from_logs:
-            figures = block_runs.read_logs(workdir)
-        else:
-            figures = block_runs.run_all(workdir, temp_c, noise=True)
-        parameters = block_runs.parameters_from(figures, temp_c)
-    except block_runs.BlockRunError as error:
-        raise SystemExit(f"model: {error}")
-    print(f"block_runs_cpu_s = {block_runs.children_cpu_s():.1f}")
-    for line in block_runs.block_figures(figures, parameters, temp_c):
-        print(line)
-    print("model: searching over 400 backgrounds", file=sys.stderr)
-    for line in report(parameters, arguments.ramp_sigma_pct):
-        print(line)
-    print(f"cpu_s = {cpu_s():.1f}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

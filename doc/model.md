@@ -148,5 +148,5 @@ The channel bench of the same run picked trim 14, 20 and 6 and read 0, 13, 129, 
 Each run keeps its decks and logs in `$SIGNOFF_DIR/model`. You can fit the model again and rerun the search without simulating:
 
 ```
-python3 -m model.tonslope_model --from-logs --workdir build/signoff/model_tt/spec/model/tt/model --temp 27
+python3 -m model.block_runs --from-logs --workdir build/signoff/model_tt/spec/model/tt/model --temp 27
 ```
