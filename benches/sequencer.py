@@ -217,6 +217,30 @@ def counter_case():
     return case
 
 
+def threshold_cases():
+    """Close top bit whose 32 pairs sum to the threshold, and to one count below it.
+
+    Every pair reads 127 and a few read 128, so the sum runs 4064 plus their
+    number. Every later bit reads 0 and is dropped, so the word is 16 or 0.
+    """
+    threshold = model.CAL_TARGET * model.CLOSE_PAIRS - model.HALF_STEP_SUM
+    cases = []
+    for total, word in ((threshold, 16), (threshold - 1, 0)):
+        table = fixed_table((64, 64))
+        table[(16, True)] = (64 + 127, 64)
+        case = Case(f"close search step summing to {total}", 0, table=table)
+        high_pairs = total - 127 * model.CLOSE_PAIRS
+        case.offsets = {1 + 2 * pair: (1, 0) for pair in range(high_pairs)}
+        case.expect["word"] = word
+        case.expect["search"] = True
+        planned, pairs = planned_search(case)
+        if planned != word or pairs != model.CLOSE_PAIRS + 4:
+            raise BenchError(f"the threshold case at {total} plans word {planned} in {pairs} pairs")
+        case.clocks = search_clocks(pairs)
+        cases.append(case)
+    return cases
+
+
 def code_case(parameters):
     """Loaded word, convert held high: the model's codes, the counter's cases, then convert dropped mid-read."""
     word = 15
@@ -302,6 +326,7 @@ def plan_cases():
     parameters = model_parameters()
     cases = [code_case(parameters), pulse_case(parameters), reload_case(parameters),
              served_case(parameters), counter_case()]
+    cases += threshold_cases()
     cases += search_cases(parameters)
     cases += noisy_cases(parameters, seeds=(1, 2, 3, 4))
     return cases
@@ -660,8 +685,8 @@ def check(cases, text, report=False):
     return failures
 
 
-def simulate(cases, workdir, jobs=2):
-    """Run the cases in Icarus as parallel runs of about equal length; their output joined."""
+def simulate(cases, workdir, jobs=1):
+    """Run the cases in Icarus, in jobs parallel runs of about equal length; their output joined."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")

@@ -37,12 +37,15 @@ module tonslope_sequencer #(
     localparam logic [9:0] POWER_UP_CLOCKS = 10'd64;
     localparam logic [4:0] TRIM_DEFAULT    = 5'b10000;
 
-    // search targets: A - B against 128, and the sum of 32 close pairs against 128 x 32
-    localparam logic signed [10:0] CAL_TARGET   = 11'sd128;
-    localparam logic signed [10:0] CLOSE_LOW    = 11'sd125;
-    localparam logic signed [10:0] CLOSE_HIGH   = 11'sd131;
-    localparam logic        [4:0]  CLOSE_LAST   = 5'(CLOSE_PAIRS - 1);
-    localparam logic signed [15:0] CLOSE_TARGET = 16'(128 * CLOSE_PAIRS);
+    // search targets: A - B against 128, and the sum of 32 close pairs against
+    // 128 x 32 less half a trim step (0.64 code a pair), so that the word found
+    // is the nearer one rather than the last one at or above 128
+    localparam logic signed [10:0] CAL_TARGET    = 11'sd128;
+    localparam logic signed [10:0] CLOSE_LOW     = 11'sd125;
+    localparam logic signed [10:0] CLOSE_HIGH    = 11'sd131;
+    localparam logic        [4:0]  CLOSE_LAST    = 5'(CLOSE_PAIRS - 1);
+    localparam int                 HALF_STEP_SUM = (64 * CLOSE_PAIRS + 50) / 100;
+    localparam logic signed [15:0] CLOSE_TARGET  = 16'(128 * CLOSE_PAIRS - HALF_STEP_SUM);
 
     typedef enum logic [1:0] {
         WAIT    = 2'd0,

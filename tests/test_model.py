@@ -393,6 +393,12 @@ def test_search_repeats_close_steps():
     pair, words, queue = scripted([131] + [127] * 31 + [100] * 4)
     assert model.search_trim(pair) == 0
 
+    # the sum is held against 4096 less half a step, 20: 4076 keeps the bit, 4075 drops it
+    assert model.CAL_TARGET * model.CLOSE_PAIRS - model.HALF_STEP_SUM == 4076
+    for high_pairs, word in ((12, 16), (11, 0)):
+        pair, words, queue = scripted([128] * high_pairs + [127] * (32 - high_pairs) + [0] * 4)
+        assert model.search_trim(pair) == word and not queue
+
     # 125 and 131 are close, 124 and 132 are not
     for difference, pairs in ((124, 1), (125, 32), (131, 32), (132, 1)):
         pair, words, queue = scripted([difference] * pairs + [0] * 4)
@@ -543,18 +549,36 @@ def noisy_centred_on(word):
 
 @pytest.mark.parametrize("step", [16, 1, 2, 3])
 def test_noisy_search_either_side_of_a_step(step):
-    # Noise dithers each read's quantization away, so a part whose A - B is 128
-    # halfway between two words picks the lower one on the mean of its pairs.
+    # Noise dithers each read's quantization away, so the mean of 32 pairs
+    # picks the word nearer the part's centre. A first pair that the noise
+    # takes out of the close window still decides alone, a few in 100 here.
     print(f"searching with noise either side of the step to trim {step}")
-    for centre, expected in ((step - 0.5, step - 1), (step + 0.5, step)):
+    for centre, expected in ((step - 0.9, step - 1), (step - 0.1, step)):
         p = noisy_centred_on(centre)
         cases = model.search_over_backgrounds(p, range(100))
         words = [word for _, word, _ in cases]
-        assert words.count(expected) >= 95
+        assert words.count(expected) >= 90
         assert set(words) <= {expected - 1, expected, expected + 1}
         assert abs(model.worst_case(cases)[2]) < 2.0
         print(f"  centred on {centre}: {words.count(expected)} of 100 at {expected}, words {sorted(set(words))}, "
               f"worst {model.worst_case(cases)[2]:+.3f} %")
+
+
+def test_search_gain_centred_across_a_step():
+    print("sweeping the untrimmed gain across the step from trim 15 to 16 in 0.1 % steps")
+    means = []
+    for tenth in range(11):
+        # A - B is 128 at the fractional word 15 + tenth / 10; the gain at trim 16 runs -1.0 % to 0.0 %
+        p = noisy_centred_on(15.0 + tenth / 10)
+        gains = [gain for _, _, gain in model.search_over_backgrounds(p, range(100))]
+        means.append(sum(gains) / len(gains))
+        print(f"  untrimmed {model.untrimmed_gain_pct(p):+.2f} %: mean after the search {means[-1]:+.3f} %, "
+              f"worst {model.worst_case([(0, 0, gain) for gain in gains])[2]:+.3f} %")
+        # a search lands a whole step away only in the noise's tail
+        assert sum(1 for gain in gains if abs(gain) > 1.0) <= 2
+    # rounding up to the last word at or above 128 would give a mean near +0.5 %
+    assert sum(means) / len(means) == pytest.approx(0.0, abs=0.1)
+    assert max(abs(mean) for mean in means) < 0.6
 
 
 def test_noisy_search_centred_on_a_bit():
