@@ -16,16 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches/channel_fixture.sp"
 COSIM = ROOT / "build/cosim/tonslope_sequencer_cosim.so"
 
-# Each run converts its photocurrents after its own discarded power-up conversion.
-# The runs are parallel one-thread simulations; the last dark conversion follows full scale.
-RUNS = [
-    ("dark_first", [0]),
-    ("low", [50]),
-    ("middle", [500]),
-    ("full_scale", [950, 0]),
-]
+# One run on the one core that the bench is given: the discarded power-up
+# conversion, then every photocurrent in turn, the last dark one after full scale.
 LABELS = ["dark_first", "50pA", "500pA", "950pA", "dark_last"]
 PHOTOCURRENTS_PA = [0, 50, 500, 950, 0]
+DARK, MIDDLE = 0, 2
 STEPS = 667
 SUPPLY_RAMP_US = 10.0
 RELEASE_US = SUPPLY_RAMP_US + 2.0
@@ -132,45 +127,42 @@ def vector_name(raw):
     return name
 
 
-def simulate(folders):
-    """Run one deck a folder as parallel one-thread ngspice runs; CPU seconds of each."""
+def simulate(folder):
+    """Run the deck in folder with one ngspice thread; its CPU seconds."""
     env = dict(os.environ, ROOT=str(ROOT))
-    started = []
-    for folder in folders:
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "channel.sp"], cwd=folder, env=env,
-                                       stdout=log, stderr=subprocess.STDOUT)
-        started.append((folder, process))
-    cpu = {}
-    failed = []
-    for folder, process in started:
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        cpu[folder] = usage.ru_utime + usage.ru_stime
-        if process.returncode != 0:
-            failed.append(folder)
-    if failed:
-        raise SystemExit("channel: ngspice failed in " + ", ".join(str(folder / "ngspice.log") for folder in failed))
-    return cpu
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "channel.sp"], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SystemExit(f"channel: ngspice failed, see {folder / 'ngspice.log'}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def window_edges(times, start, stop):
     return [time for time in times if start <= time < stop]
 
 
+def reset_residues(table, vdd, valid_at):
+    """Node less vrst at each rst fall of the conversion that ends at valid_at, and its change over the last step."""
+    begin = valid_at - (STEPS - 1) * measure.STEP_S
+    return measure.reset_residues(table["time"], table["rst"], table["int"], table["vrst"], vdd / 2,
+                                  begin, valid_at)
+
+
 def conversion_levels(table, vdd, valid_at):
-    """Settling, ramp start and gate levels within the conversion that ends at valid_at."""
+    """Second reset, ramp start and gate levels within the conversion that ends at valid_at."""
     time = table["time"]
     begin = valid_at - (STEPS - 1) * measure.STEP_S
-    rst_falls = window_edges(measure.crossings(time, table["rst"], vdd / 2, rising=False), begin, valid_at)
     run_rises = window_edges(measure.crossings(time, table["ramp_run"], vdd / 2), begin, valid_at)
-    if len(rst_falls) != 2 or len(run_rises) != 2:
-        raise SystemExit(f"channel: {len(rst_falls)} rst falls and {len(run_rises)} read starts in one conversion")
-    for label, fall in zip(["first", "second"], rst_falls):
-        before = fall - 0.1e-6
-        print(f"vrst_{label}_reset_v = {measure.sample(time, table['vrst'], before):.5f}")
-        settle = measure.sample(time, table["int"], before) - measure.sample(time, table["vrst"], before)
-        print(f"int_minus_vrst_{label}_reset_uv = {settle * 1e6:.2f}")
+    if len(run_rises) != 2:
+        raise SystemExit(f"channel: {len(run_rises)} read starts in one conversion")
+    residues = reset_residues(table, vdd, valid_at)
+    for label, (fall, _, _) in zip(["first", "second"], residues):
+        print(f"vrst_{label}_reset_v = {measure.sample(time, table['vrst'], fall - 0.1e-6):.5f}")
+
+    # the photodiode sits at the clamp in the second reset, so its residue is settling alone
+    print(f"int_minus_vrst_second_reset_uv = {residues[1][1] * 1e6:.2f}")
     starts = []
     levels = []
     for label, rise in zip(["signal", "reset"], run_rises):
@@ -224,49 +216,52 @@ def main():
     print(f"block_runs_cpu_s = {block_cpu:.1f}")
 
     # conversions
-    folders = []
-    for name, photocurrents in RUNS:
-        folder = workdir / f"run_{name}"
-        folder.mkdir(exist_ok=True)
-        (folder / "channel.sp").write_text(deck(photocurrents, trim))
-        folders.append(folder)
-    print(f"channel: {len(folders)} parallel runs at {os.environ.get('SIGNOFF_CORNER')}, trim {trim}",
-          file=sys.stderr)
-    cpu = simulate(folders)
+    folder = workdir / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "channel.sp").write_text(deck(PHOTOCURRENTS_PA, trim))
+    print(f"channel: converting {len(PHOTOCURRENTS_PA)} photocurrents at {os.environ.get('SIGNOFF_CORNER')}, "
+          f"trim {trim}", file=sys.stderr)
+    run_cpu = simulate(folder)
 
+    raw = measure.read_table(folder / "channel.dat")
+    table = {vector_name(vector): values for vector, values in raw.items()}
+    delivered = measure.results(table, vddd)
+    if len(delivered) != len(PHOTOCURRENTS_PA):
+        raise SystemExit(f"channel: {len(delivered)} results delivered, {len(PHOTOCURRENTS_PA)} expected")
     codes = []
     displacements = []
-    for (name, photocurrents), folder in zip(RUNS, folders):
-        raw = measure.read_table(folder / "channel.dat")
-        table = {vector_name(vector): values for vector, values in raw.items()}
-        delivered = measure.results(table, vddd)
-        if len(delivered) != len(photocurrents):
-            raise SystemExit(f"channel: run {name} delivered {len(delivered)} results, "
-                             f"{len(photocurrents)} expected")
-        for (at, code), photo in zip(delivered, photocurrents):
-            print(f"channel: {photo} pA read {code} at {at * 1e6:.1f} us in run {name}", file=sys.stderr)
-            codes.append(code)
-            # a read that never crosses has no displacement, but the codes still stand
-            begin = at - (STEPS - 1) * measure.STEP_S
-            try:
-                reads = measure.read_displacements(table["time"], table["ramp_run"], table["cmp"],
-                                                   table["int"], vdd / 2, begin, at)
-            except measure.MeasureError as error:
-                print(f"channel: {photo} pA: {error}", file=sys.stderr)
-                reads = []
-            if len(reads) == 2:
-                displacements.append((reads[0][2], reads[1][2]))
-            else:
-                print(f"channel: {len(reads)} reads crossed in the conversion ending at {at * 1e6:.1f} us",
-                      file=sys.stderr)
-                displacements.append(None)
-        if name == "middle":
-            # power and levels over the 500 pA conversion
-            at = delivered[0][0]
-            power = measure.average_power_uw(table["time"], -table["supply_current"], vdd,
-                                             at - STEPS * measure.STEP_S, at)
-            print(f"analog_power_uw = {power:.4f}")
-            conversion_levels(table, vdd, at)
+    for (at, code), photo in zip(delivered, PHOTOCURRENTS_PA):
+        print(f"channel: {photo} pA read {code} at {at * 1e6:.1f} us", file=sys.stderr)
+        codes.append(code)
+        # a read that never crosses has no displacement, but the codes still stand
+        begin = at - (STEPS - 1) * measure.STEP_S
+        try:
+            reads = measure.read_displacements(table["time"], table["ramp_run"], table["cmp"],
+                                               table["int"], vdd / 2, begin, at)
+        except measure.MeasureError as error:
+            print(f"channel: {photo} pA: {error}", file=sys.stderr)
+            reads = []
+        if len(reads) == 2:
+            displacements.append((reads[0][2], reads[1][2]))
+        else:
+            print(f"channel: {len(reads)} reads crossed in the conversion ending at {at * 1e6:.1f} us",
+                  file=sys.stderr)
+            displacements.append(None)
+
+    # power and levels over the 500 pA conversion
+    at = delivered[MIDDLE][0]
+    power = measure.average_power_uw(table["time"], -table["supply_current"], vdd,
+                                     at - STEPS * measure.STEP_S, at)
+    print(f"analog_power_uw = {power:.4f}")
+    conversion_levels(table, vdd, at)
+
+    # First reset: with no photocurrent the node less vrst is the settling
+    # residue; with light it also holds the reset switch's drop, a gain.
+    _, dark_residue, dark_change = reset_residues(table, vdd, delivered[DARK][0])[0]
+    _, lit_residue, _ = reset_residues(table, vdd, at)[0]
+    print(f"first_reset_residue_dark_uv = {dark_residue * 1e6:.2f}")
+    print(f"first_reset_residue_change_uv = {dark_change * 1e6:.2f}")
+    print(f"first_reset_switch_drop_500pA_uv = {(lit_residue - dark_residue) * 1e6:.2f}")
 
     # code rows
     errors = measure.code_errors(codes, PHOTOCURRENTS_PA, temp_c)
@@ -308,9 +303,8 @@ def main():
     print(f"model_exact_code_950pA = {tonslope_model.exact_code(parameters, 950e-12, trim):.3f}")
     print(f"model_error_950pA_lsb = {model_code - codes[3]}")
 
-    # the conversion runs are parallel, so the longest of them is on the bench's critical path
-    print(f"cpu_total_s = {block_cpu + sum(cpu.values()):.1f}")
-    print(f"cpu_s = {block_cpu + max(cpu.values()):.1f}")
+    print(f"conversion_run_cpu_s = {run_cpu:.1f}")
+    print(f"cpu_s = {block_cpu + run_cpu:.1f}")
 
 
 if __name__ == "__main__":

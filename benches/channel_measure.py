@@ -152,3 +152,23 @@ def nonproportional(dark, middle, full):
         raise MeasureError("the line's two codes are equal")
     slope = (full_value - dark_value) / (full_code - dark_code)
     return middle_value - (dark_value + slope * (middle_code - dark_code))
+
+
+def reset_residues(time, rst, node, level, threshold, start, stop, before=0.1e-6, step=STEP_S):
+    """Node less level just before each rst fall in the window: (fall, volts, change over the last step).
+
+    The change is the residue at the fall less the residue one step earlier,
+    so a node still settling shows it.
+    """
+    if stop <= start:
+        raise MeasureError("reset window is empty")
+    falls = [at for at in crossings(time, rst, threshold, rising=False) if start <= at < stop]
+    if len(falls) != 2:
+        raise MeasureError(f"{len(falls)} rst falls in one conversion, 2 expected")
+    residues = []
+    for fall in falls:
+        at = fall - before
+        residue = sample(time, node, at) - sample(time, level, at)
+        earlier = sample(time, node, at - step) - sample(time, level, at - step)
+        residues.append((fall, residue, residue - earlier))
+    return residues

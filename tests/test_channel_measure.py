@@ -227,3 +227,48 @@ def test_nonproportional_part_of_a_line_and_a_bow():
     assert measure.nonproportional((0, 0.0), (100, 40.0), (200, 0.0)) == pytest.approx(40.0)
     with pytest.raises(measure.MeasureError):
         measure.nonproportional((5, 0.0), (6, 1.0), (5, 2.0))
+
+
+def reset_waves(time, falls, first, second, tau):
+    """rst high for 24 us before each fall; the node settles on vrst with tau toward a residue."""
+    rst = np.zeros_like(time)
+    node = np.full_like(time, 0.38)
+    for fall, residue in zip(falls, (first, second)):
+        rst += pulse_train(time, [fall - 24e-6], 24e-6)
+        inside = (time >= fall - 24e-6) & (time < fall)
+        # 10 mV away at the reset's start, then an exponential onto vrst plus the residue
+        node[inside] = 0.38 + residue + 10e-3 * np.exp(-(time[inside] - fall + 24e-6) / tau)
+    return rst, node, np.full_like(time, 0.38)
+
+
+def test_reset_residues_of_known_levels():
+    print("node settled 15 uV above vrst at the first fall and 4 uV below at the second")
+    time = np.linspace(0, 700e-6, 140001)
+    rst, node, vrst = reset_waves(time, [30e-6, 540e-6], 15e-6, -4e-6, 0.5e-6)
+    found = measure.reset_residues(time, rst, node, vrst, VDDD / 2, 0, 700e-6)
+    assert [fall for fall, _, _ in found] == pytest.approx([30e-6 + 2.5e-9, 540e-6 + 2.5e-9], abs=2e-9)
+    assert found[0][1] == pytest.approx(15e-6, abs=0.1e-6)
+    assert found[1][1] == pytest.approx(-4e-6, abs=0.1e-6)
+    assert found[0][2] == pytest.approx(0.0, abs=0.1e-6)
+
+
+def test_reset_residues_show_a_node_still_settling():
+    print("a slow node: 10 mV e^(-t/4 us) is 27 uV at 23.9 us and 35 uV one step earlier")
+    time = np.linspace(0, 700e-6, 140001)
+    rst, node, vrst = reset_waves(time, [30e-6, 540e-6], 0.0, 0.0, 4e-6)
+    first = measure.reset_residues(time, rst, node, vrst, VDDD / 2, 0, 700e-6)[0]
+    expected = 10e-3 * np.exp(-23.9 / 4)
+    assert first[1] == pytest.approx(expected, rel=0.02)
+    assert first[2] == pytest.approx(expected - 10e-3 * np.exp(-22.9 / 4), rel=0.02)
+    assert first[2] < 0
+
+
+def test_reset_residues_need_two_falls():
+    print("one rst fall in the window, an empty window, a node below vrst read with its sign")
+    time = np.linspace(0, 700e-6, 140001)
+    rst, node, vrst = reset_waves(time, [30e-6, 540e-6], -20e-6, 0.0, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_residues(time, rst, node, vrst, VDDD / 2, 0, 300e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_residues(time, rst, node, vrst, VDDD / 2, 300e-6, 300e-6)
+    assert measure.reset_residues(time, rst, node, vrst, VDDD / 2, 0, 700e-6)[0][1] < -19e-6
