@@ -30,6 +30,11 @@ MARKER_BOX = re.compile(
     rf"^\s+bbox = \( *{NUMBER}, *{NUMBER} *\) - \( *{NUMBER}, *{NUMBER} *\) on Layer \S+$")
 
 
+# passes of the detailed router in its log
+PASS_START = re.compile(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [a-z ]+ iteration\.$")
+PASS_END = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
+
+
 class FlowError(Exception):
     pass
 
@@ -99,6 +104,32 @@ def count_markers(text):
     return markers
 
 
+def router_passes(text):
+    """Violations left after each pass of the detailed router, in the order of its log."""
+    left = []
+    started = False
+    for line in text.splitlines():
+        start = PASS_START.match(line)
+        if start:
+            if started:
+                raise FlowError(f"route log: pass {len(left)} has no violation count")
+            if int(start.group(1)) != len(left):
+                raise FlowError(f"route log: pass {start.group(1)} follows {len(left)} passes")
+            started = True
+            continue
+        end = PASS_END.match(line)
+        if end:
+            if not started:
+                raise FlowError("route log: a violation count outside a pass")
+            left.append(int(end.group(1)))
+            started = False
+    if started:
+        raise FlowError(f"route log: pass {len(left)} has no violation count")
+    if not left:
+        raise FlowError("route log: no pass of the detailed router")
+    return left
+
+
 def read_report(path):
     if not path.is_file():
         raise FlowError(f"missing {path}")
@@ -160,7 +191,7 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     log = work / "flow.log"
-    cores = os.environ.get("FLOW_CORES", "2")
+    cores = os.environ.get("FLOW_CORES", "1")
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}", f"NUM_CORES={cores}"]
 
@@ -175,7 +206,7 @@ def main():
           flush=True)
 
     # time the final database at both corners
-    settings = flow_settings(make, ["RESULTS_DIR", "REPORTS_DIR", "SDC_FILE", "SLOW_LIB_FILES",
+    settings = flow_settings(make, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SDC_FILE", "SLOW_LIB_FILES",
                                      "FAST_LIB_FILES", "RCX_RULES"], log)
     results = Path(settings["RESULTS_DIR"])
     reports = Path(settings["REPORTS_DIR"])
@@ -194,6 +225,7 @@ def main():
                     if line.startswith("flow:")]
     figures = parse_timing("\n".join(timing_lines))
     markers = count_markers(read_report(reports / "5_route_drc.rpt"))
+    passes = router_passes(read_report(Path(settings["LOG_DIR"]) / "5_2_route.log"))
     total_cpu = child_cpu_seconds() - cpu_start
 
     # print the figures
@@ -201,7 +233,10 @@ def main():
         print(f"flow: {corner} corner, setup slack {figures[f'setup_slack_{corner}_ns']:.4f} ns,"
               f" hold slack {figures[f'hold_slack_{corner}_ns']:.4f} ns")
     print(f"flow: {markers} router DRC markers, {figures['antenna_violations']} antenna violations")
+    print(f"flow: the detailed router left {', '.join(str(count) for count in passes)} violations "
+          f"after its passes")
     print(f"route_violations = {markers + figures['antenna_violations']}")
+    print(f"route_passes = {len(passes)}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"cell_count = {figures['cell_count']}")

@@ -148,6 +148,46 @@ def test_garbled_report_fails():
         flow.count_markers("Total violations: 0\n")
 
 
+ROUTE_LOG = """[INFO DRT-0194] Start detail routing.
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 67 violations.
+[INFO DRT-0199]   Number of violations = 150.
+Viol/Layer      Metal2
+Short                7
+[INFO DRT-0195] Start 1st optimization iteration.
+    Completing 100% with 9 violations.
+[INFO DRT-0199]   Number of violations = 2.
+[INFO DRT-0195] Start 2nd guides tiles iteration.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0198] Complete detail routing.
+"""
+
+
+def test_router_passes_known_answer():
+    print("reading three passes of the detailed router")
+    assert flow.router_passes(ROUTE_LOG) == [150, 2, 0]
+    first = ROUTE_LOG.split("[INFO DRT-0195] Start 1st")[0]
+    assert flow.router_passes(first) == [150]
+
+
+def test_router_pass_without_count_fails():
+    print("a pass whose violation count is missing, last or in the middle")
+    with pytest.raises(flow.FlowError, match="no violation count"):
+        flow.router_passes(ROUTE_LOG.replace("[INFO DRT-0199]   Number of violations = 0.\n", ""))
+    with pytest.raises(flow.FlowError, match="no violation count"):
+        flow.router_passes(ROUTE_LOG.replace("[INFO DRT-0199]   Number of violations = 2.\n", ""))
+
+
+def test_router_passes_out_of_order_or_missing_fail():
+    print("a log that skips a pass, a count outside a pass, and an empty log")
+    with pytest.raises(flow.FlowError, match="follows"):
+        flow.router_passes(ROUTE_LOG.replace("Start 1st", "Start 2nd"))
+    with pytest.raises(flow.FlowError, match="outside"):
+        flow.router_passes("[INFO DRT-0199]   Number of violations = 3.\n" + ROUTE_LOG)
+    with pytest.raises(flow.FlowError, match="no pass"):
+        flow.router_passes("[INFO DRT-0194] Start detail routing.\n")
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing"):
         flow.read_report(tmp_path / "5_route_drc.rpt")
