@@ -29,84 +29,29 @@ Fix
    above the node, a plain inverter after the starved inverter keeps
    ``out`` high in that state.
 
-Results
--------
+   The gate current into int is at most 0.107 pA at tt, 0.051 pA at ss
+   and 0.182 pA at ff, against 0.20 pA. hold_leakage on the whole node
+   then gave 0.46 pA at tt, 0.26 pA at slow_cold and 1.14 pA at
+   fast_hot. The rest at fast_hot comes from the steering gates' PMOS
+   halves on int, which are not part of the comparator.
 
-Gate current into int of the comparator, from a short deck with
-tonslope_bias feeding the comparator, int and ramp driven from ideal
-sources (ramp at vrst + 12.5 mV, int at vrst and at vrst - 50 mV),
-operating point at 70 °C, each corner at its own supply. Positive current
-flows into int.
+   Each attempt was run on the same deck at ff, and its figure is the
+   worst over the six hold states:
 
-.. list-table::
-   :header-rows: 1
+   * Release 1, 4u/1u pair on a 100 nA tail, diode on the ramp side,
+     gave 5.5 pA with MINT in triode in the hold.
+   * PMOS cascodes with gates at vss on both pair drains, 11 nA tail,
+     gave 3.0 pA, because the mirror still drives MINT into triode.
+   * The same cascodes with the pair's n-well at vdd gave 6.0 pA.
+   * The diode on the int side with the 4u/1u pair and 11 nA gave 1.5 pA,
+     mostly from the drain edge of 4 um of width.
+   * A stacked NMOS diode (drain at 2 VGS) with a 0.7u/3.5u pair gave
+     0.37 pA, since the source edge was left uncancelled.
+   * A 0.7u/5u pair for matching gave 0.31 pA.
 
-   * - vrst, node
-     - tt (pA)
-     - ss (pA)
-     - ff (pA)
-   * - 0.31 V, vrst
-     - 0.068
-     - 0.035
-     - 0.069
-   * - 0.31 V, vrst - 50 mV
-     - 0.107
-     - 0.051
-     - 0.182
-   * - 0.38 V, vrst
-     - 0.051
-     - 0.031
-     - 0.001
-   * - 0.38 V, vrst - 50 mV
-     - 0.091
-     - 0.045
-     - 0.120
-   * - 0.47 V, vrst
-     - 0.026
-     - 0.025
-     - -0.102
-   * - 0.47 V, vrst - 50 mV
-     - 0.069
-     - 0.040
-     - 0.030
-
-The worst case is 0.18 pA at ff against 0.20 pA. hold_leakage on the whole
-node then gave 0.46 pA at tt, 0.26 pA at slow_cold and 1.14 pA at fast_hot
-(``signoff sim signoff/tonslope.toml hold_leakage --corner CORNER``). The
-rest at fast_hot comes from the steering gates' PMOS halves on int, which
-are not part of the comparator.
-
-Attempts
---------
-
-Each attempt below was measured with the same deck at ff, 70 °C. The
-figure is the worst magnitude over the six hold states.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Worst at ff (pA)
-     - Outcome
-   * - release 1, 4u/1u pair, 100 nA tail, diode on the ramp side
-     - 5.5
-     - MINT in triode in the hold
-   * - PMOS cascodes with gates at vss on both pair drains, 11 nA tail
-     - 3.0
-     - the mirror still limits the int side, so the cascode and MINT go
-       into triode
-   * - the same cascodes with the pair n-well at vdd instead of tail
-     - 6.0
-     - body effect raises VSG and the gate-to-well voltage
-   * - diode on the int side, 4u/1u, 11 nA
-     - 1.5
-     - drain edge dominates, 4 um of width
-   * - diode on the int side, stacked NMOS diode (drain at 2 VGS), 0.7u/3.5u
-     - 0.37
-     - drain nearer the gate leaves the source edge uncancelled
-   * - diode on the int side, 0.7u/5u for matching
-     - 0.31
-     - channel charge grows with L
-   * - diode on the int side, 0.7u/3.5u, 5.6 nA (kept)
-     - 0.18
-     - met
+Run
+   The gate currents come from a short deck of tonslope_bias and the
+   comparator, with the ramp at vrst + 12.5 mV, int at vrst and at
+   vrst - 50 mV, vrst at 0.31, 0.38 and 0.47 V, and an operating point at
+   70 °C with each corner's supply. The node's figure is
+   ``signoff sim signoff/tonslope.toml hold_leakage --corner fast_hot``.
