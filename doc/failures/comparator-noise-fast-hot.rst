@@ -25,69 +25,31 @@ Fix
    common-source device is 0.3u/8u, which stays off at stage1's low level
    (the cascode's source) and trips about 0.1 V above it.
 
-Results
--------
+   ==========  ===============  ================  =================
+   Corner      Noise (LSB rms)  Stage1 gain (dB)  Stage1 pole (kHz)
+   ==========  ===============  ================  =================
+   tt          0.21             56.0              0.72
+   slow_cold   0.17             60.2              0.49
+   fast_hot    0.48             35.5              4.4
+   ==========  ===============  ================  =================
 
-``signoff sim signoff/tonslope.toml comparator_noise --corner CORNER``:
+   The cascode costs 2.8 nA and about 3 steps of delay (see Reset crossing
+   window with the low-leakage comparator).
 
-.. list-table::
-   :header-rows: 1
+   Attempts, each on the noise and delay decks at each corner's models,
+   supply and temperature, with the noise at ff:
 
-   * - Corner
-     - Noise (LSB rms)
-     - Stage1 gain (dB)
-     - Stage1 pole (kHz)
-   * - tt
-     - 0.21
-     - 56.0
-     - 0.72
-   * - slow_cold
-     - 0.17
-     - 60.2
-     - 0.49
-   * - fast_hot
-     - 0.48
-     - 35.5
-     - 4.4
+   * A plain copy with a 0.3u/8u common-source device gave 0.48 LSB rms,
+     2.2 mV of systematic offset and d of 18 to 23 steps.
+   * A plain copy with a 0.3u/4u device gave 0.78 and 1.7 mV of offset.
+   * A self-cascode load (5u/4u over 0.5u/40u) gave 0.74, with d of
+     18 steps at tt and 21 at slow_cold.
+   * A plain copy on a 0.3u/60u load gave 0.81, and 0.21 pA of gate
+     current on int.
+   * A cascode from a single 0.5u/30u diode never tripped, since stage1's
+     low level stayed above the common-source device's threshold.
+   * The replica-biased cascode with a 0.3u/16u device gave 0.30 and d of
+     23 to 26 steps.
 
-The cascode costs 2.8 nA and about 3 steps of delay (see
-``comparator-reset-window.rst``).
-
-Attempts
---------
-
-Each attempt is the noise deck and the delay deck at each corner's
-models, supply and temperature, on the kept pair, tail and load unless
-named.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Noise at ff (LSB rms)
-     - Outcome
-   * - plain copy, common-source device 1u/4u (first cut)
-     - 0.94
-     - stage1 gain 22 dB at ff
-   * - plain copy, common-source device 0.3u/8u, so stage1 trips higher
-     - 0.48
-     - systematic offset 2.2 mV at ff, d 18 to 23 steps
-   * - plain copy, common-source device 0.3u/4u
-     - 0.78
-     - systematic offset 1.7 mV at ff
-   * - load drawn as a self-cascode (5u/4u over 0.5u/40u)
-     - 0.74
-     - d 18 steps at tt, 21 at slow_cold
-   * - plain copy, load 0.3u/60u for a higher VGS
-     - 0.81
-     - gate current on int 0.21 pA at ff
-   * - cascode from a single 0.5u/30u diode
-     - not measured
-     - never tripped, since stage1's low level stayed above the
-       common-source device's threshold
-   * - replica-biased cascode, common-source device 0.3u/16u
-     - 0.30
-     - d 23 to 26 steps
-   * - replica-biased cascode, common-source device 0.3u/8u (kept)
-     - 0.48
-     - met
+Run
+   ``signoff sim signoff/tonslope.toml comparator_noise --corner CORNER``
