@@ -48,12 +48,11 @@ Fix
    The deck sweeps from -5 mV in 1 uV steps and sets
    ``optran 1 1 1 1u 2m 0``, because a sweep that starts within 10 uV of
    the trip falls back to a 10 us transient op that leaves vrst 0.5 mV off
-   at tt. It refers to
-   nets only, because the ramp side's stack renumbered Magic's devices and
-   a CI run stopped at every corner with "no such device or model name
-   n.xcore.x51.nsg13_lv_pmos". The reset switch's noise stays in the
-   figure and moves it by less than 0.001 LSB (0.20535 against 0.20534 at
-   tt).
+   at tt. It refers to nets only, because the ramp side's stack renumbered
+   Magic's devices and a CI run stopped at every corner with "no such
+   device or model name n.xcore.x51.nsg13_lv_pmos". The reset switch's
+   noise stays in the figure and moves it by less than 0.001 LSB (0.20535
+   against 0.20534 at tt).
 
    Attempts, each at the trip:
 

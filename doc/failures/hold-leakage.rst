@@ -57,7 +57,8 @@ Fix
    Attempts, each hold_leakage at 70 °C on the schematic:
 
    * A 4u/1u comparator pair gave 1.56 pA at tt and 4.55 pA at fast_hot,
-     moved the reset crossing from step 81 to 71 and read 129 and 245.
+     the reset crossing moved from step 81 to 71, and the channel read 129
+     and 245 at tt.
    * The T switches gave 2.00, 0.68 and 6.13 pA at tt, slow_cold and
      fast_hot, nearly all through the comparator's gate.
 
