@@ -56,22 +56,25 @@ Fix
 
    The channel at fast_hot then picked trim 7 and read 0, 12, 127, 242 and
    0 (errors -0.51, -1.31, -1.51 and -1.71 LSB, conversion 0.566), where it
-   had picked trim 6 and read 128 and 244, since the exact A - B of 127.65
-   at trim 7 reads 128. ICAL still reaches the node 0.24 % short at
-   fast_hot, which is MCLIN's tunnelling, and
-   ``signoff run signoff/core.toml`` gives hold_leakage 0.152, 0.073 and
-   0.336 pA.
+   had picked trim 6 and read 128 and 244 at 500 and 950 pA. The
+   noise-free search now ends at trim 7, whose exact A - B of 127.65 the
+   two reads' counts give as 128, and the channel's gain there is -0.08 %.
+   ICAL still reaches the node 0.24 % short at fast_hot, which is MCLIN's
+   tunnelling, and ``signoff run signoff/core.toml`` gives hold_leakage
+   0.152, 0.073 and 0.336 pA.
 
    With node_integration's clamp and dump closing one step after pd_int and
    cal_int, as in the sequencer, the cal_int step reads +33.9 uV at tt and
    +37.1 uV at fast_hot (0.17 and 0.19 LSB), which stands under
    edge_per_edge in ``signoff/pending``. The model carries it in the gain
-   (gain_error_cal_pct +0.842 % at tt and +0.905 % at fast_hot). Left for
-   15 us the step is about +41 uV (+33 uV before the change), of which
-   pd_mid's 25 mV rise on its 1.57 fF to int is about 37 uV. At the old
-   0.5 us the node's A - B at fast_hot read -45.0 uV before the change,
-   -3.6 uV with attempt 4 before the vss track and -12.8 uV as built, and
-   raising cal_dump one step after the fall moved it by -3.7 uV.
+   (gain_error_cal_pct +0.842 % at tt and +0.905 % at fast_hot). With
+   ICAL's share taken out and 15 us left to settle, the step is about
+   +41 uV (+33 uV before the change), of which pd_mid's 25 mV rise on its
+   1.57 fF to int is about 37 uV. Taken 0.5 us after the fall, as the
+   block run did, the node's A - B at fast_hot read -45.0 uV before the
+   change, -3.6 uV with attempt 4 before the vss track and -12.8 uV as
+   built, and raising cal_dump one step after the fall moved it by
+   -3.7 uV.
 
    Attempts on the model, one term changed in a scratch fit from the first
    fast_hot run's logs:
