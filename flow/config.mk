@@ -23,9 +23,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# Leave the detailed router room: a quarter of the core in cells, spread
+# out with two sites beside each, so that it routes clean in two passes
+# (four at 40 % and 0.60, and still four at 25 % and 0.45).
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.30
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 
 # Repair hold past zero, to leave room for the 5 % derate of the sign-off timing.
