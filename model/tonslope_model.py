@@ -214,6 +214,30 @@ def offset_lsb(parameters, word):
     return exact_code(parameters, -dark_current(parameters.temp_c), word)
 
 
+def dark_reading_less_ideal(parameters, word):
+    """Code at zero photocurrent without quantization or limits, less the dark current's ideal code."""
+    return exact_code(parameters, 0.0, word) - ideal_code(parameters, 0.0)
+
+
+# terms of the dark reading, each with the parameters that it is taken out by
+DARK_TERMS = {
+    "first_reset": {"first_reset_step": 0.0},
+    "second_reset": {"second_reset_step": 0.0},
+    "integration": {"integration_offset": 0.0},
+    "reset_switch": {"reset_resistance": 0.0},
+    "ramp_start": {"start_difference": 0.0},
+    "hold_leakage": {"leak_at_vrst": 0.0, "leak_below_vrst": 0.0},
+    "follow": {"node_follow": 0.0},
+}
+
+
+def dark_terms(parameters, word):
+    """Each term's share of the dark reading (LSB): the reading less the one without that term."""
+    reading = exact_code(parameters, 0.0, word)
+    return {name: reading - exact_code(replace(parameters, **neutral), 0.0, word)
+            for name, neutral in DARK_TERMS.items()}
+
+
 def calibration_difference(parameters, word, background=0.0):
     """Conversion A (ICAL on the node) less conversion B (ICAL dumped)."""
     with_cal = raw_code(parameters, background, word, calibrating=True)
@@ -422,12 +446,14 @@ def report(parameters, ramp_sigma_pct=None, noisy=True):
         f"gain_trimmed_pct = {gain_pct(parameters, word):.4f}",
         f"inl_lsb = {inl_lsb(parameters, word):.4f}",
         f"offset_trimmed_lsb = {offset_lsb(parameters, word):.4f}",
+        f"dark_reading_less_ideal_lsb = {dark_reading_less_ideal(parameters, word):.4f}",
         f"cal_difference_trimmed = {calibration_difference(parameters, word)}",
     ]
     for photocurrent_pa in (0, 50, 500, 950):
         current = photocurrent_pa * 1e-12
         lines.append(f"model_code_{photocurrent_pa}pA = {code(parameters, current, word)}")
         lines.append(f"model_exact_code_{photocurrent_pa}pA = {exact_code(parameters, current, word):.3f}")
+    lines += [f"dark_term_{name}_lsb = {share:.4f}" for name, share in dark_terms(parameters, word).items()]
     lines.append(f"code_error_950pA_lsb = "
                  f"{code(parameters, 950e-12, word) - ideal_code(parameters, 950e-12):.4f}")
 

@@ -67,6 +67,24 @@ def test_read_start_terms():
     assert model.gain_pct(parameters(start_difference=1e-3, second_reset_step=1e-3), 16) == pytest.approx(0.0)
 
 
+def test_dark_reading_and_its_terms():
+    print("splitting the dark reading into its terms")
+    p = parameters()
+    assert model.dark_reading_less_ideal(p, 16) == pytest.approx(0.0, abs=1e-9)
+    assert all(share == pytest.approx(0.0, abs=1e-9) for share in model.dark_terms(p, 16).values())
+    # 1 mV more below vrst after the first reset reads 5.12 LSB high, 0.39 mV after the second 2.00 low
+    both = parameters(first_reset_step=1e-3, second_reset_step=0.39e-3)
+    assert model.dark_reading_less_ideal(both, 16) == pytest.approx(5.12 - 1.9968)
+    terms = model.dark_terms(both, 16)
+    assert terms["first_reset"] == pytest.approx(5.12)
+    assert terms["second_reset"] == pytest.approx(-1.9968)
+    assert sum(abs(share) for name, share in terms.items()
+               if name not in ("first_reset", "second_reset")) == pytest.approx(0.0, abs=1e-9)
+    # a node drifting 0.1 mV down in the integration reads 0.512 LSB high
+    assert model.dark_terms(parameters(integration_offset=0.1e-3), 16)["integration"] == pytest.approx(0.512)
+    assert model.dark_terms(parameters(integration_offset=-0.1e-3), 16)["integration"] == pytest.approx(-0.512)
+
+
 def test_calibration_difference_sign():
     print("checking A - B against ICAL on a larger node")
     p = parameters(temp_c=COLD)
