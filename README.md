@@ -84,7 +84,13 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/` (the channel, the model, the sequencer and its flow in `tonslope.toml`, the drawn core alone in `core.toml`), prints `signoff/pending` and then runs `make test`. Outside CI, `make search` runs the sequencer's whole search on transistors at each corner and writes `doc/search.rst`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make plots` draws the datasheet's curves from the last `signoff run`.
+The Python packages that the benches, tests and plots import are pinned in `requirements.txt` to the versions that CI installed when they were last moved, so that an unchanged commit passes the same way later. To move them, install the new versions, run `.ci/run` on a clean clone, and commit `requirements.txt` with the run that passed.
+
+`.ci/run` installs what is missing, builds everything, runs `signoff run` on each configuration in `signoff/` (the channel, the model, the sequencer and its flow in `tonslope.toml`, the drawn core alone in `core.toml`), prints `signoff/pending` and then runs `make test`. Every bench keeps to the one core that `signoff run` gives it, and `.ci/run` passes `-j` with the number of cores it may use (`nproc`, which follows `taskset`), so the same script serves a machine of 8 cores or 2. Outside CI, `make search` runs the sequencer's whole search on transistors at each corner and writes `doc/search.rst`, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.rst`, and `make plots` draws the datasheet's curves from the last `signoff run`.
+
+## Releases
+
+`CHANGELOG.md` records each release with its commit, its date, the `signoff run --release` that passed on it, and what it holds.
 
 ## Layout of the project
 
