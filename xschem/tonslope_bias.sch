@@ -123,20 +123,21 @@ T {vstart: 450 nA in nine 50 nA units, each into a diode 5 % longer than vrst's.
 The diodes' density step (about 4.7 mV) rises with temperature and the
 resistor's drop (about 3.7 mV) falls at the fast corner. The 8.5 mV (43 LSB)
 start step puts the reset read's count, crossing plus the drawn comparator's
-delay of 24 to 32 steps, where the window's 3 sigma edges keep 10 steps or
-more at every corner. 4.5 times vrst's current, so that the ramp is back above
+delay of 19 to 26 steps, where the window's 3 sigma edges keep 5 steps or
+more at every corner over 20 samples. 4.5 times vrst's current, so that the ramp is back above
 the node early in the node reset and vstart recovers from the comparator's edge
 before the precharge ends.
 Eight units, sources and diodes together, run only while ramp_run is low (155 of
 667 steps). One unit, with eight times the resistance, holds vstart at the same
 level through the reads.
-Sources 8u/4u: 16u/8u units kicked vbp by 8 mV at each switching and left vstart
-85 uV off at the end of the node reset; 8u/4u kick 5 mV and settle within 12 us,
-but give 1.1 mV more step at fast_hot and 0.4 mV less at slow_cold.
+Sources 8u/4u: 16u/8u units kicked vbp by 7.8 mV at each switching and left vstart
+85 uV off at the end of the node reset. 8u/4u units kick 5 mV and are within 15 uV
+of vbp's final level 12 us later, but their smaller area widens vstart - vrst from
+0.95 to 1.07 mV sigma at tt, and they give 1.3 mV more step at fast_hot and 0.5 mV less at slow_cold.
 MSW is placed between the sources and their cascode, so that the cascode turns off
-instead of going into strong inversion with both ends at vdd, which kicked vbpc by 90 mV.
+instead of going into strong inversion with both ends at vdd, which kicked vbpc by up to 220 mV.
 The foot switch is stacked, because one 4u/0.13u device let the off diodes pull
-vstart 2.3 mV low at fast_hot} 500 500 0 0 0.2 0.2 {}
+vstart 3.6 mV below its precharge level at fast_hot} 500 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MSH l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=lst1 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=lst2 lab=vbp}
