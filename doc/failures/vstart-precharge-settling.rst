@@ -20,8 +20,9 @@ Fix
    while ramp_run is low (155 of 667 steps). The ninth has eight times the
    series resistance and holds vstart at its level through the reads, so
    that the precharge switch stays off and the block runs read vstart as
-   the precharge sees it. The switched sources are 8u/4u, MSW sits between them and their
-   cascode, and the foot switch is two stacked 4u/0.13u devices.
+   the precharge sees it. The switched sources are 8u/4u, MSW sits between
+   them and their cascode, and the foot switch is two stacked 4u/0.13u
+   devices.
 
    ==========  ============  ============  ==========  ==========  ===========
    Corner      analog_power  analog_power  ramp_start  ramp level  first_reset
@@ -34,13 +35,16 @@ Fix
    ==========  ============  ============  ==========  ==========  ===========
 
    The ramp starts 8.45, 7.71 and 9.98 mV above vrst at tt, slow_cold and
-   fast_hot (8.31, 8.18 and 8.70 mV before), and vstart - vrst spreads
-   1.07 mV sigma at tt (0.95 mV before). The reset read counts 50 to 105,
-   53 to 117 and 48 to 95 over 20 samples (50 to 95, 54 to 108 and 44 to
-   82 before); the draws differ, since the bias now holds more devices.
-   The shift moved three quantized results: the model's word is 15 at tt
-   and 21 at slow_cold (14 and 20), and the dark code at slow_cold reads 1
-   (0), where the model's exact dark reading is 0.81 LSB (0.82).
+   fast_hot (8.31, 8.18 and 8.70 mV before). The shift moved three
+   quantized results: the model's word is 15 at tt and 21 at slow_cold (14
+   and 20), and the dark code at slow_cold reads 1 (0), where the model's
+   exact dark reading is 0.81 LSB (0.82). vstart - vrst spreads 1.07 mV
+   sigma at tt (0.95 mV), and the reset read counts 50 to 105, 53 to 117
+   and 48 to 95 over 20 samples (50 to 95, 54 to 108 and 44 to 82). The
+   draws differ, since the bias holds more devices. At the crossings
+   fast_hot_low and slow_cold_high, ramp_start_match reads 0.33 and
+   2.08 uV, and slow_cold_high counts 54 to 117 (55 to 108 in
+   ``doc/crossings.rst``).
 
    Attempts:
 
@@ -58,6 +62,7 @@ Fix
 Run
    ``signoff sim signoff/tonslope.toml channel --corner CORNER`` and
    ``signoff sim -j 1 signoff/tonslope.toml reset_crossing --corner CORNER
-   --samples 20``. The attempts ran in a deck of the core_displacement block
+   --samples 20``, with ``signoff/crossings/crossings.toml`` for the
+   crossings. The attempts ran in a deck of the core_displacement block
    run's two conversions at trim 16 with 500 pA, and in the bias and ramp
    alone with the control switched every 100 us.
