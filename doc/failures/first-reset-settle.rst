@@ -4,75 +4,41 @@ First reset short of vrst
 Symptom
    The channel bench's 500 pA conversion left the node 22.2 uV below vrst
    at the first rst fall at slow_cold, against the project's 20 uV row
-   (3.5 uV at tt). The second reset settled within 0.01 uV.
+   (3.5 uV at tt), while the second reset settled within 0.01 uV. After
+   the level diodes were lengthened the same figure read -17.3 uV at
+   slow_cold, and about -33 uV at 950 pA, so the row passed or failed with
+   the photocurrent.
 
 Cause
-   The photocurrent flows through the reset switch. In the first reset the
-   photodiode is on the node from the second step, so its current is drawn
-   from vrst through the switch's on-resistance, and the node sits
-   I x R below vrst for as long as the switch is on. The vrst diode itself
-   has settled long before the fall. A deck that repeats the previous
-   conversion's reset read and result step, then the first 24-step reset
-   (the photodiode at the clamp for one step, then on the node, the current
-   changed at the fourth step), gave these figures at slow_cold, 0.1 us
-   before the rst fall:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Photocurrent
-        - node - vrst at the fall
-        - node - vrst mid-reset
-      * - 0 pA
-        - -0.08 uV
-        - -0.29 uV
-      * - 500 pA
-        - -22.18 uV
-        - -20.73 uV
-
-   The offset is flat through the reset, so it is a drop across about
-   41 kOhm, not a recovery. It is proportional to the current on the
-   node, ICAL included, so it is a gain term of R x C / T (under 0.1 %)
-   that the power-up trim takes out with the rest of the gain.
+   The row measured the reset switch's drop, not a settling residue. In
+   the first reset the photodiode is on the node from the second step, so
+   its current is drawn from vrst through the switch's on-resistance and
+   the node sits I x R below vrst for as long as the switch is on. A deck
+   that repeats the end of the previous conversion and the first reset
+   gave, 0.1 us before the rst fall at slow_cold, -0.08 uV at 0 pA and
+   -22.18 uV at 500 pA, and -0.29 and -20.73 uV mid-reset. The offset is
+   flat through the reset, a drop across about 41 kOhm. It is
+   proportional to the current on the node, ICAL included, so it is a
+   gain of R x C / T (under 0.1 %) that the model carries in its reset
+   resistance and the trim takes out.
 
 Fix
-   The switch's on-resistance at slow_cold falls with vrst. With the
-   longer level diodes (see the reset crossing note) vrst at slow_cold
-   moved from 0.425 V to 0.406 V, and the same deck now gives:
+   The first reset's settling is taken with no photocurrent, on the
+   channel bench's first dark conversion: the node less vrst 0.1 us before
+   the rst fall (row first_reset_settle) and its change over the reset's
+   last step (row first_reset_settle_change), each within 0.1 LSB
+   (20 uV). The drop at 500 pA is printed apart as
+   first_reset_switch_drop_500pA_uv. At tt the residue is +0.02 uV, its
+   last step's change 0.00 uV and the drop -3.46 uV
+   (``signoff sim signoff/tonslope.toml channel --corner tt``, on the
+   commit that made the change).
 
-   .. list-table::
-      :header-rows: 1
+Attempts
+   - vrst at slow_cold from 0.425 V to 0.406 V with longer level diodes,
+     which lowers the switch's on-resistance: -22.2 to -17.2 uV at 500 pA.
+   - A 0.45u/0.13u reset switch: -13.7 uV at slow_cold, but its gate
+     tunnelling is half as large again as the 0.3u switch's 0.098 pA at
+     fast_hot. Not kept.
 
-      * - Corner, 500 pA
-        - first reset
-        - second reset
-        - ramp start, signal less reset read
-      * - tt
-        - -3.5 uV
-        - 0.01 uV
-        - -0.2 uV
-      * - slow_cold
-        - -17.2 uV
-        - 0.00 uV
-        - 3.4 uV
-      * - slow_cold at 1.32 V
-        - -3.3 uV
-        - 0.00 uV
-        - -2.4 uV
-      * - fast_hot
-        - -1.8 uV
-        - 0.02 uV
-        - 6.4 uV
-      * - fast_hot at 1.08 V
-        - -3.5 uV
-        - 0.02 uV
-        - 6.3 uV
-
-   The row is met by 2.8 uV at slow_cold, at 500 pA only. The drop grows
-   with the photocurrent (about -33 uV at 950 pA).
-
-Attempt
-   A 0.45u/0.13u reset switch gave -13.7 uV at slow_cold (with the
-   release 1 bias), but its gate tunnelling is half as large again as the
-   0.3u switch's 0.098 pA at fast_hot, over the reset's 0.10 pA share of
-   the hold leakage. It was not kept.
+Run
+   ``signoff sim signoff/tonslope.toml channel --corner slow_cold``
