@@ -112,20 +112,20 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def conversion(spec, output, corner="tt", run="run_middle"):
-    """One kept conversion of the channel run at 500 pA."""
+def conversion(spec, output, corner="tt", run="run", kept=2):
+    """The channel run's conversion at 500 pA, the third of its kept conversions (0, 50, 500, 950, 0 pA)."""
     path = spec / "channel" / corner / run / "channel.dat"
     print(f"plots: conversion from {path} into {output}")
     table = read_table(path)
     time = table["time"]
     vdd = numpy.max(table["v(rst)"])
 
-    # take the last conversion, which ends at the last valid pulse
+    # each kept conversion ends at its valid pulse
     valid = table["v(valid_logic)"] > vdd / 2
     ends = time[1:][valid[1:] & ~valid[:-1]]
-    if len(ends) == 0:
-        raise SystemExit(f"plots: no valid pulse in {path}")
-    stop = ends[-1] + 2e-6
+    if len(ends) <= kept:
+        raise SystemExit(f"plots: {len(ends)} valid pulses in {path}, conversion {kept + 1} wanted")
+    stop = ends[kept] + 2e-6
     start = stop - 669e-6
     window = (time >= start) & (time <= stop)
     microseconds = (time[window] - start) * 1e6

@@ -26,11 +26,27 @@ def test_garbled_table_fails(tmp_path):
     with pytest.raises((SystemExit, ValueError)):
         plots.read_table(table)
     spec = tmp_path / "spec"
-    folder = spec / "channel" / "tt" / "run_middle"
+    folder = spec / "channel" / "tt" / "run"
     folder.mkdir(parents=True)
     rows = [f" {index * 1e-6:.6e} 0 1.2 0 0 0 0 0 0 0.37 0.38 0.37" for index in range(800)]
     names = " time v(valid_logic) v(rst) v(pd_int) v(pd_clamp) v(cal_int) v(ramp_pre) v(ramp_run) v(cmp)"
     (folder / "channel.dat").write_text(names + " v(xchannel.vrst) v(xchannel.ramp) v(xchannel.xcore.int)\n"
                                         + "\n".join(rows) + "\n")
     with pytest.raises(SystemExit):
+        plots.conversion(spec, tmp_path / "conversion.png")
+
+
+def test_conversion_needs_the_third_valid_pulse(tmp_path):
+    print("checking that a run with two valid pulses, short of the 500 pA conversion, fails")
+    spec = tmp_path / "spec"
+    folder = spec / "channel" / "tt" / "run"
+    folder.mkdir(parents=True)
+    names = " time v(valid_logic) v(rst) v(pd_int) v(pd_clamp) v(cal_int) v(ramp_pre) v(ramp_run) v(cmp)"
+    rows = []
+    for index in range(2000):
+        valid = 1.2 if index in (700, 1400) else 0
+        rows.append(f" {index * 1e-6:.6e} {valid} 1.2 0 0 0 0 0 0 0.37 0.38 0.37")
+    (folder / "channel.dat").write_text(names + " v(xchannel.vrst) v(xchannel.ramp) v(xchannel.xcore.int)\n"
+                                        + "\n".join(rows) + "\n")
+    with pytest.raises(SystemExit, match="2 valid pulses"):
         plots.conversion(spec, tmp_path / "conversion.png")

@@ -13,60 +13,64 @@ tonslope is a photocurrent-to-digital front end on IHP SG13G2, built from sg13_l
 
 ## Results
 
-The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone on 2026-12-21, at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ...", the whole of `.ci/run` took 11.1 minutes on 8 cores). Both configurations end `SIGNOFF PASS`. `.ci/run` on the commit tagged `release-3` (b19ca21) gave the same figures, and `signoff run --release` passed there on both configurations. The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench fits the model from block runs, loads the trim word of the model's noise-free search, and converts with the sequencer running in ngspice through d_cosim. The model bench fits the whole model at the same corner and runs the power-up search with noise over 400 backgrounds. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). `doc/datasheet.md` has every row and the curves.
+The figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone with an empty HOME on 2026-12-21, at commit d8e5f11 ("Solve the channel's transient with KLU, ..."); the whole of `.ci/run` took 13.4 minutes on 8 cores. Both configurations end `SIGNOFF PASS` and the tests pass. The core (node, steering and comparator) is drawn, and every bench simulates its fresh extraction, while the bias and the ramp are simulated from their schematics with the kit's junction areas and estimated wire loads. At each corner the channel bench fits the model from block runs, loads the trim word of the model's noise-free search, and converts with the sequencer running in ngspice through d_cosim. The model bench fits the whole model at the same corner and runs the power-up search with noise over 400 backgrounds. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, slow passives) and fast_hot (ff, 1.32 V, 70 °C, fast passives). `doc/datasheet.md` has every row and the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.343 | | | transistors |
-| conversion, the same at every corner | at most 1 | 0.343 | 0.192 | 0.566 | transistors |
+| conversion_typical, error over tolerance at 50, 500 and 950 pA | at most 1 | 0.075 | | | transistors |
+| conversion, the same at every corner | at most 1 | 0.075 | 0.273 | 0.566 | transistors |
 | code_50pA | ±2.32 LSB | +0.17 | +0.20 | −1.31 | transistors |
-| code_500pA | ±5.2 LSB | +0.97 | +1.00 | −0.51 | transistors |
-| code_950pA | ±8.08 LSB | +2.77 | +0.80 | +0.29 | transistors |
+| code_500pA | ±5.2 LSB | −0.03 | −1.00 | +0.49 | transistors |
+| code_950pA | ±8.08 LSB | −0.23 | −2.20 | +1.29 | transistors |
 | dark_code | ±2 LSB | −0.03 | −0.00 | −0.51 | transistors |
-| reset_crossing, 20 mismatch samples | steps 1 to 127 | 50 to 95 | | | transistors |
-| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 54 to 108 | 44 to 82 | transistors |
-| analog_power | at most 1.2 µW | 1.070 µW | | | transistors |
-| hold_leakage, at 70 °C | at most 0.5 pA | 0.152 | 0.074 | 0.336 | transistors |
-| gain_error_cal, worst of 400 searches with noise | ±2 % | +0.84 | +1.24 | +0.90 | model |
-| gain_error_cal_stretch (stretch) | ±1 % | +0.84 | +1.24, missed | +0.90 | model |
-| gain_error_untrimmed (stretch), at trim 16 | reported | −1.18 % | +4.28 % | −8.99 % | model |
-| inl | at most 1 LSB | 0.021 | 0.012 | 0.029 | model |
-| model_agreement, model less transistors at 500 pA | ±2 LSB | 0 | 0 | 0 | model against transistors |
+| reset_crossing, 20 mismatch samples | steps 1 to 127 | 50 to 105 | | | transistors |
+| reset_crossing_extremes, the same 20 samples | steps 1 to 127 | | 53 to 117 | 48 to 95 | transistors |
+| analog_power, over a conversion at 500 pA | at most 1.2 µW | 0.692 µW | | | transistors |
+| power_by_block (stretch), steady states weighted over a conversion | reported | 669 nW | 601 nW | 777 nW | transistors |
+| hold_leakage, at 70 °C | at most 0.5 pA | 0.152 | 0.074 | 0.338 | transistors |
+| gain_error_cal, worst of 400 searches with noise | ±2 % | +0.84 | −0.68 | +0.89 | model |
+| gain_error_cal_stretch (stretch) | ±1 % | +0.84 | −0.68 | +0.89 | model |
+| gain_error_untrimmed (stretch), at trim 16 | reported | −1.17 % | +4.28 % | −9.00 % | model |
+| inl | at most 1 LSB | 0.020 | 0.012 | 0.029 | model |
+| model_agreement, model less transistors at 500 pA | ±2 LSB | 0 | 1 | 0 | model against transistors |
 | comparator_noise (stretch), estimate from .noise | at most 0.5 LSB rms | 0.23 | 0.22 | 0.32 | transistors |
 | sequencer_bench, failures | 0 | 0 | | | RTL in Icarus around the model |
 | sequencer_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | OpenROAD flow |
-| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 696.3 ns | | | OpenROAD flow |
-| flow_hold_slack, the same | at least 0 ns | 0.215 ns | | | OpenROAD flow |
-| trim_word_range, the model's pick | 3 to 28 | 14 | 20 | 6 | model |
-| displacement_nonproportional | ±39 µV | −15.6 | −21.7 | −26.6 | transistors |
-| first_reset_settle, node less vrst | ±20 µV | −3.5 | −17.3 | −1.8 | transistors |
-| second_reset_settle | ±20 µV | 0.0 | 0.0 | 0.0 | transistors |
-| ramp_start_match | ±20 µV | −0.2 | +1.2 | −1.2 | transistors |
+| flow_route_passes | at most 2 | 2 | | | OpenROAD flow |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 696.4 ns | | | OpenROAD flow |
+| flow_hold_slack, the same | at least 0 ns | 0.196 ns | | | OpenROAD flow |
+| trim_word_range, the model's pick | 3 to 28 | 15 | 21 | 6 | model |
+| displacement_nonproportional | ±39 µV | −15.3 | −13.0 | −26.4 | transistors |
+| first_reset_settle, node less vrst with no photocurrent | ±20 µV | 0.0 | 0.1 | 0.1 | transistors |
+| first_reset_settle_change, over its last step | ±20 µV | −0.0 | −0.1 | −0.0 | transistors |
+| second_reset_settle | ±20 µV | 0.0 | 0.1 | 0.0 | transistors |
+| ramp_start_match | ±20 µV | +0.7 | +3.0 | −1.8 | transistors |
 
-"Transistors" means the extracted core with the bias and the ramp from their schematics, which signoff's report calls schematic because not every block is drawn. The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner, and the three planted faults (comparator inputs swapped, node capacitor drawn at half size, pd_int and pd_clamp overlapping) each fail their row. `core.toml` holds zero DRC errors, an LVS match, hold_leakage and the layout fault on the core alone. What is not met, the stretch row gain_error_cal_stretch at slow_cold, the trim range over the ramp's mismatch and the injection of each edge on its own, is in `signoff/pending` and in the datasheet's last section.
+"Transistors" means the extracted core with the bias and the ramp from their schematics, which signoff's report calls schematic because not every block is drawn. The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner, and the three planted faults (comparator inputs swapped, node capacitor drawn at half size, pd_int and pd_clamp overlapping) each fail their row. `core.toml` holds zero DRC errors, an LVS match, hold_leakage and the layout fault on the core alone. What is not met, the trim range over the ramp's mismatch and the injection of each edge on its own, is in `signoff/pending` and in the datasheet's last section, which also gives the stretch row gain_error_cal_stretch as met only with the benches' reference source.
 
 The codes for 0, 50, 500, 950 and 0 pA were:
 
 | Corner | Trim word | Untrimmed gain | Codes |
 |---|---|---|---|
-| tt | 14 | −1.18 % | 0, 13, 129, 246, 0 |
-| slow_cold | 20 | +4.28 % | 0, 13, 129, 244, 0 |
-| fast_hot | 6 | −8.99 % | 0, 12, 128, 244, 0 |
+| tt | 15 | −1.17 % | 0, 13, 128, 243, 0 |
+| slow_cold | 21 | +4.28 % | 0, 13, 127, 241, 0 |
+| fast_hot | 6 | −9.00 % | 0, 12, 129, 245, 0 |
 
-`make search` ran the sequencer's whole power-up search on transistors once a corner, on the commit after the CI run above. It found the model's words 14 and 20 at tt and slow_cold. At fast_hot it kept the last bit and ended at 7, where the model's noise-free search ends at 6, because the last step's A − B read 128 or more on transistors and 127 in the model. Word 7 is among the words that the model's 400 searches with noise end on there (`doc/search.rst`).
+The trim words and the untrimmed gains are taken with the benches' reference source, 50 nA with 1 GΩ and 1 pF on iref, and move with the current that reaches the pin (datasheet, Operating conditions).
+
+`make search` ran the sequencer's whole power-up search on transistors once a corner, recorded at commit b19ca21, before the half-step close threshold and vstart's switched branch. Its cosimulation decides every step on one pair against 128. It ended at 14, 20 and 7, where the model's noise-free search of that commit ended at 14, 20 and 6: at fast_hot the last step's A − B read 128 or more on transistors and 127 in the model (`doc/search.rst`).
 
 The CPU time of each bench at tt, from the same run:
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| channel, critical path (block runs and the longest of four parallel conversion runs) | 315 s | 1080 s |
-| channel, all runs | 793 s | |
-| model, block runs, fit and 400 searches | 113 s | 180 s |
-| sequencer bench, two Icarus runs | 154 s | 600 s with the reset test and the flow |
-| flow | 159 s | |
+| channel, block runs (87 s) and one run of the power-up and five conversions (444 s) | 530 s | 1080 s |
+| model, block runs, fit and 400 searches | 108 s | 180 s |
+| sequencer bench, one Icarus run, wall time | 129 s | 600 s with the reset test and the flow |
+| flow | 74 s | |
 
-`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, on the commit after the CI run above, whose circuits are the same (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 108, hold leakage was at most 0.332 pA and comparator noise at most 0.321 LSB rms.
+`make crossings` ran each block's shortest bench at the five crossings of the specification's ranges on 2026-12-21, recorded at commit c8dbef2, before vstart's switched branch (`doc/crossings.rst`). Every row held: the reset crossing's 20 samples fell inside 43 to 108, hold leakage was at most 0.332 pA and comparator noise at most 0.321 LSB rms.
 
 ## Getting started
 

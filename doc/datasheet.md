@@ -1,6 +1,6 @@
 # tonslope datasheet
 
-tonslope converts a photodiode current of 0 to 1 nA into an 8-bit code of 3.90625 pA per LSB. It is the ambient-light input of a low-power microcontroller on IHP SG13G2, built from sg13_lv devices. The photocurrent is integrated for 100 µs on a 2 pF node and read by a single-slope converter. The read uses on-the-ramp digital correlated double sampling. The node is read with its signal while an up/down counter counts up, then reset and read again while the counter counts down, so that the counter ends holding the signal alone. Comparator offset and delay, the ramp's start error and the reset's charge injection cancel. The channel draws 1.07 µW at typical and trims its own ramp against a 500 pA calibration current at every power-up.
+tonslope converts a photodiode current of 0 to 1 nA into an 8-bit code of 3.90625 pA per LSB. It is the ambient-light input of a low-power microcontroller on IHP SG13G2, built from sg13_lv devices. The photocurrent is integrated for 100 µs on a 2 pF node and read by a single-slope converter. The read uses on-the-ramp digital correlated double sampling. The node is read with its signal while an up/down counter counts up, then reset and read again while the counter counts down, so that the counter ends holding the signal alone. Comparator offset and delay, the ramp's start error and the reset's charge injection cancel. The channel draws 0.69 µW at typical averaged over a conversion, with the reference's 50 nA counted from vdd, and trims its own ramp against a 500 pA calibration current at every power-up.
 
 ```
  PD ──────────────► steering ──► node ──int──► comparator ──cmp──► sequencer ──► code[7:0], valid
@@ -27,6 +27,8 @@ The IP has two parts. The analog channel (`spice/tonslope_channel.spice`) holds 
 | photocurrent out of pd, converting | 0 | | 1000 | pA |
 | photodiode capacitance on pd | | 1 | | pF |
 
+Every figure on this page is taken with the benches' reference source: 50 nA from vdd into iref, with 1 GΩ and 1 pF from iref to ground. At the pin's level, 0.24 to 0.50 V over the corners, 0.5 to 1.0 % of the 50 nA flows in the shunt (0.38 nA at tt), so the bias takes slightly less than 50 nA. The ramp current follows the current that reaches the pin, so the untrimmed gain and the trim words move with it.
+
 The verified corners are tt (typical process, 1.2 V, 27 °C), slow_cold (slow process, 1.08 V, 0 °C, slow resistors and capacitors) and fast_hot (fast process, 1.32 V, 70 °C, fast resistors and capacitors). The photodiode is modelled as a current source with 1 pF and a dark current of 2 pA at 70 °C, halving every 10 °C cooler.
 
 ## Pins
@@ -51,7 +53,7 @@ The sequencer's ports, their reset values and its start-up times are in `doc/seq
 |---|---|---|---|---|
 | vrst, the node's reset level | 0.369 V | 0.407 V | 0.328 V | 0.31 to 0.47 V, for the ramp mirror's headroom below and the comparator's above |
 | vclamp, where the photodiode waits | 0.368 V | 0.406 V | 0.327 V | within 2 mV of vrst |
-| vstart − vrst, the ramp's start | 8.3 mV | 8.2 mV | 8.7 mV | the reset read's crossing, placed on the comparator's delay of 19 to 26 steps |
+| vstart − vrst, the ramp's start | 8.5 mV | 7.7 mV | 10.0 mV | the reset read's crossing, placed on the comparator's delay of 19 to 26 steps |
 
 ## Conversion
 
@@ -77,36 +79,37 @@ The sequencer samples cmp by one flop, so each read counts the sample taken as i
 
 ## Power-up and calibration
 
-After rst_n rises the sequencer waits 64 clocks for the bias to settle and discards one conversion. It then searches the trim word from its top bit down. Each step runs conversion A with the calibration current on the node and conversion B with it dumped, and keeps the bit when A − B ≥ 128. A step whose difference lies within 3 codes of 128 is decided on the sum of 32 pairs, so that the noise of one pair cannot decide it. calibrated rises when the word is final, 7.4 ms after rst_n when no step is close, about 49 to 132 ms with one to three close steps, and 214 ms at most. A steady photocurrent below 400 pA cancels in A − B, so you need not darken the sensor. If you hold trim_load high as rst_n rises, trim_in is taken instead and calibrated rises after 0.73 ms.
+After rst_n rises the sequencer waits 64 clocks for the bias to settle and discards one conversion. It then searches the trim word from its top bit down. Each step runs conversion A with the calibration current on the node and conversion B with it dumped. A far step, whose A − B lies more than 3 codes from 128, keeps the bit when that one pair reads A − B ≥ 128. A close step, within 3 codes of 128, runs 31 more pairs, so that the noise of one pair cannot decide it, and keeps the bit when the sum of the 32 differences is at least 4076: 32 × 128 less half a trim step (20 codes), so that the search ends on the nearer word. calibrated rises when the word is final, 7.4 ms after rst_n when no step is close, about 49 to 132 ms with one to three close steps, and 214 ms at most. A steady photocurrent below 400 pA cancels in A − B, so you need not darken the sensor. If you hold trim_load high as rst_n rises, trim_in is taken instead and calibrated rises after 0.73 ms.
 
 Convert requests that arrive during the search are served once calibrated is high. The first conversion after each rise of convert is discarded, so the first code comes about 1.34 ms after the rise.
 
 ## Results
 
-Every row of the specification, and the rows that the design review added, at each corner. The figures come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone at commit c47cfff ("Merge the calibration path's lower gate tunnelling, ..."). Both of its configurations ended `SIGNOFF PASS`, and the whole of `.ci/run` took 11.1 minutes on 8 cores. `.ci/run` on the commit tagged `release-3` (b19ca21) gave the same figures, and `signoff run --release` passed there on both configurations. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
+Every row of the specification, and the rows that the design review added, at each corner. The figures on this page come from the `signoff run` of `signoff/tonslope.toml` that `.ci/run` made on a clean clone with an empty HOME on 2026-12-21, at commit d8e5f11 ("Solve the channel's transient with KLU, ..."). Both of its configurations ended `SIGNOFF PASS`, its tests passed, and the whole of `.ci/run` took 13.4 minutes on 8 cores. The pin and level figures and the plots come from the same run. Transistor figures simulate the core from its extraction and the bias and the ramp from their schematics (signoff's report calls these runs schematic, because not every block is drawn). Model figures come from the model bench, fitted at the same corner from block runs of the same netlists.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
-| conversion_typical | at most 1 |  | 0.3433 |  |  | transistors |
-| conversion | at most 1 |  | 0.3433 | 0.1915 | 0.5655 | transistors |
+| conversion_typical | at most 1 |  | 0.075 |  |  | transistors |
+| conversion | at most 1 |  | 0.075 | 0.2728 | 0.5655 | transistors |
 | code_50pA | ±2.32 | LSB | 0.174 | 0.196 | −1.312 | transistors |
-| code_500pA | ±5.2 | LSB | 0.974 | 0.996 | −0.512 | transistors |
-| code_950pA | ±8.08 | LSB | 2.774 | 0.796 | 0.288 | transistors |
+| code_500pA | ±5.2 | LSB | −0.026 | −1.004 | 0.488 | transistors |
+| code_950pA | ±8.08 | LSB | −0.226 | −2.204 | 1.288 | transistors |
 | dark_code | ±2 | LSB | −0.026 | −0.004 | −0.512 | transistors |
-| reset_crossing | 1 to 127 | steps | 50 to 95 (20 samples) |  |  | transistors |
-| analog_power | at most 1.2 | uW | 1.07 |  |  | transistors |
-| hold_leakage | at most 0.5 | pA | 0.1521 | 0.07379 | 0.3355 | transistors |
-| gain_error_cal | ±2 | % | 0.8421 | 1.24 | 0.9047 | model |
-| inl | at most 1 | LSB | 0.0208 | 0.012 | 0.0285 | model |
-| model_agreement | ±2 | LSB | 0 | 0 | 0 | model against transistors |
-| gain_error_untrimmed (stretch) | reported | % | −1.175 | 4.276 | −8.99 | model |
-| comparator_noise (stretch) | at most 0.5 | LSB rms | 0.2314 | 0.2189 | 0.3152 | transistors |
-| gain_error_cal_stretch (stretch) | ±1 | % | 0.8421 | 1.24 | 0.9047 | model |
+| reset_crossing | 1 to 127 | steps | 50 to 105 (20 samples) |  |  | transistors |
+| analog_power | at most 1.2 | uW | 0.6921 |  |  | transistors |
+| hold_leakage | at most 0.5 | pA | 0.1524 | 0.07398 | 0.3377 | transistors |
+| gain_error_cal | ±2 | % | 0.8424 | −0.6805 | 0.8923 | model |
+| inl | at most 1 | LSB | 0.0199 | 0.0122 | 0.0287 | model |
+| model_agreement | ±2 | LSB | 0 | 1 | 0 | model against transistors |
+| gain_error_untrimmed (stretch) | reported | % | −1.174 | 4.284 | −9.002 | model |
+| comparator_noise (stretch) | at most 0.5 | LSB rms | 0.2315 | 0.2189 | 0.3151 | transistors |
+| gain_error_cal_stretch (stretch) | ±1 | % | 0.8424 | −0.6805 | 0.8923 | model |
 | sequencer_bench | at most 0 |  | 0 |  |  | RTL, Icarus |
 | sequencer_reset | at most 0 |  | 0 |  |  | RTL, Icarus |
 | flow_violations | at most 0 |  | 0 |  |  | OpenROAD flow |
-| flow_setup_slack | at least 0 | ns | 696.3 |  |  | OpenROAD flow |
-| flow_hold_slack | at least 0 | ns | 0.2145 |  |  | OpenROAD flow |
+| flow_setup_slack | at least 0 | ns | 696.4 |  |  | OpenROAD flow |
+| flow_hold_slack | at least 0 | ns | 0.1963 |  |  | OpenROAD flow |
+| flow_route_passes | at most 2 |  | 2 |  |  | OpenROAD flow |
 | reset_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
 | precharge_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
 | pd_int_gate_on | at least 0.9 |  | 1 | 1 | 1 | transistors |
@@ -114,23 +117,24 @@ Every row of the specification, and the rows that the design review added, at ea
 | run_gate_off | −0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
 | pd_clamp_gate_off | −0.05 to 0.1 |  | 0 | 0 | 0 | transistors |
 | dark_repeat | ±0.5 | LSB | 0 | 0 | 0 | transistors |
-| first_reset_settle | ±20 | uV | −3.45 | −17.3 | −1.81 | transistors |
-| second_reset_settle | ±20 | uV | 0.02 | 0.01 | 0.02 | transistors |
-| ramp_start_match | ±20 | uV | −0.15 | 1.21 | −1.23 | transistors |
-| trim_word_range | 3 to 28 |  | 14 | 20 | 6 | model, in the channel bench |
-| displacement_nonproportional | ±39 | uV | −15.59 | −21.65 | −26.6 | transistors |
-| reset_crossing_extremes | 1 to 127 | steps |  | 54 to 108 (20 samples) | 44 to 82 (20 samples) | transistors |
-| power_by_block (stretch) | reported | nW | 1049 | 950.2 | 1180 | transistors |
+| first_reset_settle, with no photocurrent | ±20 | uV | 0.04 | 0.14 | 0.06 | transistors |
+| first_reset_settle_change | ±20 | uV | −0.01 | −0.06 | −0.01 | transistors |
+| second_reset_settle | ±20 | uV | 0.02 | 0.08 | 0.03 | transistors |
+| ramp_start_match | ±20 | uV | 0.69 | 2.98 | −1.84 | transistors |
+| trim_word_range | 3 to 28 |  | 15 | 21 | 6 | model, in the channel bench |
+| displacement_nonproportional | ±39 | uV | −15.32 | −12.96 | −26.44 | transistors |
+| reset_crossing_extremes | 1 to 127 | steps |  | 53 to 117 (20 samples) | 48 to 95 (20 samples) | transistors |
+| power_by_block (stretch), weighted over a conversion | reported | nW | 668.7 | 600.6 | 776.6 | transistors |
 
 ## Gain before and after trim
 
 | Corner | Untrimmed gain | Noise-free word | Gain at that word | Words of 400 searches | Worst of 400 |
 |---|---|---|---|---|---|
-| tt | −1.18 % | 14 | +0.84 % | 14 to 15 | +0.84 % at 0 pA |
-| slow_cold | +4.28 % | 20 | +0.27 % | 19 to 20 | +1.24 % at 270 pA |
-| fast_hot | −8.99 % | 6 | +0.90 % | 6 to 7 | +0.90 % at 0 pA |
+| tt | −1.17 % | 15 | −0.18 % | 14 to 15 | +0.84 % at 10 pA, word 14 |
+| slow_cold | +4.28 % | 21 | −0.68 % | 20 to 21 | −0.68 % at 0 pA, word 21 |
+| fast_hot | −9.00 % | 6 | +0.89 % | 6 to 7 | +0.89 % at 3 pA, word 6 |
 
-The untrimmed gain is the full-scale gain at trim 16. The trim word adds 1 % of ramp current a step, from −16 % at trim 0 to +15 % at trim 31, and a larger word reads fewer codes. The searches run with noise drawn for each conversion at 400 steady backgrounds from 0 to 399 pA, each with its own seed. `doc/search.rst` holds the whole search run once a corner on transistors, beside the model's word. It ended at 14, 20 and 7 against the model's 14, 20 and 6. At fast_hot the last step's A − B read 128 or more on transistors and 127 in the model, so the transistors kept the last bit, and word 7 is among those that the model's searches with noise end on there.
+The untrimmed gain is the full-scale gain at trim 16. It and the words move with the reference current that reaches iref, and are taken with the benches' source (Operating conditions). The trim word adds 1 % of ramp current a step, from −16 % at trim 0 to +15 % at trim 31, and a larger word reads fewer codes. The searches run with noise drawn for each conversion at 400 steady backgrounds from 0 to 399 pA, each with its own seed. `doc/search.rst` holds the whole search run once a corner on transistors, recorded at commit b19ca21, before the half-step close threshold and vstart's switched branch. Its cosimulation decides every step on one pair against 128. It ended at 14, 20 and 7, where the model's noise-free search of that commit ended at 14, 20 and 6: at fast_hot the last step's A − B read 128 or more on transistors and 127 in the model.
 
 ## Noise
 
@@ -138,12 +142,12 @@ Transient runs are silent, so noise is estimated. The kTC terms follow from the 
 
 | Term, LSB rms | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| kTC of the first reset | 0.237 | 0.230 | 0.248 |
-| kTC of the pd_int opening | 0.237 | 0.230 | 0.248 |
-| kTC of the second reset | 0.342 | 0.324 | 0.366 |
-| comparator, each read | 0.243 | 0.239 | 0.314 |
-| one conversion | 0.589 | 0.570 | 0.674 |
-| A − B of a search pair | 0.833 | 0.807 | 0.953 |
+| kTC of the first reset | 0.235 | 0.228 | 0.248 |
+| kTC of the pd_int opening | 0.235 | 0.228 | 0.248 |
+| kTC of the second reset | 0.338 | 0.321 | 0.366 |
+| comparator, each read | 0.240 | 0.237 | 0.314 |
+| one conversion | 0.583 | 0.565 | 0.674 |
+| A − B of a search pair | 0.824 | 0.799 | 0.953 |
 
 The comparator_noise row (stretch, at most 0.5 LSB rms) reads 0.231, 0.219 and 0.315 LSB rms at tt, slow_cold and fast_hot from the same deck.
 
@@ -159,17 +163,17 @@ The integral nonlinearity, from the model's transfer curve against the line thro
 
 ## Power
 
-The analog supply power over a whole conversion at tt is 1.070 µW against 1.2 µW (row analog_power, channel bench). Split by block, in the reset and with the ramp running (`benches/operating_point.sp`, row power_by_block):
+The analog supply power over a whole conversion at 500 pA at tt is 0.692 µW against 1.2 µW (row analog_power, channel bench), with the reference's 50 nA drawn from vdd. vstart's branch is nine 50 nA units: eight run only while ramp_run is low, the 155 steps of a conversion outside its two reads, and one unit holds vstart through the reads. The supply therefore draws more in the resets and the integration than in the reads. By block, held in the reset (ramp_run low) and in a read, and the two weighted by their steps over a conversion (`benches/operating_point.sp`, row power_by_block). The weighted figure is of steady states, and leaves out the switching that the channel bench's row takes in.
 
-| Block, nW | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| bias | 826 | 753 | 903 |
-| ramp | 121 | 108 | 140 |
-| comparator and steering | 43 | 36 | 71 to 74 |
-| IREF, drawn from vdd by its source | 60 | 54 | 66 |
-| total in the reset | 1049 | 950 | 1180 |
+| Block, nW | tt, reset | tt, read | tt, conversion | slow_cold, conversion | fast_hot, conversion |
+|---|---|---|---|---|---|
+| bias | 828 | 331 | 446 | 404 | 497 |
+| ramp | 121 | 119 | 120 | 107 | 141 |
+| comparator and steering | 43 | 43 | 43 | 36 | 72 |
+| IREF, drawn from vdd by its source | 60 | 60 | 60 | 54 | 66 |
+| total | 1051 | 553 | 669 | 601 | 777 |
 
-The bias carries the vrst (100 nA), vstart (300 nA) and vclamp (50 nA) branches and the mirrors and cascode gates. The ramp draws its 50 nA trim mirror and 1 nA into the capacitor or its dump. The comparator's figure is its whole current, first stage, second stage and current-starved inverter.
+The bias carries the vrst (100 nA), vstart (450 nA, of which 400 nA only while ramp_run is low) and vclamp (50 nA) branches and the mirrors and cascode gates. The ramp draws its 50 nA trim mirror and 1 nA into the capacitor or its dump. The comparator's figure is its whole current, first stage, second stage and current-starved inverter.
 
 ## Layout
 
@@ -185,9 +189,9 @@ Every binding row of the specification is met at every corner. These items are n
 
 | Item | Figure | Reason |
 |---|---|---|
-| gain_error_cal_stretch, ±1 % (stretch) | +1.24 % at slow_cold | a trim step is 1.0 to 1.2 % of gain, so a word one step off reads more than 1 %, and noise on A − B ends some searches one step low. tt and fast_hot hold it, at +0.84 and +0.90 % |
-| trim range over mismatch | at 3 sigma of the ramp current's own mismatch (1.8 %) a part needs trim 15 to 26 at slow_cold and 2 to 12 at fast_hot | a part at the fast end needs word 2, below the search's 3-step guard, and the bias's iramp copy adds about two words at each end, which no centring of the 5-bit trim holds. A part there still trims, but outside the guard band that the gain rows were shown for. Seven attempts are recorded in `doc/failures/ramp-gain-spread.rst` |
-| injection of each edge within 0.1 LSB | first rst −86 to −122 µV, pd_int −49 to −119 µV, second rst −151 to −265 µV, cal_int +31 to +37 µV | only the rst and pd_int edges' combination reaches the code (0.08 to 0.14 LSB), dark_code holds at every corner, and the model carries the cal_int step in the gain after calibration (`doc/failures/reset-injection.rst`, `doc/failures/gain-error-fast-hot.rst`) |
+| gain_error_cal_stretch, ±1 % (stretch), with exactly 50 nA into iref | met at every corner with the benches' reference source, worst +0.89 % at fast_hot; no bench feeds exactly 50 nA | a trim step is 1.0 to 1.2 % of gain, so a word one step off reads more than 1 %. At tt with exactly 50 nA into iref every word reads lower gain and A − B at word 14 lies nearer the close step's threshold, so noise ends some searches one word low and the row is missed there. slow_cold and fast_hot have not been run with that source |
+| trim range over mismatch | at 3 sigma of the ramp current's own mismatch (1.8 %) a part needs trim 15 to 27 at slow_cold and 2 to 12 at fast_hot (`python3 -m model.block_runs --from-logs --ramp-sigma-pct 1.8` on the model bench's logs of the run above) | a part at the fast end needs word 2, below the search's 3-step guard, and the bias's iramp copy adds about two words at each end, which no centring of the 5-bit trim holds. A part there still trims, but outside the guard band that the gain rows were shown for. Seven attempts are recorded in `doc/failures/ramp-gain-spread.rst` |
+| injection of each edge within 0.1 LSB | first rst −86 to −122 µV, pd_int −49 to −119 µV, second rst −150 to −266 µV, cal_int +30 to +37 µV | only the rst and pd_int edges' combination reaches the code (0.09 to 0.14 LSB), dark_code holds at every corner, and the model carries the cal_int step in the gain after calibration (`doc/failures/reset-injection.rst`, `doc/failures/gain-error-fast-hot.rst`) |
 
 The bias and the ramp are simulated from their schematics with estimated wire loads, and only the core is drawn. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 

@@ -39,7 +39,7 @@ The noise of a conversion is a Gaussian draw in volts on each read's distance:
 | comparator, input-referred, from .noise | σ_c | signal |
 | comparator, input-referred, from .noise | σ_c | reset |
 
-The power-up search is the sequencer's, in `search_trim`. From trim bit 4 down, each step sets the trial bit and runs a pair, A with ICAL on the node and B with it dumped. A step whose A − B lies within 3 codes of 128 runs 31 more pairs and keeps the bit when the 32 differences sum to at least 128 × 32. Any other step keeps the bit when A − B ≥ 128.
+The power-up search is the sequencer's, in `search_trim`. From trim bit 4 down, each step sets the trial bit and runs a pair, A with ICAL on the node and B with it dumped. A step whose A − B lies within 3 codes of 128 runs 31 more pairs and keeps the bit when the 32 differences sum to at least 4076, 128 × 32 less half a trim step (20 codes). Any other step keeps the bit when its one pair reads A − B ≥ 128.
 
 ## Terms and the runs that fit them
 

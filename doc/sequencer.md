@@ -25,9 +25,9 @@ Every analog control is high active at its switch. pd_int and pd_clamp are never
 
 ## Start-up and trim search
 
-After rst_n rises the sequencer waits 64 clocks for the bias to settle, then runs one conversion whose result is discarded, because it has no preceding precharge. The search then sets the trim word from its top bit down. For each bit the trial word (the bits kept so far plus this one) drives trim, and the sequencer runs a pair of conversions: A with the 500 pA calibration current on the node through reset and integration, and B with it dumped. The signed difference of their counts, A − B, should be 128 at the right word. A larger word gives a faster ramp and fewer codes, so the bit is kept when A − B ≥ 128.
+After rst_n rises the sequencer waits 64 clocks for the bias to settle, then runs one conversion whose result is discarded, because it has no preceding precharge. The search then sets the trim word from its top bit down. For each bit the trial word (the bits kept so far plus this one) drives trim, and the sequencer runs a pair of conversions: A with the 500 pA calibration current on the node through reset and integration, and B with it dumped. The signed difference of their counts, A − B, should be 128 at the right word. A larger word gives a faster ramp and fewer codes. A far step, whose difference lies more than 3 codes from 128, is decided on its one pair: the bit is kept when A − B ≥ 128.
 
-A difference within 3 codes of 128 is too close to decide on one noisy pair. The sequencer then runs 31 more pairs at the same trial word and keeps the bit when the sum of all 32 differences is at least 4096. A steady photocurrent below 400 pA cancels in A − B, so you need not darken the sensor during the search.
+A close step, whose difference lies within 3 codes of 128 (125 to 131), is too close to decide on one noisy pair. The sequencer then runs 31 more pairs at the same trial word and keeps the bit when the sum of all 32 differences is at least 4076. That is 32 × 128 less half a trim step (0.64 code a pair, 20 in the sum), so that a close step keeps the bit when its mean difference is at least 127.375 and the search ends on the nearer word. A steady photocurrent below 400 pA cancels in A − B, so you need not darken the sensor during the search.
 
 Conversions during the search deliver no valid. trim shows each trial word during its pairs, and takes its final value in the result step of the last pair, when calibrated rises. The word then holds until the next reset.
 
