@@ -14,13 +14,16 @@ import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import channel  # noqa: E402
+import channel_measure as measure  # noqa: E402
 from model import block_runs  # noqa: E402
 from model import tonslope_model as model  # noqa: E402
 
 CORNERS = {"tt": 27.0, "slow_cold": 0.0, "fast_hot": 70.0}
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-PHOTOCURRENTS_PA = {"dark_first": 0, "50pA": 50, "500pA": 500, "950pA": 950, "dark_last": 0}
+PHOTOCURRENTS_PA = dict(zip(channel.LABELS, channel.PHOTOCURRENTS_PA))
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SIZE = (6.0, 3.6)
 DPI = 90
@@ -112,21 +115,23 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def conversion(spec, output, corner="tt", run="run", kept=2):
-    """The channel run's conversion at 500 pA, the third of its kept conversions (0, 50, 500, 950, 0 pA)."""
+def conversion_window(table, vdd, kept=channel.MIDDLE):
+    """Start and stop of a kept conversion of the channel run, which ends at its valid pulse."""
+    ends = measure.crossings(table["time"], table["v(valid_logic)"], vdd / 2)
+    if len(ends) <= kept:
+        raise SystemExit(f"plots: {len(ends)} valid pulses, conversion {kept + 1} wanted")
+    stop = ends[kept] + 2e-6
+    return stop - 669e-6, stop
+
+
+def conversion(spec, output, corner="tt", run="run"):
+    """The channel run's conversion at 500 pA."""
     path = spec / "channel" / corner / run / "channel.dat"
     print(f"plots: conversion from {path} into {output}")
     table = read_table(path)
     time = table["time"]
     vdd = numpy.max(table["v(rst)"])
-
-    # each kept conversion ends at its valid pulse
-    valid = table["v(valid_logic)"] > vdd / 2
-    ends = time[1:][valid[1:] & ~valid[:-1]]
-    if len(ends) <= kept:
-        raise SystemExit(f"plots: {len(ends)} valid pulses in {path}, conversion {kept + 1} wanted")
-    stop = ends[kept] + 2e-6
-    start = stop - 669e-6
+    start, stop = conversion_window(table, vdd)
     window = (time >= start) & (time <= stop)
     microseconds = (time[window] - start) * 1e6
 

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
@@ -36,17 +37,22 @@ def test_garbled_table_fails(tmp_path):
         plots.conversion(spec, tmp_path / "conversion.png")
 
 
-def test_conversion_needs_the_third_valid_pulse(tmp_path):
+def valid_table(pulses):
+    """A time and valid_logic table, 1 us a point, valid high for one point at each pulse."""
+    time = numpy.arange(3000) * 1e-6
+    valid = numpy.where(numpy.isin(numpy.arange(3000), pulses), 1.2, 0.0)
+    return {"time": time, "v(valid_logic)": valid}
+
+
+def test_conversion_window_takes_the_500pA_conversion():
+    print("checking that the window ends at the third valid pulse, not the first or the last")
+    start, stop = plots.conversion_window(valid_table([700, 1367, 2034, 2701]), 1.2)
+    # the rise crosses 0.6 V half way between the points before and at the pulse
+    assert stop == pytest.approx(2033.5e-6 + 2e-6)
+    assert start == pytest.approx(stop - 669e-6)
+
+
+def test_conversion_window_needs_the_third_valid_pulse():
     print("checking that a run with two valid pulses, short of the 500 pA conversion, fails")
-    spec = tmp_path / "spec"
-    folder = spec / "channel" / "tt" / "run"
-    folder.mkdir(parents=True)
-    names = " time v(valid_logic) v(rst) v(pd_int) v(pd_clamp) v(cal_int) v(ramp_pre) v(ramp_run) v(cmp)"
-    rows = []
-    for index in range(2000):
-        valid = 1.2 if index in (700, 1400) else 0
-        rows.append(f" {index * 1e-6:.6e} {valid} 1.2 0 0 0 0 0 0 0.37 0.38 0.37")
-    (folder / "channel.dat").write_text(names + " v(xchannel.vrst) v(xchannel.ramp) v(xchannel.xcore.int)\n"
-                                        + "\n".join(rows) + "\n")
     with pytest.raises(SystemExit, match="2 valid pulses"):
-        plots.conversion(spec, tmp_path / "conversion.png")
+        plots.conversion_window(valid_table([700, 1367]), 1.2)

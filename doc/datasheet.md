@@ -177,7 +177,7 @@ The bias carries the vrst (100 nA), vstart (450 nA, of which 400 nA only while r
 
 ## Layout
 
-The core (node, steering and comparator) is drawn by `layout/tonslope_core.tcl` in Magic on 158.3 × 131.1 µm. It is DRC clean and matches its schematic in LVS (`signoff run signoff/core.toml`), and every bench simulates its extraction. The 1 pF node capacitor is a cap_cmim, and the comparator's input pair and the ramp side are drawn as matched units. The bias and the ramp are not drawn yet.
+The core (node, steering and comparator) is drawn by `layout/tonslope_core.tcl` in Magic on 158.3 × 128.7 µm (its bounding box; 20,369 µm² in signoff's tonslope_core.area_um2 from `signoff run signoff/core.toml` in the `.ci/run` named under Results). It is DRC clean and matches its schematic in LVS (`signoff run signoff/core.toml`), and every bench simulates its extraction. The 1 pF node capacitor is a cap_cmim, and the comparator's input pair and the ramp side are drawn as matched units. The bias and the ramp are not drawn yet.
 
 ![Core layout](tonslope_core.png)
 
