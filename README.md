@@ -47,7 +47,7 @@ The figures come from the `signoff run` of each configuration that `.ci/run` mad
 | second_reset_settle | ±20 µV | 0.0 | 0.1 | 0.0 | transistors |
 | ramp_start_match | ±20 µV | +0.7 | +3.0 | −1.8 | transistors |
 
-"Transistors" means the extracted core with the bias and the ramp from their schematics, which signoff's report calls schematic because not every block is drawn. The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner, and the three planted faults (comparator inputs swapped, node capacitor drawn at half size, pd_int and pd_clamp overlapping) each fail their row. `core.toml` holds zero DRC errors, an LVS match, hold_leakage and the layout fault on the core alone. What is not met, the trim range over the ramp's mismatch and the injection of each edge on its own, is in `signoff/pending` and in the datasheet's last section, which also gives the stretch row gain_error_cal_stretch as met only with the benches' reference source.
+"Transistors" means the extracted core with the bias and the ramp from their schematics, which signoff's report calls schematic because not every block is drawn. The switch gate levels and the first and last dark codes (rows of the design review) are met at every corner, and the three planted faults (comparator inputs swapped, node capacitor drawn at half size, pd_int and pd_clamp overlapping) each fail their row. `core.toml` holds zero DRC errors, an LVS match, hold_leakage and the layout fault on the core alone. What is not met or not built, the trim range over the ramp's mismatch, the injection of each edge on its own and the specification's later three channels with their median, is in `signoff/pending` and in the datasheet's last section, which also gives the stretch row gain_error_cal_stretch as met only with the benches' reference source.
 
 The codes for 0, 50, 500, 950 and 0 pA were:
 

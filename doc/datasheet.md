@@ -191,6 +191,7 @@ Every binding row of the specification is met at every corner. These items are n
 |---|---|---|
 | gain_error_cal_stretch, ±1 % (stretch), with exactly 50 nA into iref | met at every corner with the benches' reference source, worst +0.89 % at fast_hot; no bench feeds exactly 50 nA | a trim step is 1.0 to 1.2 % of gain, so a word one step off reads more than 1 %. At tt with exactly 50 nA into iref every word reads lower gain and A − B at word 14 lies nearer the close step's threshold, so noise ends some searches one word low and the row is missed there. slow_cold and fast_hot have not been run with that source |
 | trim range over mismatch | at 3 sigma of the ramp current's own mismatch (1.8 %) a part needs trim 15 to 27 at slow_cold and 2 to 12 at fast_hot (`python3 -m model.block_runs --from-logs --ramp-sigma-pct 1.8` on the model bench's logs of the run above) | a part at the fast end needs word 2, below the search's 3-step guard, and the bias's iramp copy adds about two words at each end, which no centring of the 5-bit trim holds. A part there still trims, but outside the guard band that the gain rows were shown for. Seven attempts are recorded in `doc/failures/ramp-gain-spread.rst` |
+| three channels that take their median on a shared ramp | not built | the specification's later release. The single channel is the product that this page describes |
 | injection of each edge within 0.1 LSB | first rst −86 to −122 µV, pd_int −49 to −119 µV, second rst −150 to −266 µV, cal_int +30 to +37 µV | only the rst and pd_int edges' combination reaches the code (0.09 to 0.14 LSB), dark_code holds at every corner, and the model carries the cal_int step in the gain after calibration (`doc/failures/reset-injection.rst`, `doc/failures/gain-error-fast-hot.rst`) |
 
 The bias and the ramp are simulated from their schematics with estimated wire loads, and only the core is drawn. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
